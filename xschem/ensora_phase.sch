@@ -1,0 +1,345 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p0 lab=ca}
+C {iopin.sym} -400 -280 0 0 {name=p1 lab=cb}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=rst}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=wk}
+C {iopin.sym} -400 -220 0 0 {name=p4 lab=pre}
+C {iopin.sym} -400 -200 0 0 {name=p5 lab=osc}
+C {iopin.sym} -400 -180 0 0 {name=p6 lab=chg_a_b}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=clr_a}
+C {iopin.sym} -400 -140 0 0 {name=p8 lab=gnd_a}
+C {iopin.sym} -400 -120 0 0 {name=p9 lab=shr_a}
+C {iopin.sym} -400 -100 0 0 {name=p10 lab=shr_a_b}
+C {iopin.sym} -400 -80 0 0 {name=p11 lab=stk_a}
+C {iopin.sym} -400 -60 0 0 {name=p12 lab=stk_a_b}
+C {iopin.sym} -400 -40 0 0 {name=p13 lab=con_a}
+C {iopin.sym} -400 -20 0 0 {name=p14 lab=con_a_b}
+C {iopin.sym} -400 0 0 0 {name=p15 lab=chg_b_b}
+C {iopin.sym} -400 20 0 0 {name=p16 lab=clr_b}
+C {iopin.sym} -400 40 0 0 {name=p17 lab=gnd_b}
+C {iopin.sym} -400 60 0 0 {name=p18 lab=shr_b}
+C {iopin.sym} -400 80 0 0 {name=p19 lab=shr_b_b}
+C {iopin.sym} -400 100 0 0 {name=p20 lab=stk_b}
+C {iopin.sym} -400 120 0 0 {name=p21 lab=stk_b_b}
+C {iopin.sym} -400 140 0 0 {name=p22 lab=con_b}
+C {iopin.sym} -400 160 0 0 {name=p23 lab=con_b_b}
+C {iopin.sym} -400 180 0 0 {name=p24 lab=vdda}
+C {iopin.sym} -400 200 0 0 {name=p25 lab=vssa}
+T {Latch: qa high while half A stacks. A comparator can end only its own half, so ca and cb are gated by their own STACK phases.} 0 -450 0 0 0.25 0.25 {}
+T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag (x1..x4). Rising act: SHARE and C1 ground open, STACK closes at x1, SNS at x2. Falling act: SNS and STACK open, C1 ground closes at x1, CHARGE from x2 to x3, SHARE from x4.} 0 -420 0 0 0.25 0.25 {}
+C {ensora_inverter.sym} 0 -300 0 0 {name=xri}
+C {lab_pin.sym} -60 -300 0 0 {name=lxria lab=rst}
+C {lab_pin.sym} 60 -300 0 1 {name=lxriy lab=rstb}
+C {lab_pin.sym} 0 -360 0 1 {name=lxrip lab=vdda}
+C {lab_pin.sym} 0 -240 0 1 {name=lxrin lab=vssa}
+C {ensora_inverter.sym} 200 -300 0 0 {name=xwi}
+C {lab_pin.sym} 140 -300 0 0 {name=lxwia lab=wk}
+C {lab_pin.sym} 260 -300 0 1 {name=lxwiy lab=wkb}
+C {lab_pin.sym} 200 -360 0 1 {name=lxwip lab=vdda}
+C {lab_pin.sym} 200 -240 0 1 {name=lxwin lab=vssa}
+C {ensora_nand.sym} 400 -300 0 0 {name=xrg}
+C {lab_pin.sym} 340 -320 0 0 {name=lxrga lab=ca}
+C {lab_pin.sym} 340 -280 0 0 {name=lxrgb lab=stk_a}
+C {lab_pin.sym} 460 -300 0 1 {name=lxrgy lab=rn}
+C {lab_pin.sym} 400 -360 0 1 {name=lxrgp lab=vdda}
+C {lab_pin.sym} 400 -240 0 1 {name=lxrgn lab=vssa}
+C {ensora_inverter.sym} 600 -300 0 0 {name=xri2}
+C {lab_pin.sym} 540 -300 0 0 {name=lxri2a lab=rn}
+C {lab_pin.sym} 660 -300 0 1 {name=lxri2y lab=r}
+C {lab_pin.sym} 600 -360 0 1 {name=lxri2p lab=vdda}
+C {lab_pin.sym} 600 -240 0 1 {name=lxri2n lab=vssa}
+C {ensora_nand.sym} 800 -300 0 0 {name=xsg}
+C {lab_pin.sym} 740 -320 0 0 {name=lxsga lab=cb}
+C {lab_pin.sym} 740 -280 0 0 {name=lxsgb lab=stk_b}
+C {lab_pin.sym} 860 -300 0 1 {name=lxsgy lab=sbn}
+C {lab_pin.sym} 800 -360 0 1 {name=lxsgp lab=vdda}
+C {lab_pin.sym} 800 -240 0 1 {name=lxsgn lab=vssa}
+C {ensora_nand.sym} 1000 -300 0 0 {name=xsr}
+C {lab_pin.sym} 940 -320 0 0 {name=lxsra lab=rstb}
+C {lab_pin.sym} 940 -280 0 0 {name=lxsrb lab=sbn}
+C {lab_pin.sym} 1060 -300 0 1 {name=lxsry lab=s}
+C {lab_pin.sym} 1000 -360 0 1 {name=lxsrp lab=vdda}
+C {lab_pin.sym} 1000 -240 0 1 {name=lxsrn lab=vssa}
+C {ensora_nor.sym} 1200 -300 0 0 {name=xla}
+C {lab_pin.sym} 1140 -320 0 0 {name=lxlaa lab=r}
+C {lab_pin.sym} 1140 -280 0 0 {name=lxlab lab=qb}
+C {lab_pin.sym} 1260 -300 0 1 {name=lxlay lab=qa}
+C {lab_pin.sym} 1200 -360 0 1 {name=lxlap lab=vdda}
+C {lab_pin.sym} 1200 -240 0 1 {name=lxlan lab=vssa}
+C {ensora_nor.sym} 1400 -300 0 0 {name=xlb}
+C {lab_pin.sym} 1340 -320 0 0 {name=lxlba lab=s}
+C {lab_pin.sym} 1340 -280 0 0 {name=lxlbb lab=qa}
+C {lab_pin.sym} 1460 -300 0 1 {name=lxlby lab=qb}
+C {lab_pin.sym} 1400 -360 0 1 {name=lxlbp lab=vdda}
+C {lab_pin.sym} 1400 -240 0 1 {name=lxlbn lab=vssa}
+C {ensora_inverter.sym} 1600 -300 0 0 {name=xoi}
+C {lab_pin.sym} 1540 -300 0 0 {name=lxoia lab=qa}
+C {lab_pin.sym} 1660 -300 0 1 {name=lxoiy lab=oscn}
+C {lab_pin.sym} 1600 -360 0 1 {name=lxoip lab=vdda}
+C {lab_pin.sym} 1600 -240 0 1 {name=lxoin lab=vssa}
+C {ensora_driver.sym} 1800 -300 0 0 {name=xod}
+C {lab_pin.sym} 1740 -300 0 0 {name=lxoda lab=oscn}
+C {lab_pin.sym} 1860 -300 0 1 {name=lxody lab=osc}
+C {lab_pin.sym} 1800 -360 0 1 {name=lxodp lab=vdda}
+C {lab_pin.sym} 1800 -240 0 1 {name=lxodn lab=vssa}
+C {ensora_nand.sym} 0 0 0 0 {name=xe1a}
+C {lab_pin.sym} -60 -20 0 0 {name=lxe1aa lab=qa}
+C {lab_pin.sym} -60 20 0 0 {name=lxe1ab lab=rstb}
+C {lab_pin.sym} 60 0 0 1 {name=lxe1ay lab=e1a}
+C {lab_pin.sym} 0 -60 0 1 {name=lxe1ap lab=vdda}
+C {lab_pin.sym} 0 60 0 1 {name=lxe1an lab=vssa}
+C {ensora_nand.sym} 200 0 0 0 {name=xe2a}
+C {lab_pin.sym} 140 -20 0 0 {name=lxe2aa lab=e1a}
+C {lab_pin.sym} 140 20 0 0 {name=lxe2ab lab=wkb}
+C {lab_pin.sym} 260 0 0 1 {name=lxe2ay lab=acta}
+C {lab_pin.sym} 200 -60 0 1 {name=lxe2ap lab=vdda}
+C {lab_pin.sym} 200 60 0 1 {name=lxe2an lab=vssa}
+C {ensora_lag.sym} 400 0 0 0 {name=xd1a}
+C {lab_pin.sym} 340 0 0 0 {name=lxd1aa lab=acta}
+C {lab_pin.sym} 460 0 0 1 {name=lxd1ay lab=x1a}
+C {lab_pin.sym} 400 -60 0 1 {name=lxd1ap lab=vdda}
+C {lab_pin.sym} 400 60 0 1 {name=lxd1an lab=vssa}
+C {ensora_lag.sym} 600 0 0 0 {name=xd2a}
+C {lab_pin.sym} 540 0 0 0 {name=lxd2aa lab=x1a}
+C {lab_pin.sym} 660 0 0 1 {name=lxd2ay lab=x2a}
+C {lab_pin.sym} 600 -60 0 1 {name=lxd2ap lab=vdda}
+C {lab_pin.sym} 600 60 0 1 {name=lxd2an lab=vssa}
+C {ensora_delay.sym} 800 0 0 0 {name=xd3a}
+C {lab_pin.sym} 740 0 0 0 {name=lxd3aa lab=x2a}
+C {lab_pin.sym} 860 0 0 1 {name=lxd3ay lab=x3a}
+C {lab_pin.sym} 800 -60 0 1 {name=lxd3ap lab=vdda}
+C {lab_pin.sym} 800 60 0 1 {name=lxd3an lab=vssa}
+C {ensora_lag.sym} 1000 0 0 0 {name=xd4a}
+C {lab_pin.sym} 940 0 0 0 {name=lxd4aa lab=x3a}
+C {lab_pin.sym} 1060 0 0 1 {name=lxd4ay lab=x4a}
+C {lab_pin.sym} 1000 -60 0 1 {name=lxd4ap lab=vdda}
+C {lab_pin.sym} 1000 60 0 1 {name=lxd4an lab=vssa}
+C {ensora_inverter.sym} 1200 0 0 0 {name=xi2a}
+C {lab_pin.sym} 1140 0 0 0 {name=lxi2aa lab=x2a}
+C {lab_pin.sym} 1260 0 0 1 {name=lxi2ay lab=x2na}
+C {lab_pin.sym} 1200 -60 0 1 {name=lxi2ap lab=vdda}
+C {lab_pin.sym} 1200 60 0 1 {name=lxi2an lab=vssa}
+C {ensora_nand.sym} 0 200 0 0 {name=xca}
+C {lab_pin.sym} -60 180 0 0 {name=lxcaa lab=acta}
+C {lab_pin.sym} -60 220 0 0 {name=lxcab lab=x2a}
+C {lab_pin.sym} 60 200 0 1 {name=lxcay lab=cna}
+C {lab_pin.sym} 0 140 0 1 {name=lxcap lab=vdda}
+C {lab_pin.sym} 0 260 0 1 {name=lxcan lab=vssa}
+C {ensora_driver.sym} 200 200 0 0 {name=xc1a}
+C {lab_pin.sym} 140 200 0 0 {name=lxc1aa lab=cna}
+C {lab_pin.sym} 260 200 0 1 {name=lxc1ay lab=con_a}
+C {lab_pin.sym} 200 140 0 1 {name=lxc1ap lab=vdda}
+C {lab_pin.sym} 200 260 0 1 {name=lxc1an lab=vssa}
+C {ensora_driver.sym} 400 200 0 0 {name=xc2a}
+C {lab_pin.sym} 340 200 0 0 {name=lxc2aa lab=con_a}
+C {lab_pin.sym} 460 200 0 1 {name=lxc2ay lab=con_a_b}
+C {lab_pin.sym} 400 140 0 1 {name=lxc2ap lab=vdda}
+C {lab_pin.sym} 400 260 0 1 {name=lxc2an lab=vssa}
+C {ensora_nand.sym} 600 200 0 0 {name=xsa}
+C {lab_pin.sym} 540 180 0 0 {name=lxsaa lab=acta}
+C {lab_pin.sym} 540 220 0 0 {name=lxsab lab=x1a}
+C {lab_pin.sym} 660 200 0 1 {name=lxsay lab=sna}
+C {lab_pin.sym} 600 140 0 1 {name=lxsap lab=vdda}
+C {lab_pin.sym} 600 260 0 1 {name=lxsan lab=vssa}
+C {ensora_driver.sym} 800 200 0 0 {name=xs1a}
+C {lab_pin.sym} 740 200 0 0 {name=lxs1aa lab=sna}
+C {lab_pin.sym} 860 200 0 1 {name=lxs1ay lab=stk_a}
+C {lab_pin.sym} 800 140 0 1 {name=lxs1ap lab=vdda}
+C {lab_pin.sym} 800 260 0 1 {name=lxs1an lab=vssa}
+C {ensora_driver.sym} 1000 200 0 0 {name=xs2a}
+C {lab_pin.sym} 940 200 0 0 {name=lxs2aa lab=stk_a}
+C {lab_pin.sym} 1060 200 0 1 {name=lxs2ay lab=stk_a_b}
+C {lab_pin.sym} 1000 140 0 1 {name=lxs2ap lab=vdda}
+C {lab_pin.sym} 1000 260 0 1 {name=lxs2an lab=vssa}
+C {ensora_nor.sym} 1200 200 0 0 {name=xga}
+C {lab_pin.sym} 1140 180 0 0 {name=lxgaa lab=acta}
+C {lab_pin.sym} 1140 220 0 0 {name=lxgab lab=x1a}
+C {lab_pin.sym} 1260 200 0 1 {name=lxgay lab=gna}
+C {lab_pin.sym} 1200 140 0 1 {name=lxgap lab=vdda}
+C {lab_pin.sym} 1200 260 0 1 {name=lxgan lab=vssa}
+C {ensora_driver.sym} 1400 200 0 0 {name=xg1a}
+C {lab_pin.sym} 1340 200 0 0 {name=lxg1aa lab=gna}
+C {lab_pin.sym} 1460 200 0 1 {name=lxg1ay lab=gba}
+C {lab_pin.sym} 1400 140 0 1 {name=lxg1ap lab=vdda}
+C {lab_pin.sym} 1400 260 0 1 {name=lxg1an lab=vssa}
+C {ensora_driver.sym} 1600 200 0 0 {name=xg2a}
+C {lab_pin.sym} 1540 200 0 0 {name=lxg2aa lab=gba}
+C {lab_pin.sym} 1660 200 0 1 {name=lxg2ay lab=gnd_a}
+C {lab_pin.sym} 1600 140 0 1 {name=lxg2ap lab=vdda}
+C {lab_pin.sym} 1600 260 0 1 {name=lxg2an lab=vssa}
+C {ensora_nand.sym} 0 400 0 0 {name=xha}
+C {lab_pin.sym} -60 380 0 0 {name=lxhaa lab=x2na}
+C {lab_pin.sym} -60 420 0 0 {name=lxhab lab=x3a}
+C {lab_pin.sym} 60 400 0 1 {name=lxhay lab=hna}
+C {lab_pin.sym} 0 340 0 1 {name=lxhap lab=vdda}
+C {lab_pin.sym} 0 460 0 1 {name=lxhan lab=vssa}
+C {ensora_driver.sym} 200 400 0 0 {name=xh1a}
+C {lab_pin.sym} 140 400 0 0 {name=lxh1aa lab=hna}
+C {lab_pin.sym} 260 400 0 1 {name=lxh1ay lab=cha}
+C {lab_pin.sym} 200 340 0 1 {name=lxh1ap lab=vdda}
+C {lab_pin.sym} 200 460 0 1 {name=lxh1an lab=vssa}
+C {ensora_driver.sym} 400 400 0 0 {name=xh2a}
+C {lab_pin.sym} 340 400 0 0 {name=lxh2aa lab=cha}
+C {lab_pin.sym} 460 400 0 1 {name=lxh2ay lab=chg_a_b}
+C {lab_pin.sym} 400 340 0 1 {name=lxh2ap lab=vdda}
+C {lab_pin.sym} 400 460 0 1 {name=lxh2an lab=vssa}
+C {ensora_nor.sym} 600 400 0 0 {name=xka}
+C {lab_pin.sym} 540 380 0 0 {name=lxkaa lab=cha}
+C {lab_pin.sym} 540 420 0 0 {name=lxkab lab=pre}
+C {lab_pin.sym} 660 400 0 1 {name=lxkay lab=kna}
+C {lab_pin.sym} 600 340 0 1 {name=lxkap lab=vdda}
+C {lab_pin.sym} 600 460 0 1 {name=lxkan lab=vssa}
+C {ensora_driver.sym} 800 400 0 0 {name=xk1a}
+C {lab_pin.sym} 740 400 0 0 {name=lxk1aa lab=kna}
+C {lab_pin.sym} 860 400 0 1 {name=lxk1ay lab=clr_a}
+C {lab_pin.sym} 800 340 0 1 {name=lxk1ap lab=vdda}
+C {lab_pin.sym} 800 460 0 1 {name=lxk1an lab=vssa}
+C {ensora_nor.sym} 1000 400 0 0 {name=xra}
+C {lab_pin.sym} 940 380 0 0 {name=lxraa lab=acta}
+C {lab_pin.sym} 940 420 0 0 {name=lxrab lab=x4a}
+C {lab_pin.sym} 1060 400 0 1 {name=lxray lab=rna}
+C {lab_pin.sym} 1000 340 0 1 {name=lxrap lab=vdda}
+C {lab_pin.sym} 1000 460 0 1 {name=lxran lab=vssa}
+C {ensora_driver.sym} 1200 400 0 0 {name=xr1a}
+C {lab_pin.sym} 1140 400 0 0 {name=lxr1aa lab=rna}
+C {lab_pin.sym} 1260 400 0 1 {name=lxr1ay lab=shr_a_b}
+C {lab_pin.sym} 1200 340 0 1 {name=lxr1ap lab=vdda}
+C {lab_pin.sym} 1200 460 0 1 {name=lxr1an lab=vssa}
+C {ensora_driver.sym} 1400 400 0 0 {name=xr2a}
+C {lab_pin.sym} 1340 400 0 0 {name=lxr2aa lab=shr_a_b}
+C {lab_pin.sym} 1460 400 0 1 {name=lxr2ay lab=shr_a}
+C {lab_pin.sym} 1400 340 0 1 {name=lxr2ap lab=vdda}
+C {lab_pin.sym} 1400 460 0 1 {name=lxr2an lab=vssa}
+C {ensora_nand.sym} 0 700 0 0 {name=xe1b}
+C {lab_pin.sym} -60 680 0 0 {name=lxe1ba lab=qb}
+C {lab_pin.sym} -60 720 0 0 {name=lxe1bb lab=rstb}
+C {lab_pin.sym} 60 700 0 1 {name=lxe1by lab=e1b}
+C {lab_pin.sym} 0 640 0 1 {name=lxe1bp lab=vdda}
+C {lab_pin.sym} 0 760 0 1 {name=lxe1bn lab=vssa}
+C {ensora_nand.sym} 200 700 0 0 {name=xe2b}
+C {lab_pin.sym} 140 680 0 0 {name=lxe2ba lab=e1b}
+C {lab_pin.sym} 140 720 0 0 {name=lxe2bb lab=wkb}
+C {lab_pin.sym} 260 700 0 1 {name=lxe2by lab=actb}
+C {lab_pin.sym} 200 640 0 1 {name=lxe2bp lab=vdda}
+C {lab_pin.sym} 200 760 0 1 {name=lxe2bn lab=vssa}
+C {ensora_lag.sym} 400 700 0 0 {name=xd1b}
+C {lab_pin.sym} 340 700 0 0 {name=lxd1ba lab=actb}
+C {lab_pin.sym} 460 700 0 1 {name=lxd1by lab=x1b}
+C {lab_pin.sym} 400 640 0 1 {name=lxd1bp lab=vdda}
+C {lab_pin.sym} 400 760 0 1 {name=lxd1bn lab=vssa}
+C {ensora_lag.sym} 600 700 0 0 {name=xd2b}
+C {lab_pin.sym} 540 700 0 0 {name=lxd2ba lab=x1b}
+C {lab_pin.sym} 660 700 0 1 {name=lxd2by lab=x2b}
+C {lab_pin.sym} 600 640 0 1 {name=lxd2bp lab=vdda}
+C {lab_pin.sym} 600 760 0 1 {name=lxd2bn lab=vssa}
+C {ensora_delay.sym} 800 700 0 0 {name=xd3b}
+C {lab_pin.sym} 740 700 0 0 {name=lxd3ba lab=x2b}
+C {lab_pin.sym} 860 700 0 1 {name=lxd3by lab=x3b}
+C {lab_pin.sym} 800 640 0 1 {name=lxd3bp lab=vdda}
+C {lab_pin.sym} 800 760 0 1 {name=lxd3bn lab=vssa}
+C {ensora_lag.sym} 1000 700 0 0 {name=xd4b}
+C {lab_pin.sym} 940 700 0 0 {name=lxd4ba lab=x3b}
+C {lab_pin.sym} 1060 700 0 1 {name=lxd4by lab=x4b}
+C {lab_pin.sym} 1000 640 0 1 {name=lxd4bp lab=vdda}
+C {lab_pin.sym} 1000 760 0 1 {name=lxd4bn lab=vssa}
+C {ensora_inverter.sym} 1200 700 0 0 {name=xi2b}
+C {lab_pin.sym} 1140 700 0 0 {name=lxi2ba lab=x2b}
+C {lab_pin.sym} 1260 700 0 1 {name=lxi2by lab=x2nb}
+C {lab_pin.sym} 1200 640 0 1 {name=lxi2bp lab=vdda}
+C {lab_pin.sym} 1200 760 0 1 {name=lxi2bn lab=vssa}
+C {ensora_nand.sym} 0 900 0 0 {name=xcb}
+C {lab_pin.sym} -60 880 0 0 {name=lxcba lab=actb}
+C {lab_pin.sym} -60 920 0 0 {name=lxcbb lab=x2b}
+C {lab_pin.sym} 60 900 0 1 {name=lxcby lab=cnb}
+C {lab_pin.sym} 0 840 0 1 {name=lxcbp lab=vdda}
+C {lab_pin.sym} 0 960 0 1 {name=lxcbn lab=vssa}
+C {ensora_driver.sym} 200 900 0 0 {name=xc1b}
+C {lab_pin.sym} 140 900 0 0 {name=lxc1ba lab=cnb}
+C {lab_pin.sym} 260 900 0 1 {name=lxc1by lab=con_b}
+C {lab_pin.sym} 200 840 0 1 {name=lxc1bp lab=vdda}
+C {lab_pin.sym} 200 960 0 1 {name=lxc1bn lab=vssa}
+C {ensora_driver.sym} 400 900 0 0 {name=xc2b}
+C {lab_pin.sym} 340 900 0 0 {name=lxc2ba lab=con_b}
+C {lab_pin.sym} 460 900 0 1 {name=lxc2by lab=con_b_b}
+C {lab_pin.sym} 400 840 0 1 {name=lxc2bp lab=vdda}
+C {lab_pin.sym} 400 960 0 1 {name=lxc2bn lab=vssa}
+C {ensora_nand.sym} 600 900 0 0 {name=xsb}
+C {lab_pin.sym} 540 880 0 0 {name=lxsba lab=actb}
+C {lab_pin.sym} 540 920 0 0 {name=lxsbb lab=x1b}
+C {lab_pin.sym} 660 900 0 1 {name=lxsby lab=snb}
+C {lab_pin.sym} 600 840 0 1 {name=lxsbp lab=vdda}
+C {lab_pin.sym} 600 960 0 1 {name=lxsbn lab=vssa}
+C {ensora_driver.sym} 800 900 0 0 {name=xs1b}
+C {lab_pin.sym} 740 900 0 0 {name=lxs1ba lab=snb}
+C {lab_pin.sym} 860 900 0 1 {name=lxs1by lab=stk_b}
+C {lab_pin.sym} 800 840 0 1 {name=lxs1bp lab=vdda}
+C {lab_pin.sym} 800 960 0 1 {name=lxs1bn lab=vssa}
+C {ensora_driver.sym} 1000 900 0 0 {name=xs2b}
+C {lab_pin.sym} 940 900 0 0 {name=lxs2ba lab=stk_b}
+C {lab_pin.sym} 1060 900 0 1 {name=lxs2by lab=stk_b_b}
+C {lab_pin.sym} 1000 840 0 1 {name=lxs2bp lab=vdda}
+C {lab_pin.sym} 1000 960 0 1 {name=lxs2bn lab=vssa}
+C {ensora_nor.sym} 1200 900 0 0 {name=xgb}
+C {lab_pin.sym} 1140 880 0 0 {name=lxgba lab=actb}
+C {lab_pin.sym} 1140 920 0 0 {name=lxgbb lab=x1b}
+C {lab_pin.sym} 1260 900 0 1 {name=lxgby lab=gnb}
+C {lab_pin.sym} 1200 840 0 1 {name=lxgbp lab=vdda}
+C {lab_pin.sym} 1200 960 0 1 {name=lxgbn lab=vssa}
+C {ensora_driver.sym} 1400 900 0 0 {name=xg1b}
+C {lab_pin.sym} 1340 900 0 0 {name=lxg1ba lab=gnb}
+C {lab_pin.sym} 1460 900 0 1 {name=lxg1by lab=gbb}
+C {lab_pin.sym} 1400 840 0 1 {name=lxg1bp lab=vdda}
+C {lab_pin.sym} 1400 960 0 1 {name=lxg1bn lab=vssa}
+C {ensora_driver.sym} 1600 900 0 0 {name=xg2b}
+C {lab_pin.sym} 1540 900 0 0 {name=lxg2ba lab=gbb}
+C {lab_pin.sym} 1660 900 0 1 {name=lxg2by lab=gnd_b}
+C {lab_pin.sym} 1600 840 0 1 {name=lxg2bp lab=vdda}
+C {lab_pin.sym} 1600 960 0 1 {name=lxg2bn lab=vssa}
+C {ensora_nand.sym} 0 1100 0 0 {name=xhb}
+C {lab_pin.sym} -60 1080 0 0 {name=lxhba lab=x2nb}
+C {lab_pin.sym} -60 1120 0 0 {name=lxhbb lab=x3b}
+C {lab_pin.sym} 60 1100 0 1 {name=lxhby lab=hnb}
+C {lab_pin.sym} 0 1040 0 1 {name=lxhbp lab=vdda}
+C {lab_pin.sym} 0 1160 0 1 {name=lxhbn lab=vssa}
+C {ensora_driver.sym} 200 1100 0 0 {name=xh1b}
+C {lab_pin.sym} 140 1100 0 0 {name=lxh1ba lab=hnb}
+C {lab_pin.sym} 260 1100 0 1 {name=lxh1by lab=chb}
+C {lab_pin.sym} 200 1040 0 1 {name=lxh1bp lab=vdda}
+C {lab_pin.sym} 200 1160 0 1 {name=lxh1bn lab=vssa}
+C {ensora_driver.sym} 400 1100 0 0 {name=xh2b}
+C {lab_pin.sym} 340 1100 0 0 {name=lxh2ba lab=chb}
+C {lab_pin.sym} 460 1100 0 1 {name=lxh2by lab=chg_b_b}
+C {lab_pin.sym} 400 1040 0 1 {name=lxh2bp lab=vdda}
+C {lab_pin.sym} 400 1160 0 1 {name=lxh2bn lab=vssa}
+C {ensora_nor.sym} 600 1100 0 0 {name=xkb}
+C {lab_pin.sym} 540 1080 0 0 {name=lxkba lab=chb}
+C {lab_pin.sym} 540 1120 0 0 {name=lxkbb lab=pre}
+C {lab_pin.sym} 660 1100 0 1 {name=lxkby lab=knb}
+C {lab_pin.sym} 600 1040 0 1 {name=lxkbp lab=vdda}
+C {lab_pin.sym} 600 1160 0 1 {name=lxkbn lab=vssa}
+C {ensora_driver.sym} 800 1100 0 0 {name=xk1b}
+C {lab_pin.sym} 740 1100 0 0 {name=lxk1ba lab=knb}
+C {lab_pin.sym} 860 1100 0 1 {name=lxk1by lab=clr_b}
+C {lab_pin.sym} 800 1040 0 1 {name=lxk1bp lab=vdda}
+C {lab_pin.sym} 800 1160 0 1 {name=lxk1bn lab=vssa}
+C {ensora_nor.sym} 1000 1100 0 0 {name=xrb}
+C {lab_pin.sym} 940 1080 0 0 {name=lxrba lab=actb}
+C {lab_pin.sym} 940 1120 0 0 {name=lxrbb lab=x4b}
+C {lab_pin.sym} 1060 1100 0 1 {name=lxrby lab=rnb}
+C {lab_pin.sym} 1000 1040 0 1 {name=lxrbp lab=vdda}
+C {lab_pin.sym} 1000 1160 0 1 {name=lxrbn lab=vssa}
+C {ensora_driver.sym} 1200 1100 0 0 {name=xr1b}
+C {lab_pin.sym} 1140 1100 0 0 {name=lxr1ba lab=rnb}
+C {lab_pin.sym} 1260 1100 0 1 {name=lxr1by lab=shr_b_b}
+C {lab_pin.sym} 1200 1040 0 1 {name=lxr1bp lab=vdda}
+C {lab_pin.sym} 1200 1160 0 1 {name=lxr1bn lab=vssa}
+C {ensora_driver.sym} 1400 1100 0 0 {name=xr2b}
+C {lab_pin.sym} 1340 1100 0 0 {name=lxr2ba lab=shr_b_b}
+C {lab_pin.sym} 1460 1100 0 1 {name=lxr2by lab=shr_b}
+C {lab_pin.sym} 1400 1040 0 1 {name=lxr2bp lab=vdda}
+C {lab_pin.sym} 1400 1160 0 1 {name=lxr2bn lab=vssa}
