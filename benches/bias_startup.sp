@@ -5,6 +5,7 @@ xcharging charging out_charging vbp vbn en vdda 0 ensora_comparator
 xsharing sharing out_sharing vbp vbn en vdda 0 ensora_comparator
 
 vdda vdda 0 {vdd}
+.nodeset v(vbp)={0.3*vdd} v(vref)={vdd/2}
 venable enable_source 0 pwl(0 0 200n 0 201n {vdd})
 renable enable_source en 1k
 vcharging charging 0 {vdd}

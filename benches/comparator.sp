@@ -9,6 +9,7 @@ xbias en vbp vbn vref vdda 0 ensora_replica_bias
 xcomparator in out vbp vbn en vcomparator 0 ensora_comparator
 
 vdda vdda 0 {vdd}
+.nodeset v(vbp)={0.3*vdd} v(vref)={vdd/2}
 vcomparator vcomparator 0 {vdd}
 ven en 0 {vdd}
 

@@ -5,6 +5,7 @@ xcomparator in out vbp vbn en vdda 0 ensora_comparator
 xother other out_other vbp vbn en vdda 0 ensora_comparator
 
 vdda vdda 0 {vdd}
+.nodeset v(vbp)={0.3*vdd} v(vref)={vdd/2}
 ven en 0 {vdd}
 vinput source 0 dc {vdd/2} ac 1
 rsource source in 1k

@@ -96,18 +96,18 @@ C {lab_pin.sym} 1420 30 0 1 {name=l54 lab=amplifier_bias}
 C {lab_pin.sym} 1380 0 0 0 {name=l55 lab=amplifier_bias}
 C {lab_pin.sym} 1420 0 0 1 {name=l56 lab=vdda}
 T {bias mirror, long for matching} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MN7 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MN7 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l57 lab=amplifier_bias}
 C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=bias_stack}
 C {lab_pin.sym} 1380 240 0 0 {name=l59 lab=en}
 C {lab_pin.sym} 1420 240 0 1 {name=l60 lab=vssa}
 T {two long channels in series set about 0.5 uA and are the enable} 1460 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN8 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN8 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l61 lab=bias_stack}
 C {lab_pin.sym} 1420 390 0 1 {name=l62 lab=vssa}
 C {lab_pin.sym} 1380 360 0 0 {name=l63 lab=en}
 C {lab_pin.sym} 1420 360 0 1 {name=l64 lab=vssa}
-T {L 20 is the longest bin} 1460 350 0 0 0.2 0.2 {}
+T {L 16, since L 20 fails the ss model check} 1460 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -240 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1420 -210 0 1 {name=l66 lab=amplifier_bias}

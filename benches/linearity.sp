@@ -1,0 +1,27 @@
+Ensora period at 50, 100 and 200 kOhm
+.param rsense=100k
+.include harness.spice
+
+ven en_source 0 pulse(0 {supply_volts} 0.1u 1n 1n 1 2)
+ren en_source en 1k
+cen en 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osc) v(en)
+alterparam rsense=50k
+reset
+tran 1n 5u
+wrdata linearity_50k.dat v(osc) v(en)
+alterparam rsense=100k
+reset
+tran 1n 8u
+wrdata linearity_100k.dat v(osc) v(en)
+alterparam rsense=200k
+reset
+tran 1n 14u
+wrdata linearity_200k.dat v(osc) v(en)
+.endc
+.end

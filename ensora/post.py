@@ -1,0 +1,154 @@
+"""Figures of the whole-circuit benches, read from the waveforms that each deck leaves in $SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, waveform
+
+REFERENCE_HZ = 32e6
+BOLTZMANN = 1.380649e-23
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+
+
+def enable_time(data, volts):
+    rises = measure.crossings(data["time"], data["v(en)"], volts / 2, "rise")
+    if len(rises) == 0:
+        raise measure.MeasureError("EN never rises")
+    return rises[0]
+
+
+def steady_period(name, skip=2, count=3):
+    """Mean period of osc over count periods, after skipping the first skip periods from EN."""
+    data = waveform.read(folder() / name, ["v(osc)", "v(en)"])
+    volts = data["v(en)"].max()
+    start = enable_time(data, volts)
+    edges = measure.crossings(data["time"], data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
+    edges = edges[edges > start]
+    if len(edges) < skip + count + 1:
+        raise measure.MeasureError(f"{name}: {len(edges)} rising edges of osc after EN, {skip + count + 1} needed")
+    chosen = edges[skip:skip + count + 1]
+    return (chosen[-1] - chosen[0]) / count, data, chosen
+
+
+def wake():
+    data = waveform.read(folder() / "wake.dat", ["v(osc)", "v(en)", "v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)", "v(xcore.rst)"])
+    volts = data["v(en)"].max()
+    start = enable_time(data, volts)
+    time = data["time"]
+    error = measure.third_period_error_pct(time, data["v(osc)"], volts / 2, start, steady_from=5)
+    edges = measure.crossings(time, data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
+    steady = np.diff(edges[edges > start])[4:].mean()
+    released = measure.crossings(time, data["v(xcore.rst)"], volts / 2, "fall")
+    if len(released) == 0:
+        raise measure.MeasureError("the latch was never released")
+    run = time > released[0]
+    order = measure.alternation(time[run], data["v(xcore.stk_a)"][run], data["v(xcore.stk_b)"][run], volts / 2)
+    overlap = measure.overlap_time(time[run], data["v(xcore.xphase.r)"][run], data["v(xcore.xphase.s)"][run], volts / 2)
+    print(f"third_period_error_pct = {error:.6g}")
+    print(f"frequency_mhz = {1e-6 / steady:.6g}")
+    print(f"steady_period_us = {steady * 1e6:.6g}")
+    print(f"first_halves_alternate = {int(order[:4] == 'ABAB' and 'AA' not in order and 'BB' not in order)}")
+    print(f"set_reset_overlap_ns = {overlap * 1e9:.6g}")
+
+
+def conversion():
+    names = [f"v(code{bit})" for bit in range(20)]
+    data = waveform.read(folder() / "conversion.dat", ["v(osc)", "v(en)", "v(valid)", "v(fault)", *names])
+    volts = data["v(en)"].max()
+    time = data["time"]
+    rises = measure.crossings(time, data["v(en)"], volts / 2, "rise")
+    falls = measure.crossings(time, data["v(en)"], volts / 2, "fall")
+    if len(rises) == 0 or len(falls) == 0:
+        raise measure.MeasureError("EN did not rise and fall again: the controller did not finish a conversion")
+    valid = measure.crossings(time, data["v(valid)"], volts / 2, "rise")
+    if len(valid) == 0 or data["v(fault)"][-1] > volts / 2:
+        raise measure.MeasureError("the controller gave no valid code")
+    code = sum(int(data[name][-1] > volts / 2) << bit for bit, name in enumerate(names))
+    periods = int(os.environ.get("ENSORA_WINDOW_PERIODS", "4"))
+    edges = measure.crossings(time, data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
+    edges = edges[(edges > rises[0]) & (edges < falls[0])]
+    if len(edges) < periods + 3:
+        raise measure.MeasureError(f"{len(edges)} rising edges of osc while EN was high, {periods + 3} needed")
+    counted = edges[2:periods + 3]
+    period = (counted[-1] - counted[0]) / periods
+    print(f"code = {code}")
+    print(f"period_us = {period * 1e6:.6g}")
+    print(f"frequency_mhz = {1e-6 / period:.6g}")
+    print(f"code_error_counts = {measure.code_error_counts(code, period, periods, REFERENCE_HZ):.6g}")
+
+
+def linearity():
+    resistances, periods = [], []
+    for kilohms in (50, 100, 200):
+        period, _, _ = steady_period(f"linearity_{kilohms}k.dat")
+        resistances.append(kilohms * 1e3)
+        periods.append(period)
+        print(f"period_{kilohms}k_us = {period * 1e6:.6g}")
+    print(f"nonlinearity_pct = {measure.nonlinearity_pct(resistances, periods):.6g}")
+
+
+def supply_sweep():
+    low, _, _ = steady_period("supply_low.dat")
+    high, _, _ = steady_period("supply_high.dat")
+    print(f"period_low_us = {low * 1e6:.6g}")
+    print(f"period_high_us = {high * 1e6:.6g}")
+    print(f"sensitivity_pct_per_v = {measure.supply_sensitivity_pct_per_volt(1.62, low, 1.98, high):.6g}")
+
+
+def drift():
+    cold, _, _ = steady_period("drift_cold.dat")
+    hot, _, _ = steady_period("drift_hot.dat")
+    print(f"period_cold_us = {cold * 1e6:.6g}")
+    print(f"period_hot_us = {hot * 1e6:.6g}")
+    print(f"tempco_ppm_per_c = {measure.tempco_ppm_per_c(-20, cold, 85, hot):.6g}")
+
+
+def active():
+    period, data, chosen = steady_period("active.dat")
+    if "i(vsupply)" not in data:
+        raise measure.MeasureError("active.dat has no supply current")
+    current = -measure.mean_current(data["time"], data["i(vsupply)"], chosen[0], chosen[-1])
+    volts = supply()
+    print(f"supply_current_ua = {current * 1e6:.6g}")
+    print(f"energy_per_cycle_pj = {measure.energy_per_cycle(volts, current, period) * 1e12:.6g}")
+
+
+def powerdown():
+    data = waveform.read(folder() / "powerdown.dat", ["i(vsupply)"])
+    time = data["time"]
+    current = -measure.mean_current(time, data["i(vsupply)"], time[-1] - 1e-6, time[-1])
+    print(f"supply_current_na = {current * 1e9:.6g}")
+
+
+def headroom():
+    data = waveform.read(folder() / "headroom.dat")
+    volts = supply()
+    worst, where = measure.excursion(data, volts)
+    print(f"excursion_v = {worst:.6g}")
+    print(f"excursion_node = {list(data).index(where)}")
+    sys.stderr.write(f"largest excursion at {where}\n")
+
+
+BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "supply": supply_sweep, "drift": drift,
+           "active": active, "powerdown": powerdown, "headroom": headroom}
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m ensora.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    BENCHES[parser.parse_args().bench]()
+
+
+if __name__ == "__main__":
+    main()
