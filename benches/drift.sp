@@ -11,12 +11,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(en)
-option temp=-20
 reset
+option temp=-20
 tran 1n 8u
 wrdata drift_cold.dat v(osc) v(en)
-option temp=85
 reset
+option temp=85
 tran 1n 8u
 wrdata drift_hot.dat v(osc) v(en)
 .endc

@@ -48,12 +48,12 @@ C {capa.sym} 700 0 0 0 {name=CMA value=20f}
 C {lab_pin.sym} 700 -30 0 1 {name=lcmat lab=ma}
 C {lab_pin.sym} 700 30 0 1 {name=lcmas lab=vssa}
 T {estimate: C2 top wiring} 720 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPA1 W=20 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPA1 W=30 L=0.25}
 C {lab_pin.sym} 20 270 0 1 {name=lpa1t lab=vdda}
 C {lab_pin.sym} -20 300 0 0 {name=lpa1g lab=chg_a_b}
 C {lab_pin.sym} 20 330 0 1 {name=lpa1s lab=ta}
 C {lab_pin.sym} 20 300 0 1 {name=lpa1b lab=vdda}
-T {charges C1 (12.9 pF) in about 3 ns at slow} 60 290 0 0 0.15 0.15 {}
+T {charges C1 (12.9 pF) in about 5 ns at slow; L 0.25 because it holds VDDA off in power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C} 60 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNA1 W=10 L=0.15}
 C {lab_pin.sym} 320 270 0 1 {name=lna1t lab=ma}
 C {lab_pin.sym} 280 300 0 0 {name=lna1g lab=clr_a}
@@ -119,12 +119,12 @@ C {capa.sym} 2100 0 0 0 {name=CMB value=20f}
 C {lab_pin.sym} 2100 -30 0 1 {name=lcmbt lab=mb}
 C {lab_pin.sym} 2100 30 0 1 {name=lcmbs lab=vssa}
 T {estimate: C2 top wiring} 2120 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MPB1 W=20 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MPB1 W=30 L=0.25}
 C {lab_pin.sym} 1420 270 0 1 {name=lpb1t lab=vdda}
 C {lab_pin.sym} 1380 300 0 0 {name=lpb1g lab=chg_b_b}
 C {lab_pin.sym} 1420 330 0 1 {name=lpb1s lab=tb}
 C {lab_pin.sym} 1420 300 0 1 {name=lpb1b lab=vdda}
-T {charges C1 (12.9 pF) in about 3 ns at slow} 1460 290 0 0 0.15 0.15 {}
+T {charges C1 (12.9 pF) in about 5 ns at slow; L 0.25 because it holds VDDA off in power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C} 1460 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MNB1 W=10 L=0.15}
 C {lab_pin.sym} 1720 270 0 1 {name=lnb1t lab=mb}
 C {lab_pin.sym} 1680 300 0 0 {name=lnb1g lab=clr_b}

@@ -113,7 +113,7 @@ C {lab_pin.sym} 2020 30 0 1 {name=l66 lab=second}
 C {lab_pin.sym} 1980 0 0 0 {name=l67 lab=en}
 C {lab_pin.sym} 2020 0 0 1 {name=l68 lab=vdda}
 T {holds out low in power-down} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 240 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 240 0 0 {name=MP6 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 210 0 1 {name=l69 lab=vdda}
 C {lab_pin.sym} 2020 270 0 1 {name=l70 lab=out}
 C {lab_pin.sym} 1980 240 0 0 {name=l71 lab=second}

@@ -69,18 +69,18 @@ C {lab_pin.sym} -20 600 0 0 {name=l1g lab=en}
 C {lab_pin.sym} 20 630 0 1 {name=l1s lab=hold}
 C {lab_pin.sym} 20 600 0 1 {name=l1b lab=vdda}
 T {resets the hold node at once when EN falls} 60 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M2 W=0.42 L=20}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M2 W=0.42 L=16}
 C {lab_pin.sym} 320 570 0 1 {name=l2t lab=hold}
 C {lab_pin.sym} 280 600 0 0 {name=l2g lab=en}
 C {lab_pin.sym} 320 630 0 1 {name=l2s lab=h1}
 C {lab_pin.sym} 320 600 0 1 {name=l2b lab=vssa}
-T {three long devices in series discharge the hold capacitor in about 1 us at tt} 360 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M3 W=0.42 L=20}
+T {three long devices in series discharge the hold capacitor in about 1 us at tt; L 16, since L 20 fails the ss model check} 360 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M3 W=0.42 L=16}
 C {lab_pin.sym} 320 670 0 1 {name=l3t lab=h1}
 C {lab_pin.sym} 280 700 0 0 {name=l3g lab=en}
 C {lab_pin.sym} 320 730 0 1 {name=l3s lab=h2}
 C {lab_pin.sym} 320 700 0 1 {name=l3b lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M4 W=0.42 L=20}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M4 W=0.42 L=16}
 C {lab_pin.sym} 320 770 0 1 {name=l4t lab=h2}
 C {lab_pin.sym} 280 800 0 0 {name=l4g lab=en}
 C {lab_pin.sym} 320 830 0 1 {name=l4s lab=vssa}

@@ -9,13 +9,13 @@ C {iopin.sym} -400 -280 0 0 {name=p1 lab=b}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=vdda}
 C {iopin.sym} -400 -220 0 0 {name=p4 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=1 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=1 L=0.25}
 C {lab_pin.sym} 20 -130 0 1 {name=l1t lab=vdda}
 C {lab_pin.sym} -20 -100 0 0 {name=l1g lab=a}
 C {lab_pin.sym} 20 -70 0 1 {name=l1s lab=y}
 C {lab_pin.sym} 20 -100 0 1 {name=l1b lab=vdda}
-T {parallel pull-up} 60 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -100 0 0 {name=M2 W=1 L=0.15}
+T {parallel pull-up, L 0.25 against leakage} 60 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -100 0 0 {name=M2 W=1 L=0.25}
 C {lab_pin.sym} 170 -130 0 1 {name=l2t lab=vdda}
 C {lab_pin.sym} 130 -100 0 0 {name=l2g lab=b}
 C {lab_pin.sym} 170 -70 0 1 {name=l2s lab=y}

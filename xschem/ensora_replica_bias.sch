@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l6 lab=vssa}
 C {lab_pin.sym} -20 120 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vssa}
 T {enable inverter} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 W=0.42 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} 420 30 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=enable_b}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 420 150 0 1 {name=l14 lab=vssa}
 C {lab_pin.sym} 380 120 0 0 {name=l15 lab=enable_b}
 C {lab_pin.sym} 420 120 0 1 {name=l16 lab=vssa}
 T {vbn to vssa in power-down} 460 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP3 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 20 430 0 1 {name=l18 lab=divider_top}
 C {lab_pin.sym} -20 400 0 0 {name=l19 lab=enable_b}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vdda}
-T {divider switch, W 4 to match the drop of MN3} 60 390 0 0 0.2 0.2 {}
+T {divider switch, W 4 to match the drop of MN3; L 0.5 keeps its leakage at fast and 85 C under 10 nA} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=R1 L=280 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l21 lab=divider_top}
 C {lab_pin.sym} 0 590 0 1 {name=l22 lab=vref}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 0 690 0 1 {name=l24 lab=vref}
 C {lab_pin.sym} 0 750 0 1 {name=l25 lab=divider_bottom}
 C {lab_pin.sym} -20 720 0 0 {name=l26 lab=vssa}
 T {matched to R1} 30 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l27 lab=divider_bottom}
 C {lab_pin.sym} 20 910 0 1 {name=l28 lab=vssa}
 C {lab_pin.sym} -20 880 0 0 {name=l29 lab=en}
@@ -60,12 +60,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 720 0 0 {name=C1 model=cap_mim_m3_1 W=12 L
 C {lab_pin.sym} 300 690 0 1 {name=l31 lab=vref}
 C {lab_pin.sym} 300 750 0 1 {name=l32 lab=vssa}
 T {about 0.3 pF: divider noise to kT/C, settles in 0.6 us} 330 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 720 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 690 0 1 {name=l33 lab=vref}
-C {lab_pin.sym} 520 750 0 1 {name=l34 lab=vssa}
-C {lab_pin.sym} 480 720 0 0 {name=l35 lab=enable_b}
-C {lab_pin.sym} 520 720 0 1 {name=l36 lab=vssa}
-T {vref to vssa in power-down} 560 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 720 0 0 {name=MP4 W=0.42 L=0.15}
+C {lab_pin.sym} 520 690 0 1 {name=l33 lab=vdda}
+C {lab_pin.sym} 520 750 0 1 {name=l34 lab=vref}
+C {lab_pin.sym} 480 720 0 0 {name=l35 lab=en}
+C {lab_pin.sym} 520 720 0 1 {name=l36 lab=vdda}
+T {vref to vdda in power-down, which turns the amplifier input pair off; to VSSA it would let MP12 feed the pair through vbp} 560 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 920 30 0 1 {name=l38 lab=replica_source}
@@ -159,3 +159,21 @@ C {lab_pin.sym} 2820 30 0 1 {name=l95 lab=vbp}
 C {lab_pin.sym} 2780 0 0 0 {name=l96 lab=en}
 C {lab_pin.sym} 2820 0 0 1 {name=l97 lab=vdda}
 T {vbp to vdda in power-down} 2860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MN12 W=0.42 L=0.15}
+C {lab_pin.sym} 2120 670 0 1 {name=lmn12d lab=amplifier_mirror}
+C {lab_pin.sym} 2080 700 0 0 {name=lmn12g lab=enable_b}
+C {lab_pin.sym} 2120 730 0 1 {name=lmn12s lab=vssa}
+C {lab_pin.sym} 2120 700 0 1 {name=lmn12b lab=vssa}
+T {mirror off in power-down; otherwise MP12 feeds the input pair backwards through vbp} 2160 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=MP13 W=0.42 L=0.15}
+C {lab_pin.sym} 2420 670 0 1 {name=lmp13s lab=vdda}
+C {lab_pin.sym} 2380 700 0 0 {name=lmp13g lab=en}
+C {lab_pin.sym} 2420 730 0 1 {name=lmp13d lab=amplifier_tail}
+C {lab_pin.sym} 2420 700 0 1 {name=lmp13b lab=vdda}
+T {tail and its well to vdda in power-down: with vbp at vdda and the tail floating, MP11's drain junction would conduct} 2460 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MP14 W=0.42 L=0.15}
+C {lab_pin.sym} 2420 870 0 1 {name=lmp14s lab=vdda}
+C {lab_pin.sym} 2380 900 0 0 {name=lmp14g lab=en}
+C {lab_pin.sym} 2420 930 0 1 {name=lmp14d lab=replica}
+C {lab_pin.sym} 2420 900 0 1 {name=lmp14b lab=vdda}
+T {replica output to vdda in power-down, so that both amplifier inputs are off} 2460 890 0 0 0.2 0.2 {}
