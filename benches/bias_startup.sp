@@ -1,6 +1,6 @@
 replica bias start-up from en, loaded by two comparators
 
-xbias en vbp vbn vref vdda 0 ensora_replica_bias
+xbias en vbp vbp vbn vref vdda 0 ensora_replica_bias
 xcharging charging out_charging vbp vbn en vdda 0 ensora_comparator
 xsharing sharing out_sharing vbp vbn en vdda 0 ensora_comparator
 

@@ -5,7 +5,7 @@ comparator on a falling threshold crossing at -1.1 V/us
 .param tcross={tstack + tau*ln(0.93/0.5)}
 .param tback={tcross + 30n}
 
-xbias en vbp vbn vref vdda 0 ensora_replica_bias
+xbias en vbp vbp vbn vref vdda 0 ensora_replica_bias
 xcomparator in out vbp vbn en vcomparator 0 ensora_comparator
 
 vdda vdda 0 {vdd}

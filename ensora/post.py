@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,9 @@ from . import measure, waveform
 
 REFERENCE_HZ = 32e6
 BOLTZMANN = 1.380649e-23
+# Typical values: the series pair of 12 and 10 MIM units of 1.07 pF, and the bench sensor's capacitance.
+SERIES_PAIR_FARADS = 12 * 10 / 22 * 1.07e-12
+SENSOR_FARADS = 2e-12
 
 
 def folder():
@@ -132,16 +136,50 @@ def powerdown():
 
 
 def headroom():
-    data = waveform.read(folder() / "headroom.dat")
-    volts = supply()
-    worst, where = measure.excursion(data, volts)
+    """Every node voltage, written by wrdata allv under bare node names."""
+    data = waveform.read(folder() / "headroom.dat", ["en", "osc"])
+    nodes = {f"v({name})": values for name, values in data.items() if name != "time" and not name.startswith("sequencer") and name != "supply"}
+    worst, where = measure.excursion(nodes, supply())
     print(f"excursion_v = {worst:.6g}")
-    print(f"excursion_node = {list(data).index(where)}")
-    sys.stderr.write(f"largest excursion at {where}\n")
+    print(f"nodes_checked = {len(nodes)}")
+    print(f"largest excursion at {where}", file=sys.stderr)
+
+
+def printed(name):
+    """A figure that the deck printed into its own log as 'name = number'."""
+    log = folder() / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such file")
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise measure.MeasureError(f"{log}: no line '{name} = number'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+
+
+def jitter():
+    """Threshold noise: the comparator's .noise figure, with kT/C of the sensor node and of the sampled boost pair."""
+    period, data, chosen = steady_period("jitter.dat")
+    data = waveform.read(folder() / "jitter.dat", ["v(xcore.ta)", "v(xcore.vref)"])
+    time = data["time"]
+    threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
+    inside = (time > chosen[0]) & (time < chosen[-1])
+    slope = measure.worst(measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9))
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    node_capacitance = SERIES_PAIR_FARADS + SENSOR_FARADS
+    thermal = np.sqrt(2 * BOLTZMANN * kelvin / node_capacitance)
+    comparator = printed("comparator_noise_mv") * 1e-3
+    total = np.hypot(comparator, thermal)
+    print(f"threshold_slope_v_per_us = {slope * 1e-6:.6g}")
+    print(f"comparator_noise_mv = {comparator * 1e3:.6g}")
+    print(f"total_noise_mv = {total * 1e3:.6g}")
+    print(f"period_jitter_pct = {measure.period_jitter_pct(total, slope, period):.6g}")
 
 
 BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "supply": supply_sweep, "drift": drift,
-           "active": active, "powerdown": powerdown, "headroom": headroom}
+           "active": active, "powerdown": powerdown, "headroom": headroom, "jitter": jitter}
 
 
 def main():

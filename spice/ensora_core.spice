@@ -1,9 +1,11 @@
 * Ensora oscillator core
 .subckt ensora_core sns en osc vdda vssa
 xenable en rst wk pre en_bias vdda vssa ensora_enable
-xbias en_bias vbp vbn vref vdda vssa ensora_replica_bias
-xcomparator_a ta ca vbp vbn en_bias vdda vssa ensora_comparator
-xcomparator_b tb cb vbp vbn en_bias vdda vssa ensora_comparator
+xbias en_bias vbp vbp vbn vref vdda vssa ensora_replica_bias
+* Each comparator runs only while its own half stacks: its foot switches and output enable follow the
+* STACK phase, which also gates its output into the latch. This halves the comparator current.
+xcomparator_a ta ca vbp stk_a stk_a vdda vssa ensora_comparator
+xcomparator_b tb cb vbp stk_b stk_b vdda vssa ensora_comparator
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b vdda vssa ensora_phase
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b

@@ -72,25 +72,15 @@ T {resets the hold node at once when EN falls} 60 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M2 W=0.42 L=16}
 C {lab_pin.sym} 320 570 0 1 {name=l2t lab=hold}
 C {lab_pin.sym} 280 600 0 0 {name=l2g lab=en}
-C {lab_pin.sym} 320 630 0 1 {name=l2s lab=h1}
+C {lab_pin.sym} 320 630 0 1 {name=l2s lab=vssa}
 C {lab_pin.sym} 320 600 0 1 {name=l2b lab=vssa}
-T {three long devices in series discharge the hold capacitor in about 1 us at tt; L 16, since L 20 fails the ss model check} 360 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M3 W=0.42 L=16}
-C {lab_pin.sym} 320 670 0 1 {name=l3t lab=h1}
-C {lab_pin.sym} 280 700 0 0 {name=l3g lab=en}
-C {lab_pin.sym} 320 730 0 1 {name=l3s lab=h2}
-C {lab_pin.sym} 320 700 0 1 {name=l3b lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M4 W=0.42 L=16}
-C {lab_pin.sym} 320 770 0 1 {name=l4t lab=h2}
-C {lab_pin.sym} 280 800 0 0 {name=l4g lab=en}
-C {lab_pin.sym} 320 830 0 1 {name=l4s lab=vssa}
-C {lab_pin.sym} 320 800 0 1 {name=l4b lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M6 W=10 L=10}
+T {one long device discharges the hold capacitor in about 1 us at tt; L 16, since L 20 fails the ss model check, and a series stack would leave floating nodes in power-down} 360 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M6 W=20 L=16}
 C {lab_pin.sym} 620 570 0 1 {name=l6t lab=vssa}
 C {lab_pin.sym} 580 600 0 0 {name=l6g lab=hold}
 C {lab_pin.sym} 620 630 0 1 {name=l6s lab=vssa}
 C {lab_pin.sym} 620 600 0 1 {name=l6b lab=vssa}
-T {gate capacitance as the hold capacitor, about 0.9 pF} 660 590 0 0 0.15 0.15 {}
+T {gate capacitance as the hold capacitor, about 2.9 pF} 660 590 0 0 0.15 0.15 {}
 C {ensora_lag.sym} 900 600 0 0 {name=xh1}
 C {lab_pin.sym} 840 600 0 0 {name=lxh1a lab=hold}
 C {lab_pin.sym} 960 600 0 1 {name=lxh1y lab=hl}

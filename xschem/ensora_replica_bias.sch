@@ -6,10 +6,11 @@ S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=en}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vbp}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=vbn}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=vref}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=vssa}
+C {iopin.sym} -400 -260 0 0 {name=p3 lab=vbp_drive}
+C {iopin.sym} -400 -240 0 0 {name=p4 lab=vbn}
+C {iopin.sym} -400 -220 0 0 {name=p5 lab=vref}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -400 -180 0 0 {name=p7 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=enable_b}
@@ -40,12 +41,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l18 lab=divider_top}
 C {lab_pin.sym} -20 400 0 0 {name=l19 lab=enable_b}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vdda}
 T {divider switch, W 4 to match the drop of MN3; L 0.5 keeps its leakage at fast and 85 C under 10 nA} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=R1 L=280 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=R1 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l21 lab=divider_top}
 C {lab_pin.sym} 0 590 0 1 {name=l22 lab=vref}
 C {lab_pin.sym} -20 560 0 0 {name=l23 lab=vssa}
-T {res_high_po 0.35 um, about 0.9 MOhm} 30 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R2 L=280 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {res_high_po 0.35 um, about 0.5 MOhm each: about 1.7 uA in the divider at tt} 30 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R2 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 690 0 1 {name=l24 lab=vref}
 C {lab_pin.sym} 0 750 0 1 {name=l25 lab=divider_bottom}
 C {lab_pin.sym} -20 720 0 0 {name=l26 lab=vssa}
@@ -78,7 +79,7 @@ C {lab_pin.sym} 920 150 0 1 {name=l42 lab=replica}
 C {lab_pin.sym} 880 120 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 920 120 0 1 {name=l44 lab=vdda}
 T {replica of the comparator unit} 960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l45 lab=replica}
 C {lab_pin.sym} 920 270 0 1 {name=l46 lab=replica_foot}
 C {lab_pin.sym} 880 240 0 0 {name=l47 lab=vref}
@@ -97,17 +98,11 @@ C {lab_pin.sym} 1380 0 0 0 {name=l55 lab=amplifier_bias}
 C {lab_pin.sym} 1420 0 0 1 {name=l56 lab=vdda}
 T {bias mirror, long for matching} 1460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MN7 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 210 0 1 {name=l57 lab=amplifier_bias}
-C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=bias_stack}
+C {lab_pin.sym} 1420 210 0 1 {name=l57 lab=bias_stack}
+C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=vssa}
 C {lab_pin.sym} 1380 240 0 0 {name=l59 lab=en}
 C {lab_pin.sym} 1420 240 0 1 {name=l60 lab=vssa}
-T {two long channels in series set about 0.5 uA and are the enable} 1460 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN8 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 330 0 1 {name=l61 lab=bias_stack}
-C {lab_pin.sym} 1420 390 0 1 {name=l62 lab=vssa}
-C {lab_pin.sym} 1380 360 0 0 {name=l63 lab=en}
-C {lab_pin.sym} 1420 360 0 1 {name=l64 lab=vssa}
-T {L 16, since L 20 fails the ss model check} 1460 350 0 0 0.2 0.2 {}
+T {lower of two 16 um devices, and the enable; the upper one is always on, so the node between them follows amplifier_bias in power-down instead of floating. About 1.2 uA; power-down} 1460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -240 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1420 -210 0 1 {name=l66 lab=amplifier_bias}
@@ -128,7 +123,7 @@ C {lab_pin.sym} 1820 200 0 1 {name=l76 lab=amplifier_tail}
 T {input pair, large for flicker noise} 1860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=MP11 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l77 lab=amplifier_tail}
-C {lab_pin.sym} 2120 230 0 1 {name=l78 lab=vbp}
+C {lab_pin.sym} 2120 230 0 1 {name=l78 lab=vbp_drive}
 C {lab_pin.sym} 2080 200 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 2120 200 0 1 {name=l80 lab=amplifier_tail}
 T {input pair, large for flicker noise} 2160 190 0 0 0.2 0.2 {}
@@ -139,20 +134,20 @@ C {lab_pin.sym} 1780 400 0 0 {name=l83 lab=amplifier_mirror}
 C {lab_pin.sym} 1820 400 0 1 {name=l84 lab=vssa}
 T {mirror load} 1860 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MN11 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l85 lab=vbp}
+C {lab_pin.sym} 2120 370 0 1 {name=l85 lab=vbp_drive}
 C {lab_pin.sym} 2120 430 0 1 {name=l86 lab=vssa}
 C {lab_pin.sym} 2080 400 0 0 {name=l87 lab=amplifier_mirror}
 C {lab_pin.sym} 2120 400 0 1 {name=l88 lab=vssa}
 T {mirror load} 2160 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 200 0 0 {name=R3 L=31 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 200 0 0 {name=R3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 170 0 1 {name=l89 lab=vbp}
 C {lab_pin.sym} 2500 230 0 1 {name=l90 lab=compensation}
 C {lab_pin.sym} 2480 200 0 0 {name=l91 lab=vssa}
-T {nulling resistor above 1/gm of the replica source} 2530 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 400 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {nulling resistor, about 90 kOhm, above 1/gm of the replica source at slow too} 2530 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 400 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 370 0 1 {name=l92 lab=compensation}
 C {lab_pin.sym} 2500 430 0 1 {name=l93 lab=replica}
-T {Miller capacitor across the replica stage, about 0.3 pF} 2530 390 0 0 0.2 0.2 {}
+T {Miller capacitor across the replica stage, about 1 pF: 0.3 pF left the loop unstable at slow} 2530 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l94 lab=vdda}
 C {lab_pin.sym} 2820 30 0 1 {name=l95 lab=vbp}
@@ -177,3 +172,15 @@ C {lab_pin.sym} 2380 900 0 0 {name=lmp14g lab=en}
 C {lab_pin.sym} 2420 930 0 1 {name=lmp14d lab=replica}
 C {lab_pin.sym} 2420 900 0 1 {name=lmp14b lab=vdda}
 T {replica output to vdda in power-down, so that both amplifier inputs are off} 2460 890 0 0 0.2 0.2 {}
+T {The amplifier drives vbp_drive, which the core ties to vbp. The port lets a bench break the loop at the amplifier output, where both the main loop and the Miller path pass.} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MP15 W=8 L=8}
+C {lab_pin.sym} 1420 -430 0 1 {name=lmp15s lab=vdda}
+C {lab_pin.sym} 1380 -400 0 0 {name=lmp15g lab=amplifier_bias}
+C {lab_pin.sym} 1420 -370 0 1 {name=lmp15d lab=vdda}
+C {lab_pin.sym} 1420 -400 0 1 {name=lmp15b lab=vdda}
+T {about 0.5 pF from the bias gate to vdda: the 16 um enable device's channel charge kicked this node 0.6 V above vdda when EN rose} 1460 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN8 W=0.42 L=16}
+C {lab_pin.sym} 1420 90 0 1 {name=lmn8d lab=amplifier_bias}
+C {lab_pin.sym} 1380 120 0 0 {name=lmn8g lab=vdda}
+C {lab_pin.sym} 1420 150 0 1 {name=lmn8s lab=bias_stack}
+C {lab_pin.sym} 1420 120 0 1 {name=lmn8b lab=vssa}

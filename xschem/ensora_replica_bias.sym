@@ -7,24 +7,27 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 140 -80 140 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=inout}
 L 4 -100 0 -80 0 {}
 T {en} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbp dir=inout}
 L 4 -100 20 -80 20 {}
 T {vbp} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbp_drive dir=inout}
 L 4 -100 40 -80 40 {}
-T {vbn} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vref dir=inout}
+T {vbp_drive} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vbn dir=inout}
 L 4 -100 60 -80 60 {}
-T {vref} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vdda dir=inout}
+T {vbn} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vref dir=inout}
 L 4 -100 80 -80 80 {}
-T {vdda} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vssa dir=inout}
+T {vref} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vdda dir=inout}
 L 4 -100 100 -80 100 {}
-T {vssa} -75 94 0 0 0.2 0.2 {}
+T {vdda} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vssa dir=inout}
+L 4 -100 120 -80 120 {}
+T {vssa} -75 114 0 0 0.2 0.2 {}
 T {@symname} -40 -36 0 0 0.25 0.25 {}
-T {@name} -40 144 0 0 0.25 0.25 {}
+T {@name} -40 164 0 0 0.25 0.25 {}

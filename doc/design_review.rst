@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, and again for three
+cases raised later. Each row gives the failing case that was shown, its severity, what was done, and
+the bench or run that covers it. Rows marked open are also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Two capacitors charged to VDD and stacked in series span 2 VDD (3.96 V at 1.98 V), far outside
+       the 0.3 V headroom, and forward-bias the PMOS drains on that node.
+     - high
+     - Recharge, share and restack cycle: after SHARE both capacitors hold (1 - x) VDD, so the restacked
+       peak is 2 (1 - x) VDD = 1.09 VDD with C1:C2 = 12:10.
+     - headroom bench at every corner (every node saved).
+   * - F1. Leaving reset straight into "A stacks" leaves half B uncharged, so comparator B is asserted
+       during A's first half and set and reset overlap.
+     - high
+     - Both halves run one CHARGE and SHARE from a wake pulse while the latch is held; each comparator
+       output is gated by its own STACK phase before the latch.
+     - wake bench: ``first_halves_alternate`` (halves after release alternate A, B, A, B) and
+       ``set_reset_overlap_ns``; headroom bench through wake.
+   * - F2. At ss, 1.62 V and -20 C a slow loop delay moves with supply and temperature and breaks the
+       supply and drift rows.
+     - high
+     - lvt input devices in the comparator and replica. The comparator delay is still about 10 to 14 ns
+       and moves 3.8 ns per crossing from 1.62 to 1.98 V at tt, so the supply row is not met yet.
+     - supply bench at every process corner, drift bench; the comparator block bench
+       (``benches/comparator.sp``) run by hand at 1.62 and 1.98 V. Open.
+   * - F3. A constant-delay model misses the sensor node's memory, by about 1.4% at 50 kOhm at slow.
+     - medium
+     - The model is not built yet; its description carries Vsns from half to half.
+     - model row, pending.
+   * - F4. The unit capacitor count was stated two ways (22 or 11 units per half).
+     - medium
+     - 12 + 10 units of 23 x 23 um (1.07 pF typical) per half, stated once in the boost schematic.
+     - frequency rows; LVS once the boost network is drawn.
+   * - F5. A shorted sensor keeps the loop running at loop-delay speed, so no timeout fires; window 15 at
+       200 kOhm overflows the code.
+     - medium
+     - Fault on a period shorter than 8 reference cycles and on 512 cycles without an edge; window
+       clamped to 10.
+     - controller bench cases (R = 0, 10 kOhm, open, window 10 at 2.3 us, window 15) in the pytest suite.
+   * - F6. EN falling in CHARGE or SHARE grounds the top plates while C1's bottom current returns through
+       its switch, taking that plate below VSSA.
+     - medium
+     - Power-down enters through the normal sequence: a CHARGE pulse in progress ends, SHARE follows with
+       C1's bottom held at VSSA, and only then does the preset clear C2's top. The SHARE gate is kept small
+       (about 2 kOhm) so that the sharing current cannot lift C1's bottom switch.
+     - headroom bench with EN falling 10 ns (CHARGE), 250 ns (SHARE) and 400 ns (STACK) after an
+       oscillator edge.
+   * - F7. Corner and mismatch runs at 3 min of CPU each would take CI past its time.
+     - medium
+     - Conversion window of N = 4, 1 ns output step, benches of 3 to 20 us.
+     - each bench's time in the CI log.
+   * - Restart case 1. A conversion ends and START is already high, so EN could rise again one reference
+       cycle later, during the CHARGE pulse or the preset, and join VDDA to VSSA through the switches.
+     - medium
+     - The controller keeps EN low, with busy set, for 64 reference cycles (2 us) after every conversion;
+       the analog power-down sequence takes about 0.3 us.
+     - controller bench restart case; headroom bench restarts 2 us after each EN fall.
+   * - Jitter case 2. A comparator-only .noise leaves out the replica bias and divider, whose noise reaches
+       the threshold.
+     - medium
+     - The jitter bench runs .noise on a comparator with its own transistor replica bias and divider, and
+       adds kT/C of the sensor node and of the sampled boost pair.
+     - jitter bench. Open: the figure is above the row.
+   * - Model case 3. Independent jitter per crossing overstates the resolution of long windows, because
+       flicker and slow bias noise shift the threshold for a whole window.
+     - medium
+     - Not built yet: the model must draw its threshold noise from the .noise spectrum, with the part below
+       the window rate shared between crossings.
+     - model, pending.
