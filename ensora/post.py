@@ -166,7 +166,12 @@ def jitter():
     time = data["time"]
     threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
     inside = (time > chosen[0]) & (time < chosen[-1])
-    slope = measure.worst(measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9))
+    # Switching at the end of a half can bring the T node back across the threshold in a few ns, so the
+    # crossings need 50 mV of hysteresis, and the shallowest of the slow crossings is taken.
+    found = measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9, hysteresis=0.05)
+    if len(found) == 0:
+        raise measure.MeasureError("the T node never crosses the threshold while running")
+    slope = found[np.argmin(np.abs(found))]
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     node_capacitance = SERIES_PAIR_FARADS + SENSOR_FARADS
     thermal = np.sqrt(2 * BOLTZMANN * kelvin / node_capacitance)

@@ -24,8 +24,9 @@ module ensora_ctrl (
     localparam int EDGE_TIMEOUT = 512;
     localparam int MAX_WINDOW   = 10;
 
-    // After EN falls the core lets a 40 ns CHARGE pulse finish, shorts and grounds its
-    // capacitors and lets its bias fall, so we hold EN low for 64 cycles (2 us) before a restart.
+    // After EN falls the core lets a 40 ns CHARGE pulse finish, shares and then grounds its
+    // capacitors and lets its bias fall, about 0.3 us in all, so we hold EN low for 64 cycles
+    // (2 us) before a restart.
     localparam int MIN_EN_LOW = 64;
 
     typedef enum logic [1:0] {

@@ -11,18 +11,18 @@ C {iopin.sym} -400 -240 0 0 {name=p4 lab=vbn}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=en}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=source_A}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {starving source, W 1 L 1: long enough for output resistance, set by the loop} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MPA2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starving source, W 2 L 1: long enough for output resistance, wide enough to stay saturated at slow; set by the loop} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MPA2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l5 lab=source_A}
 C {lab_pin.sym} 20 150 0 1 {name=l6 lab=first}
 C {lab_pin.sym} -20 120 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vdda}
-T {pfet_01v8_lvt at the smallest bin: switch and cascode (first stage, input)} 60 110 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, input)} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MNA2 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l9 lab=first}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=foot_A}
@@ -35,18 +35,18 @@ C {lab_pin.sym} 20 390 0 1 {name=l14 lab=vssa}
 C {lab_pin.sym} -20 360 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 20 360 0 1 {name=l16 lab=vssa}
 T {foot switch, on from vbn} 60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 520 30 0 1 {name=l18 lab=source_B}
 C {lab_pin.sym} 480 0 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 520 0 0 1 {name=l20 lab=vdda}
-T {starving source, W 1 L 1: long enough for output resistance, set by the loop} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MPB2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starving source, W 2 L 1: long enough for output resistance, wide enough to stay saturated at slow; set by the loop} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MPB2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 90 0 1 {name=l21 lab=source_B}
 C {lab_pin.sym} 520 150 0 1 {name=l22 lab=first}
 C {lab_pin.sym} 480 120 0 0 {name=l23 lab=in}
 C {lab_pin.sym} 520 120 0 1 {name=l24 lab=vdda}
-T {pfet_01v8_lvt at the smallest bin: switch and cascode (first stage, input)} 560 110 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, input)} 560 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 240 0 0 {name=MNB2 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 210 0 1 {name=l25 lab=first}
 C {lab_pin.sym} 520 270 0 1 {name=l26 lab=foot_B}
@@ -59,18 +59,18 @@ C {lab_pin.sym} 520 390 0 1 {name=l30 lab=vssa}
 C {lab_pin.sym} 480 360 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 520 360 0 1 {name=l32 lab=vssa}
 T {foot switch, on from vbn} 560 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPC1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPC1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 1020 30 0 1 {name=l34 lab=source_C}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 1020 0 0 1 {name=l36 lab=vdda}
-T {starving source, W 1 L 1: long enough for output resistance, set by the loop} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 120 0 0 {name=MPC2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starving source, W 2 L 1: long enough for output resistance, wide enough to stay saturated at slow; set by the loop} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 120 0 0 {name=MPC2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 90 0 1 {name=l37 lab=source_C}
 C {lab_pin.sym} 1020 150 0 1 {name=l38 lab=first}
 C {lab_pin.sym} 980 120 0 0 {name=l39 lab=first}
 C {lab_pin.sym} 1020 120 0 1 {name=l40 lab=vdda}
-T {pfet_01v8_lvt at the smallest bin: switch and cascode (first stage, diode-connected load, gain about two)} 1060 110 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, diode-connected load, gain about two)} 1060 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 240 0 0 {name=MNC2 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 1 {name=l41 lab=first}
 C {lab_pin.sym} 1020 270 0 1 {name=l42 lab=foot_C}
@@ -83,18 +83,18 @@ C {lab_pin.sym} 1020 390 0 1 {name=l46 lab=vssa}
 C {lab_pin.sym} 980 360 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 1020 360 0 1 {name=l48 lab=vssa}
 T {foot switch, on from vbn} 1060 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPD1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPD1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 1520 30 0 1 {name=l50 lab=source_D}
 C {lab_pin.sym} 1480 0 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 1520 0 0 1 {name=l52 lab=vdda}
-T {starving source, W 1 L 1: long enough for output resistance, set by the loop} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 120 0 0 {name=MPD2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starving source, W 2 L 1: long enough for output resistance, wide enough to stay saturated at slow; set by the loop} 1560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 120 0 0 {name=MPD2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 90 0 1 {name=l53 lab=source_D}
 C {lab_pin.sym} 1520 150 0 1 {name=l54 lab=second}
 C {lab_pin.sym} 1480 120 0 0 {name=l55 lab=first}
 C {lab_pin.sym} 1520 120 0 1 {name=l56 lab=vdda}
-T {pfet_01v8_lvt at the smallest bin: switch and cascode (second stage, same trip point)} 1560 110 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (second stage, same trip point)} 1560 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 240 0 0 {name=MND2 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 210 0 1 {name=l57 lab=second}
 C {lab_pin.sym} 1520 270 0 1 {name=l58 lab=foot_D}

@@ -67,13 +67,13 @@ C {lab_pin.sym} 520 750 0 1 {name=l34 lab=vref}
 C {lab_pin.sym} 480 720 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 520 720 0 1 {name=l36 lab=vdda}
 T {vref to vdda in power-down, which turns the amplifier input pair off; to VSSA it would let MP12 feed the pair through vbp} 560 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP5 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 920 30 0 1 {name=l38 lab=replica_source}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 920 0 0 1 {name=l40 lab=vdda}
 T {replica of the comparator unit} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 120 0 0 {name=MP6 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 120 0 0 {name=MP6 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l41 lab=replica_source}
 C {lab_pin.sym} 920 150 0 1 {name=l42 lab=replica}
 C {lab_pin.sym} 880 120 0 0 {name=l43 lab=vref}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 1420 0 0 1 {name=l56 lab=vdda}
 T {bias mirror, long for matching} 1460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MN7 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l57 lab=bias_stack}
-C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=vssa}
-C {lab_pin.sym} 1380 240 0 0 {name=l59 lab=en}
+C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=bias_foot}
+C {lab_pin.sym} 1380 240 0 0 {name=l59 lab=vdda}
 C {lab_pin.sym} 1420 240 0 1 {name=l60 lab=vssa}
-T {lower of two 16 um devices, and the enable; the upper one is always on, so the node between them follows amplifier_bias in power-down instead of floating. About 1.2 uA; power-down} 1460 230 0 0 0.2 0.2 {}
+T {two 16 um devices in series, always on, set about 1.2 uA; the enable is a short switch below them, because a long switch kicked the node above it tens of volts in simulation when EN rose} 1460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -240 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1420 -210 0 1 {name=l66 lab=amplifier_bias}
@@ -143,7 +143,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2500 200 0 0 {name=R3 L=100 model=res_high
 C {lab_pin.sym} 2500 170 0 1 {name=l89 lab=vbp}
 C {lab_pin.sym} 2500 230 0 1 {name=l90 lab=compensation}
 C {lab_pin.sym} 2480 200 0 0 {name=l91 lab=vssa}
-T {nulling resistor, about 90 kOhm, above 1/gm of the replica source at slow too} 2530 190 0 0 0.2 0.2 {}
+T {nulling resistor, about 145 kOhm: its zero holds the phase margin near 60 degrees at slow, where the replica source has the least transconductance} 2530 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 400 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 370 0 1 {name=l92 lab=compensation}
 C {lab_pin.sym} 2500 430 0 1 {name=l93 lab=replica}
@@ -179,8 +179,13 @@ C {lab_pin.sym} 1380 -400 0 0 {name=lmp15g lab=amplifier_bias}
 C {lab_pin.sym} 1420 -370 0 1 {name=lmp15d lab=vdda}
 C {lab_pin.sym} 1420 -400 0 1 {name=lmp15b lab=vdda}
 T {about 0.5 pF from the bias gate to vdda: the 16 um enable device's channel charge kicked this node 0.6 V above vdda when EN rose} 1460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN8 W=0.42 L=16}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN8 W=0.42 L=0.15}
 C {lab_pin.sym} 1420 90 0 1 {name=lmn8d lab=amplifier_bias}
 C {lab_pin.sym} 1380 120 0 0 {name=lmn8g lab=vdda}
 C {lab_pin.sym} 1420 150 0 1 {name=lmn8s lab=bias_stack}
 C {lab_pin.sym} 1420 120 0 1 {name=lmn8b lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN9 W=0.42 L=0.15}
+C {lab_pin.sym} 1420 330 0 1 {name=lmn9d lab=bias_foot}
+C {lab_pin.sym} 1380 360 0 0 {name=lmn9g lab=en}
+C {lab_pin.sym} 1420 390 0 1 {name=lmn9s lab=vssa}
+C {lab_pin.sym} 1420 360 0 1 {name=lmn9b lab=vssa}
