@@ -39,14 +39,15 @@ dc vnoise_input $&low $&high 0.001
 meas dc trip when v(noise_out)=$halfsupply
 alter vnoise_input dc = $&trip
 
-* gain to the first-stage output, where the chain is still linear
+* Noise at the second stage's output, where the comparator decides, over the gain to it at 1 kHz.
+* The second stage band-limits the first stage's noise, as it does for the slow ramp at the crossing.
 ac dec 10 1k 10g
-meas ac first_stage_gain find vm(xnoise_comparator.first) at=1k
-set gain = "$&first_stage_gain"
-noise v(xnoise_comparator.first) vnoise_input dec 20 1k 100g
-let first_stage_gain = $gain
-let comparator_noise_mv = onoise_total/first_stage_gain*1000
-echo "comparator_noise_mv: integrated output noise of the first stage, 1 kHz to 100 GHz, over its gain at 1 kHz; an estimate from .noise"
+meas ac decision_gain find vm(xnoise_comparator.second) at=1k
+set gain = "$&decision_gain"
+noise v(xnoise_comparator.second) vnoise_input dec 20 1k 100g
+let decision_gain = $gain
+let comparator_noise_mv = onoise_total/decision_gain*1000
+echo "comparator_noise_mv: integrated noise at the second stage output, 1 kHz to 100 GHz, over its gain at 1 kHz; an estimate from .noise"
 print comparator_noise_mv
 .endc
 .end

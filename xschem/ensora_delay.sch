@@ -26,13 +26,13 @@ C {lab_pin.sym} 180 100 0 0 {name=l3g lab=slow}
 C {lab_pin.sym} 220 130 0 1 {name=l3s lab=vssa}
 C {lab_pin.sym} 220 100 0 1 {name=l3b lab=vssa}
 T {gate capacitance as the delay load, about 0.15 pF} 260 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M4 W=0.42 L=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M4 W=0.42 L=0.5}
 C {lab_pin.sym} 420 -130 0 1 {name=l4t lab=vdda}
 C {lab_pin.sym} 380 -100 0 0 {name=l4g lab=slow}
 C {lab_pin.sym} 420 -70 0 1 {name=l4s lab=y}
 C {lab_pin.sym} 420 -100 0 1 {name=l4b lab=vdda}
-T {long channel limits crowbar current on the slow edge} 460 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 W=0.42 L=1}
+T {L 0.5 limits crowbar current on the slow edge and still holds the output against the gates it drives} 460 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 W=0.42 L=0.5}
 C {lab_pin.sym} 420 70 0 1 {name=l5t lab=y}
 C {lab_pin.sym} 380 100 0 0 {name=l5g lab=slow}
 C {lab_pin.sym} 420 130 0 1 {name=l5s lab=vssa}

@@ -13,18 +13,18 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1t lab=vdda}
 C {lab_pin.sym} -20 -100 0 0 {name=l1g lab=a}
 C {lab_pin.sym} 20 -70 0 1 {name=l1s lab=mid}
 C {lab_pin.sym} 20 -100 0 1 {name=l1b lab=vdda}
-T {long channel: about 0.25 ns a stage, the break-before-make gap} 60 -110 0 0 0.15 0.15 {}
+T {long channel in the first stage sets the break-before-make gap; the output stage is short so that the gates it drives cannot kick its output past the rails} 60 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=0.42 L=0.5}
 C {lab_pin.sym} 20 70 0 1 {name=l2t lab=mid}
 C {lab_pin.sym} -20 100 0 0 {name=l2g lab=a}
 C {lab_pin.sym} 20 130 0 1 {name=l2s lab=vssa}
 C {lab_pin.sym} 20 100 0 1 {name=l2b lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=0.84 L=0.5}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=0.84 L=0.25}
 C {lab_pin.sym} 320 -130 0 1 {name=l3t lab=vdda}
 C {lab_pin.sym} 280 -100 0 0 {name=l3g lab=mid}
 C {lab_pin.sym} 320 -70 0 1 {name=l3s lab=y}
 C {lab_pin.sym} 320 -100 0 1 {name=l3b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 W=0.42 L=0.5}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 W=0.42 L=0.15}
 C {lab_pin.sym} 320 70 0 1 {name=l4t lab=y}
 C {lab_pin.sym} 280 100 0 0 {name=l4g lab=mid}
 C {lab_pin.sym} 320 130 0 1 {name=l4s lab=vssa}

@@ -31,3 +31,9 @@ C {lab_pin.sym} 170 70 0 1 {name=l4t lab=y}
 C {lab_pin.sym} 130 100 0 0 {name=l4g lab=b}
 C {lab_pin.sym} 170 130 0 1 {name=l4s lab=vssa}
 C {lab_pin.sym} 170 100 0 1 {name=l4b lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5 W=1 L=1}
+C {lab_pin.sym} 320 -180 0 1 {name=l5t lab=vdda}
+C {lab_pin.sym} 280 -150 0 0 {name=l5g lab=mid}
+C {lab_pin.sym} 320 -120 0 1 {name=l5s lab=vdda}
+C {lab_pin.sym} 320 -150 0 1 {name=l5b lab=vdda}
+T {about 9 fF on the stack node: the upper PMOS's channel charge lifted it 0.33 V above VDDA at turn-off} 360 -160 0 0 0.15 0.15 {}

@@ -79,7 +79,7 @@ C {lab_pin.sym} 920 150 0 1 {name=l42 lab=replica}
 C {lab_pin.sym} 880 120 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 920 120 0 1 {name=l44 lab=vdda}
 T {replica of the comparator unit} 960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l45 lab=replica}
 C {lab_pin.sym} 920 270 0 1 {name=l46 lab=replica_foot}
 C {lab_pin.sym} 880 240 0 0 {name=l47 lab=vref}
@@ -97,12 +97,6 @@ C {lab_pin.sym} 1420 30 0 1 {name=l54 lab=amplifier_bias}
 C {lab_pin.sym} 1380 0 0 0 {name=l55 lab=amplifier_bias}
 C {lab_pin.sym} 1420 0 0 1 {name=l56 lab=vdda}
 T {bias mirror, long for matching} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MN7 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 210 0 1 {name=l57 lab=bias_stack}
-C {lab_pin.sym} 1420 270 0 1 {name=l58 lab=bias_foot}
-C {lab_pin.sym} 1380 240 0 0 {name=l59 lab=vdda}
-C {lab_pin.sym} 1420 240 0 1 {name=l60 lab=vssa}
-T {two 16 um devices in series, always on, set about 1.2 uA; the enable is a short switch below them, because a long switch kicked the node above it tens of volts in simulation when EN rose} 1460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -240 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1420 -210 0 1 {name=l66 lab=amplifier_bias}
@@ -144,16 +138,16 @@ C {lab_pin.sym} 2500 170 0 1 {name=l89 lab=vbp}
 C {lab_pin.sym} 2500 230 0 1 {name=l90 lab=compensation}
 C {lab_pin.sym} 2480 200 0 0 {name=l91 lab=vssa}
 T {nulling resistor, about 145 kOhm: its zero holds the phase margin near 60 degrees at slow, where the replica source has the least transconductance} 2530 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 400 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 400 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 370 0 1 {name=l92 lab=compensation}
 C {lab_pin.sym} 2500 430 0 1 {name=l93 lab=replica}
-T {Miller capacitor across the replica stage, about 1 pF: 0.3 pF left the loop unstable at slow} 2530 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Miller capacitor across the replica stage, about 0.6 pF} 2530 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP12 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l94 lab=vdda}
 C {lab_pin.sym} 2820 30 0 1 {name=l95 lab=vbp}
 C {lab_pin.sym} 2780 0 0 0 {name=l96 lab=en}
 C {lab_pin.sym} 2820 0 0 1 {name=l97 lab=vdda}
-T {vbp to vdda in power-down} 2860 -10 0 0 0.2 0.2 {}
+T {vbp to vdda in power-down, slowly (L 4): a fast edge dumps the starving PMOS channel charge into the comparator units and lifts their inner nodes 0.4 V above VDDA at slow} 2860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MN12 W=0.42 L=0.15}
 C {lab_pin.sym} 2120 670 0 1 {name=lmn12d lab=amplifier_mirror}
 C {lab_pin.sym} 2080 700 0 0 {name=lmn12g lab=enable_b}
@@ -179,13 +173,20 @@ C {lab_pin.sym} 1380 -400 0 0 {name=lmp15g lab=amplifier_bias}
 C {lab_pin.sym} 1420 -370 0 1 {name=lmp15d lab=vdda}
 C {lab_pin.sym} 1420 -400 0 1 {name=lmp15b lab=vdda}
 T {about 0.5 pF from the bias gate to vdda: the 16 um enable device's channel charge kicked this node 0.6 V above vdda when EN rose} 1460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MN8 W=0.42 L=0.15}
-C {lab_pin.sym} 1420 90 0 1 {name=lmn8d lab=amplifier_bias}
-C {lab_pin.sym} 1380 120 0 0 {name=lmn8g lab=vdda}
-C {lab_pin.sym} 1420 150 0 1 {name=lmn8s lab=bias_stack}
-C {lab_pin.sym} 1420 120 0 1 {name=lmn8b lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN9 W=0.42 L=0.15}
 C {lab_pin.sym} 1420 330 0 1 {name=lmn9d lab=bias_foot}
 C {lab_pin.sym} 1380 360 0 0 {name=lmn9g lab=en}
 C {lab_pin.sym} 1420 390 0 1 {name=lmn9s lab=vssa}
 C {lab_pin.sym} 1420 360 0 1 {name=lmn9b lab=vssa}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 240 0 0 {name=R4 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 210 0 1 {name=lr4p lab=amplifier_bias}
+C {lab_pin.sym} 1400 270 0 1 {name=lr4m lab=bias_foot}
+C {lab_pin.sym} 1380 240 0 0 {name=lr4b lab=vssa}
+T {about 0.55 MOhm sets about 1.8 uA for the amplifier. A 16 um NMOS here gave a drain spike of tens of volts in simulation when its source was switched} 1440 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP17 W=5 L=5}
+C {lab_pin.sym} 220 370 0 1 {name=lmp17s lab=vdda}
+C {lab_pin.sym} 180 400 0 0 {name=lmp17g lab=divider_top}
+C {lab_pin.sym} 220 430 0 1 {name=lmp17d lab=vdda}
+C {lab_pin.sym} 220 400 0 1 {name=lmp17b lab=vdda}
+T {about 0.2 pF on the divider top: the switch's gate edge lifted it 0.3 V above VDDA when EN fell} 260 390 0 0 0.2 0.2 {}

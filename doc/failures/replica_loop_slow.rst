@@ -1,11 +1,15 @@
 Replica bias loop unstable at slow
 ==================================
 
-With a 0.3 pF Miller capacitor and a 28 kOhm nulling resistor, the replica bias loop had 53 degrees of
-phase margin at tt but -1 degree at slow (ss, 1.62 V, -20 C), from the bias_loop bench (Tian probe at
-the amplifier output, schematic). The start-up bench at slow did not settle in 4 us. At slow the
-replica's starving PMOS has little transconductance, so the resistor no longer cancels the Miller
-capacitor's right-half-plane zero.
+The replica bias loop (amplifier, starving PMOS of the replica, Miller capacitor with a nulling
+resistor) had 53 degrees of phase margin at tt but -1 degree at slow (ss, 1.62 V, -20 C) in the
+bias_loop bench (Tian probe at the amplifier output, schematic), and the start-up bench at slow did not
+settle in 4 us. A larger Miller capacitor and nulling resistor brought slow to 57 degrees, but the
+margin fell again to between -47 and 13 degrees once the comparator units were made faster.
 
-Fix: a 1 pF Miller capacitor and about 90 kOhm of nulling resistance. The margin is then 108, 57 and
-117 degrees at tt, slow and fast, and the bias settles in 1.07 us at slow.
+The operating point showed the cause: at slow the replica's 0.42 um input PMOS, with its gate at
+VDDA/2, could barely carry the unit current, so the starving PMOS sat in triode with 65 mV across it and
+the loop lost its gain through vbp. The fix widened the input PMOS of the replica and of every
+comparator unit to 1 um, with a 1 pF Miller capacitor and about 90 kOhm of nulling resistance. The
+margin is now 136, 109 and 140 degrees at tt, slow and fast, and the bias settles in 0.48, 0.91 and
+0.34 us.

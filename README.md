@@ -1,0 +1,94 @@
+# Ensora
+
+Ensora is a resistive-sensor-to-digital interface IP on SKY130. A swing-boosted RC relaxation
+oscillator runs near 1 MHz with a 100 kOhm sensor, and its period follows the sensor from 50 to
+200 kOhm. A controller counts cycles of a 32 MHz reference clock over 2^window oscillator periods, so the
+code is proportional to the sensor resistance. Everything is untrimmed. The analog core runs from VDDA,
+1.62 to 1.98 V, from -20 to 85 C.
+
+```
+  SNS ── sensor R ∥ 2 pF ── VSSA
+   │
+ ┌─┴──────────────┐ ta,tb ┌────────────────┐ ca,cb ┌──────────────────┐ osc
+ │ ensora_boost   ├──────►│ 2 × ensora_    ├──────►│ ensora_phase     ├─────► ensora_ctrl
+ │ C1, C2 per half│       │ comparator     │       │ SR latch, phase  │       (SystemVerilog,
+ │ TG switches    │◄──────┤ (replica-biased│       │ drivers, CHARGE  │        32 MHz count)
+ └─▲──────────────┘ phases│ inverters)     │       │ pulse            │           │ EN
+   │ preset               └──────▲─────────┘       └──────▲───────────┘           │
+ ┌─┴──────────────┐       ┌──────┴─────────┐              │ rst, wake            │
+ │ ensora_enable  ├──────►│ ensora_replica │              │                      │
+ │ wake, presets  │ enable│ _bias (VDDA/2) │              │                      │
+ └─▲──────────────┘       └────────────────┘              │                      │
+   └──────────────────────────────────────────────────────┴───────────── EN ◄────┘
+```
+
+## Results
+
+Every figure below comes from the sign-off run of this commit (`signoff run signoff/ensora.toml`,
+schematic netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet).
+Rows in bold are not met; they stand in `signoff/pending` with their figures. The table was typed out by
+`doc/results_table.py` from that run's `values.csv`.
+
+RESULTS_TABLE
+
+The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
+moves with the MIM density from 0.86 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz, but no row
+binds it outside the typical corner.
+
+## How it works
+
+Each half of the boost network holds two MIM capacitors, C1 (12 units) above C2 (10 units). After a
+crossing the half runs a 40 ns CHARGE (C1 to VDDA, C2 cleared), then SHARE (C1 and C2 in parallel at
+(1 - x) VDDA with x = 10/22), and when its turn comes it restacks them in series, which lifts its T node
+to 2 (1 - x) VDDA = 1.09 VDDA, and only then joins T to the sensor. The sensor discharges the stack
+until its comparator trips at VDDA/2, and the other half takes over. Because SHARE sets the same voltage
+every cycle, no period remembers the one before, and the third period after EN is already steady.
+
+The comparators are current-starved inverters whose trip point is servoed to a VDDA/2 divider by the
+replica bias, so the threshold and the restacked start are both ratiometric to VDDA. Each comparator runs
+only while its own half stacks. The design is explained block by block in `doc/design.md`, and the
+review of the plan in `doc/design_review.rst`.
+
+## Ports
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| ensora_core | sns | inout | sensor, the other end at VSSA |
+| | en | in | enable; low is power-down with SNS isolated and every capacitor plate at VSSA |
+| | osc | out | oscillator output, one period per two halves |
+| | vdda, vssa | supply | analog supply |
+| ensora_ctrl | clk | in | 32 MHz reference |
+| | rst_n | in | asynchronous reset, active low |
+| | start | in | requests a conversion (continuous mode: runs while high) |
+| | continuous | in | 1 gives a new code every window |
+| | window[3:0] | in | N = 2^window periods, clamped to 0..10 |
+| | osc | in | from the core, synchronised inside |
+| | en | out | to the core; held low 64 cycles (2 us) after every conversion |
+| | code[19:0] | out | reference cycles over N periods, from the third rising edge after EN |
+| | valid, busy, fault | out | code valid; conversion or EN-low time in progress; last conversion ended on a period under 8 cycles or 512 cycles without an edge |
+
+## Running it
+
+On a fresh machine, from the project's root:
+
+    make run     # builds the netlists and the controller, converts 100 kOhm at tt, prints code and period
+    make test    # everything CI runs: build, pytest, and signoff run on every configuration in signoff/
+
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Its last line is
+the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the
+pending list. It also needs ngspice 45 (with XSPICE and the Icarus shim for d_cosim), xschem, Icarus
+Verilog, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and matplotlib.
+`.ci/run` installs the Python packages and checks for the tools.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable) and the logic gates inside them |
+| `spice/` | `ensora_core.spice` over the leaf cells; the controller's d_cosim wrapper |
+| `rtl/` | `ensora_ctrl.sv` |
+| `benches/` | one ngspice deck per row; `comparator.sp` is a block bench run by hand |
+| `ensora/` | waveform reading and measurements (periods, slopes, jitter, currents) |
+| `tests/` | pytest on synthetic waveforms, the controller's Icarus bench, the d_cosim test |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design notes, design review, design failures |
