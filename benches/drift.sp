@@ -13,11 +13,11 @@ set wr_vecnames
 save v(osc) v(en)
 reset
 option temp=-20
-tran 1n 8u
+tran 1n 12u
 wrdata drift_cold.dat v(osc) v(en)
 reset
 option temp=85
-tran 1n 8u
+tran 1n 12u
 wrdata drift_hot.dat v(osc) v(en)
 .endc
 .end

@@ -13,11 +13,11 @@ set wr_vecnames
 save v(osc) v(en)
 alterparam supply_volts=1.62
 reset
-tran 1n 8u
+tran 1n 12u
 wrdata supply_low.dat v(osc) v(en)
 alterparam supply_volts=1.98
 reset
-tran 1n 8u
+tran 1n 12u
 wrdata supply_high.dat v(osc) v(en)
 .endc
 .end

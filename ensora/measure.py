@@ -47,12 +47,18 @@ def mean_period(time, value, level, edge="rise", start=0.0, count=None, hysteres
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def slopes(time, value, level, edge, window, hysteresis=0.0):
-    """dV/dt at each crossing, from a straight-line fit over +-window/2 around it."""
+def slopes(time, value, level, edge, window, hysteresis=0.0, before=False):
+    """dV/dt at each crossing, from a straight-line fit over +-window/2 around it.
+
+    With before, the fit takes the window ending at the crossing, for a node that a circuit switches
+    right after it crosses."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     found = []
     for moment in crossings(time, value, level, edge, hysteresis):
-        inside = np.abs(time - moment) <= window / 2
+        if before:
+            inside = (time >= moment - window) & (time <= moment)
+        else:
+            inside = np.abs(time - moment) <= window / 2
         if inside.sum() < 3:
             raise MeasureError(f"fewer than 3 points within {window:g} s of the crossing at {moment:g} s")
         found.append(np.polyfit(time[inside] - moment, value[inside], 1)[0])

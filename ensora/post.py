@@ -103,16 +103,16 @@ def linearity():
 
 
 def supply_sweep():
-    low, _, _ = steady_period("supply_low.dat")
-    high, _, _ = steady_period("supply_high.dat")
+    low, _, _ = steady_period("supply_low.dat", count=6)
+    high, _, _ = steady_period("supply_high.dat", count=6)
     print(f"period_low_us = {low * 1e6:.6g}")
     print(f"period_high_us = {high * 1e6:.6g}")
     print(f"sensitivity_pct_per_v = {measure.supply_sensitivity_pct_per_volt(1.62, low, 1.98, high):.6g}")
 
 
 def drift():
-    cold, _, _ = steady_period("drift_cold.dat")
-    hot, _, _ = steady_period("drift_hot.dat")
+    cold, _, _ = steady_period("drift_cold.dat", count=6)
+    hot, _, _ = steady_period("drift_hot.dat", count=6)
     print(f"period_cold_us = {cold * 1e6:.6g}")
     print(f"period_hot_us = {hot * 1e6:.6g}")
     print(f"tempco_ppm_per_c = {measure.tempco_ppm_per_c(-20, cold, 85, hot):.6g}")
@@ -166,9 +166,10 @@ def jitter():
     time = data["time"]
     threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
     inside = (time > chosen[0]) & (time < chosen[-1])
-    # Switching at the end of a half can bring the T node back across the threshold in a few ns, so the
-    # crossings need 50 mV of hysteresis, and the shallowest of the slow crossings is taken.
-    found = measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9, hysteresis=0.05)
+    # The half ends a few ns after the T node crosses, and its switches then move the node in steps, so the
+    # slope is fitted over the 20 ns before each crossing, with 50 mV of hysteresis against re-crossings,
+    # and the shallowest crossing is taken.
+    found = measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9, hysteresis=0.05, before=True)
     if len(found) == 0:
         raise measure.MeasureError("the T node never crosses the threshold while running")
     slope = found[np.argmin(np.abs(found))]

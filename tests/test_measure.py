@@ -30,6 +30,18 @@ def test_slope_of_exponential_at_threshold(relaxation):
     found = measure.slopes(relaxation["time"], relaxation["v(node)"], 0.5, "fall", window=20e-9)
     assert len(found) == 16
     assert np.allclose(found, -0.5 / tau, rtol=0.01)
+    ahead = measure.slopes(relaxation["time"], relaxation["v(node)"], 0.5, "fall", window=20e-9, before=True)
+    assert np.allclose(ahead, -0.5 / tau, rtol=0.02)
+
+
+def test_slope_before_a_step_ignores_the_step():
+    time = np.linspace(0, 100e-9, 1001)
+    value = 1.0 - 1e7 * time
+    value[time > 52e-9] += 0.5
+    both = measure.slopes(time, value, 0.5, "fall", window=20e-9)
+    ahead = measure.slopes(time, value, 0.5, "fall", window=20e-9, before=True)
+    assert ahead[0] == pytest.approx(-1e7, rel=1e-3)
+    assert abs(both[0] + 1e7) > 1e6
 
 
 def test_hysteresis_ignores_chatter():

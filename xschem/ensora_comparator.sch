@@ -23,12 +23,12 @@ C {lab_pin.sym} 20 150 0 1 {name=l6 lab=first}
 C {lab_pin.sym} -20 120 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vdda}
 T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, input)} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MNA2 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MNA2 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l9 lab=first}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=foot_A}
 C {lab_pin.sym} -20 240 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 20 240 0 1 {name=l12 lab=vssa}
-T {nfet_01v8_lvt L 1.5: about 5 uA at VDDA/2 (tt), sets the transconductance and the delay} 60 230 0 0 0.2 0.2 {}
+T {nfet_01v8_lvt L 1.6: about 4.7 uA at VDDA/2 (tt), sets the transconductance and the delay} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MNA1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=foot_A}
 C {lab_pin.sym} 20 390 0 1 {name=l14 lab=vssa}
@@ -47,18 +47,42 @@ C {lab_pin.sym} 520 150 0 1 {name=l22 lab=first}
 C {lab_pin.sym} 480 120 0 0 {name=l23 lab=in}
 C {lab_pin.sym} 520 120 0 1 {name=l24 lab=vdda}
 T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, input)} 560 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 240 0 0 {name=MNB2 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 240 0 0 {name=MNB2 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 210 0 1 {name=l25 lab=first}
 C {lab_pin.sym} 520 270 0 1 {name=l26 lab=foot_B}
 C {lab_pin.sym} 480 240 0 0 {name=l27 lab=in}
 C {lab_pin.sym} 520 240 0 1 {name=l28 lab=vssa}
-T {nfet_01v8_lvt L 1.5: about 5 uA at VDDA/2 (tt), sets the transconductance and the delay} 560 230 0 0 0.2 0.2 {}
+T {nfet_01v8_lvt L 1.6: about 4.7 uA at VDDA/2 (tt), sets the transconductance and the delay} 560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 360 0 0 {name=MNB1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 330 0 1 {name=l29 lab=foot_B}
 C {lab_pin.sym} 520 390 0 1 {name=l30 lab=vssa}
 C {lab_pin.sym} 480 360 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 520 360 0 1 {name=l32 lab=vssa}
 T {foot switch, on from vbn} 560 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MPE1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=le17 lab=vdda}
+C {lab_pin.sym} 520 630 0 1 {name=le18 lab=source_E}
+C {lab_pin.sym} 480 600 0 0 {name=le19 lab=vbp}
+C {lab_pin.sym} 520 600 0 1 {name=le20 lab=vdda}
+T {starving source, W 2 L 1: long enough for output resistance, wide enough to stay saturated at slow; set by the loop} 560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 720 0 0 {name=MPE2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 690 0 1 {name=le21 lab=source_E}
+C {lab_pin.sym} 520 750 0 1 {name=le22 lab=first}
+C {lab_pin.sym} 480 720 0 0 {name=le23 lab=in}
+C {lab_pin.sym} 520 720 0 1 {name=le24 lab=vdda}
+T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, third input unit: gain about three)} 560 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 840 0 0 {name=MNE2 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 810 0 1 {name=le25 lab=first}
+C {lab_pin.sym} 520 870 0 1 {name=le26 lab=foot_E}
+C {lab_pin.sym} 480 840 0 0 {name=le27 lab=in}
+C {lab_pin.sym} 520 840 0 1 {name=le28 lab=vssa}
+T {nfet_01v8_lvt L 1.6: about 4.7 uA at VDDA/2 (tt), sets the transconductance and the delay} 560 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MNE1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 930 0 1 {name=le29 lab=foot_E}
+C {lab_pin.sym} 520 990 0 1 {name=le30 lab=vssa}
+C {lab_pin.sym} 480 960 0 0 {name=le31 lab=vbn}
+C {lab_pin.sym} 520 960 0 1 {name=le32 lab=vssa}
+T {foot switch, on from vbn} 560 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPC1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 1020 30 0 1 {name=l34 lab=source_C}
@@ -71,12 +95,12 @@ C {lab_pin.sym} 1020 150 0 1 {name=l38 lab=first}
 C {lab_pin.sym} 980 120 0 0 {name=l39 lab=first}
 C {lab_pin.sym} 1020 120 0 1 {name=l40 lab=vdda}
 T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (first stage, diode-connected load, gain about two)} 1060 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 240 0 0 {name=MNC2 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 240 0 0 {name=MNC2 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 1 {name=l41 lab=first}
 C {lab_pin.sym} 1020 270 0 1 {name=l42 lab=foot_C}
 C {lab_pin.sym} 980 240 0 0 {name=l43 lab=first}
 C {lab_pin.sym} 1020 240 0 1 {name=l44 lab=vssa}
-T {nfet_01v8_lvt L 1.5: about 5 uA at VDDA/2 (tt), sets the transconductance and the delay} 1060 230 0 0 0.2 0.2 {}
+T {nfet_01v8_lvt L 1.6: about 4.7 uA at VDDA/2 (tt), sets the transconductance and the delay} 1060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=MNC1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 1 {name=l45 lab=foot_C}
 C {lab_pin.sym} 1020 390 0 1 {name=l46 lab=vssa}
@@ -95,12 +119,12 @@ C {lab_pin.sym} 1520 150 0 1 {name=l54 lab=second}
 C {lab_pin.sym} 1480 120 0 0 {name=l55 lab=first}
 C {lab_pin.sym} 1520 120 0 1 {name=l56 lab=vdda}
 T {pfet_01v8_lvt W 1: at slow and -20 C a narrower one at VDDA/2 takes over from the starving source as the limit; switch and cascode (second stage, same trip point)} 1560 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 240 0 0 {name=MND2 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 240 0 0 {name=MND2 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 210 0 1 {name=l57 lab=second}
 C {lab_pin.sym} 1520 270 0 1 {name=l58 lab=foot_D}
 C {lab_pin.sym} 1480 240 0 0 {name=l59 lab=first}
 C {lab_pin.sym} 1520 240 0 1 {name=l60 lab=vssa}
-T {nfet_01v8_lvt L 1.5: about 5 uA at VDDA/2 (tt), sets the transconductance and the delay} 1560 230 0 0 0.2 0.2 {}
+T {nfet_01v8_lvt L 1.6: about 4.7 uA at VDDA/2 (tt), sets the transconductance and the delay} 1560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 360 0 0 {name=MND1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 330 0 1 {name=l61 lab=foot_D}
 C {lab_pin.sym} 1520 390 0 1 {name=l62 lab=vssa}

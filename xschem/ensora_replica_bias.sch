@@ -79,7 +79,7 @@ C {lab_pin.sym} 920 150 0 1 {name=l42 lab=replica}
 C {lab_pin.sym} 880 120 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 920 120 0 1 {name=l44 lab=vdda}
 T {replica of the comparator unit} 960 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=MN6 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l45 lab=replica}
 C {lab_pin.sym} 920 270 0 1 {name=l46 lab=replica_foot}
 C {lab_pin.sym} 880 240 0 0 {name=l47 lab=vref}
@@ -179,11 +179,11 @@ C {lab_pin.sym} 1380 360 0 0 {name=lmn9g lab=en}
 C {lab_pin.sym} 1420 390 0 1 {name=lmn9s lab=vssa}
 C {lab_pin.sym} 1420 360 0 1 {name=lmn9b lab=vssa}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 240 0 0 {name=R4 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 240 0 0 {name=R4 L=800 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 210 0 1 {name=lr4p lab=amplifier_bias}
 C {lab_pin.sym} 1400 270 0 1 {name=lr4m lab=bias_foot}
 C {lab_pin.sym} 1380 240 0 0 {name=lr4b lab=vssa}
-T {about 0.55 MOhm sets about 1.8 uA for the amplifier. A 16 um NMOS here gave a drain spike of tens of volts in simulation when its source was switched} 1440 230 0 0 0.2 0.2 {}
+T {about 0.73 MOhm sets about 1.4 uA for the amplifier. A 16 um NMOS here gave a drain spike of tens of volts in simulation when its source was switched} 1440 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP17 W=5 L=5}
 C {lab_pin.sym} 220 370 0 1 {name=lmp17s lab=vdda}
 C {lab_pin.sym} 180 400 0 0 {name=lmp17g lab=divider_top}

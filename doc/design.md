@@ -1,0 +1,98 @@
+# Ensora design notes
+
+## Boost network
+
+Each half holds C1 (12 units) and C2 (10 units) of cap_mim_m3_1, 23 x 23 um each, 1.07 pF at the
+typical corner. C1 is 12.9 pF and C2 is 10.7 pF, so x = C2/(C1 + C2) = 10/22. A half steps through
+three phases:
+
+| Phase | C1 top (T) | C1 bottom | C2 top | Lasts |
+|---|---|---|---|---|
+| CHARGE | VDDA | VSSA | VSSA (cleared) | about 40 ns after the half ends |
+| SHARE | joined to C2 top | VSSA | joined to C1 top | the rest of the other half |
+| STACK | T, then SNS | joined to C2 top | C1 bottom | until the comparator trips |
+
+After SHARE both capacitors hold Vc = (1 - x) VDDA = 0.545 VDDA, whatever the earlier cycles did. The
+restack lifts T to 2 Vc = 1.09 VDDA (2.16 V at 1.98 V, 0.18 V above the rail) before T joins the sensor,
+which then shares its charge with the 2 pF of the sensor model. With the series capacitance
+Cs = C1 C2/(C1 + C2) = 5.85 pF and the sensor node left near VDDA/2 by the previous half, the start is
+S0 = 0.94 VDDA and the threshold a = VDDA/2. The half lasts R Ctot ln(S0/a) plus the loop delay, with
+Ctot = Cs + 2 pF.
+
+We kept the plan's ratio. The restacked peak is the limit: x = 10/22 puts 2 Vc 0.18 V above VDDA at
+1.98 V, inside the 0.3 V headroom with room for injection. A smaller x would raise the start and the
+slope but break the headroom; a larger one would give back the boost. The charge drawn from VDDA per half
+is C1 (VDDA - V1) where C1 ends the stack at V1 = Vc - Cs (2 Vc - a)/C1 = 0.28 VDDA, so 9.3 pF VDDA per
+half, a charge fraction of 0.39 of (C1 + C2) VDDA, and 60 pJ per cycle at 1.8 V for the boost network
+alone.
+
+The gain is in the slope at the threshold, a/(R Ctot): 1.15 V/us at 100 kOhm by arithmetic and 1.10 V/us
+in the jitter bench at tt. The rms period jitter is about sqrt(2) vn/(slope T), with vn the threshold
+noise of the two crossings in a period, so every volt per microsecond of slope divides the jitter for the
+same comparator noise. A plain RC oscillator of the same period starts at 0.88 VDDA and has about 11% less
+slope. Within the rails that is all the boost can give, and the datasheet says so.
+
+The CHARGE switch is a 30 um PMOS of 0.25 um length, since it blocks VDDA from a grounded plate in
+power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C. The SHARE gate is kept small
+(about 2 kOhm), which limits the sharing current and keeps C1's bottom plate near VSSA. The STACK and
+sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS.
+
+## Comparators and replica bias
+
+A comparator is four identical current-starved inverter units: two with their gates on the T node, one
+diode-connected as their load (a first stage with a gain of about 2), and a second stage of one unit,
+then a plain inverter. The starving PMOS of every unit takes vbp from the replica bias, whose amplifier
+holds a fifth unit, with its input on a VDDA/2 divider, at its own trip point. Every unit therefore trips
+at VDDA/2 to within about a millivolt, and the threshold follows the supply as the restacked start does.
+
+Each comparator's foot switches and output enable follow its own half's STACK phase, so only one
+comparator draws current at a time. This paid for shorter input NMOS (1.5 um), which cut the comparator
+delay and its change with supply; the supply row was missed with 3 um devices (see the failure notes).
+The input PMOS are 1 um wide because at slow and -20 C a narrower one, with its gate at VDDA/2, takes over
+from the starving source as the limit of the unit current, and the replica loop loses its gain.
+
+The replica loop is compensated by a Miller capacitor of about 0.6 pF with a nulling resistor of about
+90 kOhm. The amplifier's current is set by a 0.55 MOhm resistor and switched by a short NMOS below it.
+In power-down vbp is pulled to VDDA slowly through a PMOS 4 um long, and vref, the replica output and the
+amplifier tail go to VDDA, so that nothing conducts and no junction is forward biased.
+
+## Phase logic
+
+A NOR latch holds qa high while half A stacks. Comparator outputs are gated by their own STACK phase
+before the latch, so a comparator can end only its own half. Each half's active signal runs through a
+chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3) and one more lag (x4). The switch drives
+follow from it with break-before-make at every step:
+
+| Active rises | Active falls |
+|---|---|
+| SHARE and the C1 bottom switch open at once | SNS and STACK open at once |
+| STACK closes at x1 | C1 bottom closes at x1 |
+| SNS closes at x2 | CHARGE runs from x2 to x3 |
+| | SHARE closes at x4 |
+
+## Enable
+
+When EN rises the preset falls at once, a 40 ns wake pulse makes both halves active, so that each runs
+through one CHARGE and one SHARE, and the latch stays held (rst) for about 1 us while the bias settles.
+It is then released into "A stacks". The first period is short because the sensor node starts at 0 V;
+from the second period on the halves are steady. When EN falls, rst rises at once, so both halves go
+through the normal end of a half (a CHARGE pulse in progress finishes, then SHARE), and about 160 ns later
+the preset clears C2's top plate through the SHARE switch, which brings every plate and SNS to VSSA.
+
+## Controller
+
+`rtl/ensora_ctrl.sv` synchronises osc into the 32 MHz domain, skips two periods after EN rises and
+counts reference cycles between the third rising edge and the edge N = 2^window periods later. A period
+under 8 cycles (a shorted sensor) or 512 cycles without an edge (an open one) ends the conversion with
+fault set. After every conversion EN stays low for 64 cycles (2 us), longer than the analog power-down
+sequence, before a new request is served. In the whole-circuit benches the controller runs in Icarus
+through ngspice's d_cosim.
+
+## Measurements
+
+The benches write waveforms with ngspice's `wrdata`, and `ensora/post.py` turns them into figures with
+the functions of `ensora/measure.py`: interpolated crossings with hysteresis, periods, slopes from a local
+fit, current averages over whole periods, the line fit for linearity, and the node excursion beyond the
+rails. The jitter figure adds the comparator's noise from `.noise` (at the second stage's output, where
+the comparator decides, over the gain to it) to kT/C of the sensor node and of the sampled pair, and
+divides by the threshold slope of a core transient.
