@@ -1,6 +1,7 @@
 BUILD ?= build
 PYTHON ?= python3
 XSCHEM ?= xschem
+JOBS ?= $(shell nproc)
 
 LEAVES := ensora_boost ensora_comparator ensora_replica_bias ensora_phase ensora_enable
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
@@ -33,7 +34,9 @@ pytest: build
 signoff: build
 	status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	  $(PYTHON) -m ensora.bench_times $(BUILD)/signoff/$$name || status=1; \
 	done; exit $$status
 
 test: pytest signoff

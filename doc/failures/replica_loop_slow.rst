@@ -10,6 +10,6 @@ margin fell again to between -47 and 13 degrees once the comparator units were m
 The operating point showed the cause: at slow the replica's 0.42 um input PMOS, with its gate at
 VDDA/2, could barely carry the unit current, so the starving PMOS sat in triode with 65 mV across it and
 the loop lost its gain through vbp. The fix widened the input PMOS of the replica and of every
-comparator unit to 1 um, with a 1 pF Miller capacitor and about 90 kOhm of nulling resistance. The
-margin is now 136, 109 and 140 degrees at tt, slow and fast, and the bias settles in 0.48, 0.91 and
-0.34 us.
+comparator unit to 1 um. With that, a 0.6 pF Miller capacitor and about 90 kOhm of nulling resistance
+give margins near 100 degrees at every corner, and the bias settles within the row at slow; the sign-off
+run gives the figures.

@@ -26,14 +26,38 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 Every figure below comes from the sign-off run of this commit (`signoff run signoff/ensora.toml`,
 schematic netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet).
-Rows in bold are not met; they stand in `signoff/pending` with their figures. The table was typed out by
-`doc/results_table.py` from that run's `values.csv`.
+Every row that is built is met. The rows marked "not built" (the model, the controller's logic bench and
+the flow) stand in `signoff/pending`, as do the layout, the extracted core and the planted faults. The
+stretch rows, which gate nothing, are missed. The table was typed out by `doc/results_table.py` from that
+run's `values.csv`.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| function_typical | min 0.9 max 1.1 | 0.981 | - | - | MHz | schematic |
+| function | max 1 | 0.5233 | 0.1684 | 0.8494 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9469 to 0.9962 | - | - | MHz | schematic |
+| wake | max 1 | 0.03512 | 0.03645 | 0.1355 | % | schematic |
+| linearity | max 1 | 0.1002 | 0.09895 | 0.1211 | % | schematic |
+| supply | max 2 | 1.657 | 1.349 | 1.855 | %/V | schematic |
+| drift | max 150 | 47.62 | 51.86 | 12.46 | ppm/C | schematic |
+| jitter | max 0.05 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
+| active_current | max 60 | 58.03 | - | - | uA | schematic |
+| powerdown_current | max 500 | - | - | 9.056 | nA | schematic |
+| headroom | max 0.3 | 0.2709 | 0.2581 | 0.2337 | V | schematic |
+| bias_stability | min 45 | 107.1 | 96.28 | 111.1 | deg | schematic |
+| bias_startup | max 1.5 | 0.6995 | 1.329 | 0.4237 | us | schematic |
+| model_agreement | max 1 | not run | not run | not run | % | not built |
+| logic_bench | max 0 | not run | - | - | count | not built |
+| logic_reset | max 0 | not run | - | - | count | not built |
+| flow_violations | max 0 | not run | - | - | count | not built |
+| flow_setup_slack | min 0 | not run | - | - | ns | not built |
+| flow_hold_slack | min 0 | not run | - | - | ns | not built |
+| jitter_stretch (stretch) | max 0.02 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
+| energy_stretch (stretch) | max 40 | 106.3 | - | - | pJ | schematic |
 
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
-moves with the MIM density from 0.86 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz, but no row
-binds it outside the typical corner.
+moves with the MIM density from 0.87 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at slow, but no
+row binds it outside the typical corner. The datasheet (`doc/datasheet.md`) lists further figures.
 
 ## How it works
 

@@ -39,20 +39,21 @@ sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS.
 
 ## Comparators and replica bias
 
-A comparator is four identical current-starved inverter units: two with their gates on the T node, one
-diode-connected as their load (a first stage with a gain of about 2), and a second stage of one unit,
+A comparator is five identical current-starved inverter units: three with their gates on the T node, one
+diode-connected as their load (a first stage with a gain of about 3), and a second stage of one unit,
 then a plain inverter. The starving PMOS of every unit takes vbp from the replica bias, whose amplifier
 holds a fifth unit, with its input on a VDDA/2 divider, at its own trip point. Every unit therefore trips
 at VDDA/2 to within about a millivolt, and the threshold follows the supply as the restacked start does.
 
 Each comparator's foot switches and output enable follow its own half's STACK phase, so only one
-comparator draws current at a time. This paid for shorter input NMOS (1.5 um), which cut the comparator
-delay and its change with supply; the supply row was missed with 3 um devices (see the failure notes).
+comparator draws current at a time. This paid for shorter input NMOS (1.6 um) and a third input unit, which cut the
+comparator delay and its change with supply and lowered its noise; the supply row was missed with 3 um
+devices and two input units (see the failure notes).
 The input PMOS are 1 um wide because at slow and -20 C a narrower one, with its gate at VDDA/2, takes over
 from the starving source as the limit of the unit current, and the replica loop loses its gain.
 
 The replica loop is compensated by a Miller capacitor of about 0.6 pF with a nulling resistor of about
-90 kOhm. The amplifier's current is set by a 0.55 MOhm resistor and switched by a short NMOS below it.
+90 kOhm. The amplifier's current is set by a 0.73 MOhm resistor and switched by a short NMOS below it.
 In power-down vbp is pulled to VDDA slowly through a PMOS 4 um long, and vref, the replica output and the
 amplifier tail go to VDDA, so that nothing conducts and no junction is forward biased.
 
