@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 460 -100 460 -100 -20 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=sns dir=inout}
+L 4 -120 0 -100 0 {}
+T {sns} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ta dir=inout}
+L 4 -120 20 -100 20 {}
+T {ta} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=tb dir=inout}
+L 4 -120 40 -100 40 {}
+T {tb} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=chg_a_b dir=inout}
+L 4 -120 60 -100 60 {}
+T {chg_a_b} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=clr_a dir=inout}
+L 4 -120 80 -100 80 {}
+T {clr_a} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=gnd_a dir=inout}
+L 4 -120 100 -100 100 {}
+T {gnd_a} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=shr_a dir=inout}
+L 4 -120 120 -100 120 {}
+T {shr_a} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=shr_a_b dir=inout}
+L 4 -120 140 -100 140 {}
+T {shr_a_b} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=stk_a dir=inout}
+L 4 -120 160 -100 160 {}
+T {stk_a} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=stk_a_b dir=inout}
+L 4 -120 180 -100 180 {}
+T {stk_a_b} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=con_a dir=inout}
+L 4 -120 200 -100 200 {}
+T {con_a} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=con_a_b dir=inout}
+L 4 -120 220 -100 220 {}
+T {con_a_b} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=chg_b_b dir=inout}
+L 4 -120 240 -100 240 {}
+T {chg_b_b} -95 234 0 0 0.2 0.2 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=clr_b dir=inout}
+L 4 -120 260 -100 260 {}
+T {clr_b} -95 254 0 0 0.2 0.2 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=gnd_b dir=inout}
+L 4 -120 280 -100 280 {}
+T {gnd_b} -95 274 0 0 0.2 0.2 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=shr_b dir=inout}
+L 4 -120 300 -100 300 {}
+T {shr_b} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=shr_b_b dir=inout}
+L 4 -120 320 -100 320 {}
+T {shr_b_b} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=stk_b dir=inout}
+L 4 -120 340 -100 340 {}
+T {stk_b} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=stk_b_b dir=inout}
+L 4 -120 360 -100 360 {}
+T {stk_b_b} -95 354 0 0 0.2 0.2 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=con_b dir=inout}
+L 4 -120 380 -100 380 {}
+T {con_b} -95 374 0 0 0.2 0.2 {}
+B 5 -122.5 397.5 -117.5 402.5 {name=con_b_b dir=inout}
+L 4 -120 400 -100 400 {}
+T {con_b_b} -95 394 0 0 0.2 0.2 {}
+B 5 -122.5 417.5 -117.5 422.5 {name=vdda dir=inout}
+L 4 -120 420 -100 420 {}
+T {vdda} -95 414 0 0 0.2 0.2 {}
+B 5 -122.5 437.5 -117.5 442.5 {name=vssa dir=inout}
+L 4 -120 440 -100 440 {}
+T {vssa} -95 434 0 0 0.2 0.2 {}
+T {@symname} -60 -36 0 0 0.25 0.25 {}
+T {@name} -60 464 0 0 0.25 0.25 {}

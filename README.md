@@ -108,7 +108,7 @@ Verilog, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytes
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable) and the logic gates inside them |
+| `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable) and the logic gates inside them; every device pin carries a net label instead of a drawn wire |
 | `spice/` | `ensora_core.spice` over the leaf cells; the controller's d_cosim wrapper |
 | `rtl/` | `ensora_ctrl.sv` |
 | `benches/` | one ngspice deck per row; `comparator.sp` is a block bench run by hand |
