@@ -22,7 +22,9 @@ def folder():
 
 
 def supply():
-    return float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_VDD is not set, so the corner's supply is unknown")
+    return float(os.environ["SIGNOFF_VDD"])
 
 
 def enable_time(data, volts):
@@ -102,19 +104,23 @@ def linearity():
     print(f"nonlinearity_pct = {measure.nonlinearity_pct(resistances, periods):.6g}")
 
 
+def two_runs(bench, first, second):
+    """Steady periods of a bench's two runs, averaged over six periods each, as printed figures."""
+    periods = []
+    for name in (first, second):
+        period, _, _ = steady_period(f"{bench}_{name}.dat", count=6)
+        print(f"period_{name}_us = {period * 1e6:.6g}")
+        periods.append(period)
+    return periods
+
+
 def supply_sweep():
-    low, _, _ = steady_period("supply_low.dat", count=6)
-    high, _, _ = steady_period("supply_high.dat", count=6)
-    print(f"period_low_us = {low * 1e6:.6g}")
-    print(f"period_high_us = {high * 1e6:.6g}")
+    low, high = two_runs("supply", "low", "high")
     print(f"sensitivity_pct_per_v = {measure.supply_sensitivity_pct_per_volt(1.62, low, 1.98, high):.6g}")
 
 
 def drift():
-    cold, _, _ = steady_period("drift_cold.dat", count=6)
-    hot, _, _ = steady_period("drift_hot.dat", count=6)
-    print(f"period_cold_us = {cold * 1e6:.6g}")
-    print(f"period_hot_us = {hot * 1e6:.6g}")
+    cold, hot = two_runs("drift", "cold", "hot")
     print(f"tempco_ppm_per_c = {measure.tempco_ppm_per_c(-20, cold, 85, hot):.6g}")
 
 
