@@ -56,8 +56,8 @@ run's `values.csv`.
 | energy_stretch (stretch) | max 40 | 106.3 | - | - | pJ | schematic |
 
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
-moves with the MIM density from 0.87 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at slow, but no
-row binds it outside the typical corner. The datasheet (`doc/datasheet.md`) lists further figures.
+moves with the MIM density from 0.87 MHz (slow) to 1.10 MHz (fast), just outside 0.9 to 1.1 MHz at both
+extremes, but no row binds it outside the typical corner. The Ensora datasheet lists further figures.
 
 ## How it works
 
@@ -70,8 +70,8 @@ every cycle, no period remembers the one before, and the third period after EN i
 
 The comparators are current-starved inverters whose trip point is servoed to a VDDA/2 divider by the
 replica bias, so the threshold and the restacked start are both ratiometric to VDDA. Each comparator runs
-only while its own half stacks. The design is explained block by block in `doc/design.md`, and the
-review of the plan in `doc/design_review.rst`.
+only while its own half stacks. The design is explained block by block in the Ensora design notes,
+and the review of the plan in the design review; both are under `doc/`.
 
 ## Ports
 
