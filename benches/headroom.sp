@@ -5,8 +5,7 @@ Ensora node excursions through wake, run, power-down entry in CHARGE, SHARE and 
 * EN sequencer, part of the bench only: EN rises at 0.2 us and falls three times, each time at a set delay
 * after the first rising edge of osc past an arming time, and rises again 2 us later, the controller's
 * shortest EN-low time. 10 ns after an edge lands in the CHARGE pulse of the half that has just ended,
-* 250 ns in its SHARE, and both times in the other half's STACK.
-vsequencer_supply sequencer_supply 0 1
+* 250 ns in its SHARE, and 400 ns late in the other half's STACK; the other half stacks throughout.
 vstart start_level 0 pwl(0 0 0.2u 0 0.201u 1)
 varm1 arm1_level 0 pwl(0 0 5u 0 5.001u 1)
 varm2 arm2_level 0 pwl(0 0 10.5u 0 10.501u 1)

@@ -144,7 +144,7 @@ def powerdown():
 def headroom():
     """Every node voltage, written by wrdata allv under bare node names."""
     data = waveform.read(folder() / "headroom.dat", ["en", "osc"])
-    nodes = {f"v({name})": values for name, values in data.items() if name != "time" and not name.startswith("sequencer") and name != "supply"}
+    nodes = {f"v({name})": values for name, values in data.items() if name != "time"}
     worst, where = measure.excursion(nodes, supply())
     print(f"excursion_v = {worst:.6g}")
     print(f"nodes_checked = {len(nodes)}")
