@@ -43,7 +43,7 @@ run's `values.csv`.
 | jitter | max 0.05 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
 | active_current | max 60 | 58.03 | - | - | uA | schematic |
 | powerdown_current | max 500 | - | - | 9.056 | nA | schematic |
-| headroom | max 0.3 | 0.2709 | 0.2581 | 0.2337 | V | schematic |
+| headroom | max 0.3 | 0.2708 | 0.2575 | 0.284 | V | schematic |
 | bias_stability | min 45 | 107.1 | 96.28 | 111.1 | deg | schematic |
 | bias_startup | max 1.5 | 0.6995 | 1.329 | 0.4237 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |

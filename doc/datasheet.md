@@ -32,7 +32,7 @@ The specification's rows, worst value at each corner. Stretch rows gate nothing.
 | jitter | max 0.05 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
 | active_current | max 60 | 58.03 | - | - | uA | schematic |
 | powerdown_current | max 500 | - | - | 9.056 | nA | schematic |
-| headroom | max 0.3 | 0.2709 | 0.2581 | 0.2337 | V | schematic |
+| headroom | max 0.3 | 0.2708 | 0.2575 | 0.284 | V | schematic |
 | bias_stability | min 45 | 107.1 | 96.28 | 111.1 | deg | schematic |
 | bias_startup | max 1.5 | 0.6995 | 1.329 | 0.4237 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |
@@ -66,6 +66,12 @@ logic bench and reset test, and the stock flow are not built yet, and stand in `
 layout, the extracted core and the planted faults. The stretch rows are missed: the jitter is above
 0.02% at every corner, and the energy per cycle is about 2.6 times the 40 pJ, of which about 60 pJ is the
 boost network's charge (see the design notes).
+
+Several built rows are met with little margin: the supply figure at fast (1.86%/V), the jitter at fast
+(0.045%), the active current (58.0 uA) and the bias settling at slow (1.33 us). The headroom figure at
+fast (0.28 V) comes from charge injected by gate edges into stacked-device nodes; it moved by 0.05 V
+between two runs whose only difference was an unused source in the bench, so its margin is smaller than
+it looks.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the bench takes the comparator's noise from `.noise` at its trip point, with its own replica
