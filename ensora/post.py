@@ -11,6 +11,8 @@ import numpy as np
 from . import measure, waveform
 
 REFERENCE_HZ = 32e6
+# The conversion bench sets window 2
+WINDOW_PERIODS = 4
 BOLTZMANN = 1.380649e-23
 # Typical values: the series pair of 12 and 10 MIM units of 1.07 pF, and the bench sensor's capacitance.
 SERIES_PAIR_FARADS = 12 * 10 / 22 * 1.07e-12
@@ -21,10 +23,11 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def supply():
-    if "SIGNOFF_VDD" not in os.environ:
-        raise measure.MeasureError("SIGNOFF_VDD is not set, so the corner's supply is unknown")
-    return float(os.environ["SIGNOFF_VDD"])
+def corner(name):
+    """The corner's supply or temperature, which the sign-off tool sets for every run."""
+    if f"SIGNOFF_{name}" not in os.environ:
+        raise measure.MeasureError(f"SIGNOFF_{name} is not set, so the corner is unknown")
+    return float(os.environ[f"SIGNOFF_{name}"])
 
 
 def enable_time(data, volts):
@@ -34,9 +37,9 @@ def enable_time(data, volts):
     return rises[0]
 
 
-def steady_period(name, skip=2, count=3):
+def steady_period(name, skip=2, count=3, columns=()):
     """Mean period of osc over count periods, after skipping the first skip periods from EN."""
-    data = waveform.read(folder() / name, ["v(osc)", "v(en)"])
+    data = waveform.read(folder() / name, ["v(osc)", "v(en)", *columns])
     volts = data["v(en)"].max()
     start = enable_time(data, volts)
     edges = measure.crossings(data["time"], data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
@@ -81,7 +84,7 @@ def conversion():
     if len(valid) == 0 or data["v(fault)"][-1] > volts / 2:
         raise measure.MeasureError("the controller gave no valid code")
     code = sum(int(data[name][-1] > volts / 2) << bit for bit, name in enumerate(names))
-    periods = int(os.environ.get("ENSORA_WINDOW_PERIODS", "4"))
+    periods = WINDOW_PERIODS
     edges = measure.crossings(time, data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
     edges = edges[(edges > rises[0]) & (edges < falls[0])]
     if len(edges) < periods + 3:
@@ -125,11 +128,9 @@ def drift():
 
 
 def active():
-    period, data, chosen = steady_period("active.dat")
-    if "i(vsupply)" not in data:
-        raise measure.MeasureError("active.dat has no supply current")
+    period, data, chosen = steady_period("active.dat", columns=["i(vsupply)"])
     current = -measure.mean_current(data["time"], data["i(vsupply)"], chosen[0], chosen[-1])
-    volts = supply()
+    volts = corner("VDD")
     print(f"supply_current_ua = {current * 1e6:.6g}")
     print(f"energy_per_cycle_pj = {measure.energy_per_cycle(volts, current, period) * 1e12:.6g}")
 
@@ -145,7 +146,7 @@ def headroom():
     """Every node voltage, written by wrdata allv under bare node names."""
     data = waveform.read(folder() / "headroom.dat", ["en", "osc"])
     nodes = {f"v({name})": values for name, values in data.items() if name != "time"}
-    worst, where = measure.excursion(nodes, supply())
+    worst, where = measure.excursion(nodes, corner("VDD"))
     print(f"excursion_v = {worst:.6g}")
     print(f"nodes_checked = {len(nodes)}")
     print(f"largest excursion at {where}", file=sys.stderr)
@@ -167,8 +168,7 @@ def printed(name):
 
 def jitter():
     """Threshold noise: the comparator's .noise figure, with kT/C of the sensor node and of the sampled boost pair."""
-    period, data, chosen = steady_period("jitter.dat")
-    data = waveform.read(folder() / "jitter.dat", ["v(xcore.ta)", "v(xcore.vref)"])
+    period, data, chosen = steady_period("jitter.dat", columns=["v(xcore.ta)", "v(xcore.vref)"])
     time = data["time"]
     threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
     inside = (time > chosen[0]) & (time < chosen[-1])
@@ -179,7 +179,7 @@ def jitter():
     if len(found) == 0:
         raise measure.MeasureError("the T node never crosses the threshold while running")
     slope = found[np.argmin(np.abs(found))]
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    kelvin = corner("TEMP") + 273.15
     node_capacitance = SERIES_PAIR_FARADS + SENSOR_FARADS
     thermal = np.sqrt(2 * BOLTZMANN * kelvin / node_capacitance)
     comparator = printed("comparator_noise_mv") * 1e-3
