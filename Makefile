@@ -8,14 +8,15 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist rtl build run test pytest signoff clean
+.PHONY: all netlist layout rtl build run test pytest signoff clean
 all: build
 
 include rtl/rtl.mk
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BUILD)/netlist/ensora_boost_estimated.spice
+layout: $(BUILD)/layout/ensora_boost.gds
 rtl: $(BUILD)/rtl/ensora_ctrl.vvp
-build: netlist rtl
+build: netlist layout rtl
 
 # xschem comments out the top cell's .subckt card; it is restored so that ngspice can include the file.
 # It needs a writable home for its own settings, so it gets one under build.
@@ -24,6 +25,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsc
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) --netlist_filename $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*+ /+ /; s/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# The schematic that is simulated where no extraction stands in: the drawn leaf and its estimated loads.
+$(BUILD)/netlist/ensora_boost_estimated.spice: $(BUILD)/netlist/ensora_boost.spice spice/ensora_boost_estimates.spice
+	sed '/^\.ends/i xestimates ta tb ba bb ma mb vssa ensora_boost_estimates' $< > $@
+	cat spice/ensora_boost_estimates.spice >> $@
+	test $$(grep -c '^xestimates ' $@) = 1
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/$*.log 2>&1 < /dev/null
+	grep -q '^$* bounds: ' $(@D)/$*.log
 
 run: build
 	signoff sim $(MAIN_CONFIG) conversion --corner tt

@@ -1,0 +1,301 @@
+# Ensora boost network, drawn by Magic with the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensora_boost.tcl
+
+# Sizes in um
+set unit_width 23
+set unit_length 23
+set c1_units 12
+set c2_units 10
+set active_rows 4
+set charge_width 30
+set charge_length 0.25
+set clear_width 10
+set ground_width 10
+set share_n_width 0.5
+set share_p_width 1
+set stack_n_width 20
+set stack_p_width 40
+set sense_n_width 20
+set sense_p_width 40
+set switch_length 0.15
+
+# Spacings in um
+set column_gap 1.5
+set row_gap 2.5
+set bus_width 2.0
+set bus_pitch 3.0
+set switch_pitch 5.0
+
+set folder build/layout
+if {[info exists env(LAYOUT_DIR)]} {
+    set folder $env(LAYOUT_DIR)
+}
+file mkdir $folder
+
+load ensora_boost
+units microns
+snap internal
+box values 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# The generator's layers found in a box of a cell, as a bounding box
+proc found {cell layer x1 y1 x2 y2} {
+    pushstack $cell
+    box values $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    popstack
+    return $bounds
+}
+
+proc bounds {cell} {
+    pushstack $cell
+    select top cell
+    set bounds [box values]
+    select clear
+    popstack
+    return $bounds
+}
+
+proc generate {cell device parameters} {
+    if {[cellname list exists $cell] != 0} {
+        return
+    }
+    # The generators work in internal units
+    set saved [units]
+    units internal
+    cellname create $cell
+    pushstack $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    popstack
+    units {*}$saved
+}
+
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# An m2 lane ends on its bus, which lies on m3 or m4
+proc land {x y layers} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    if {[lsearch $layers m3] < 0} {
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    }
+}
+
+# MIM unit
+set unit ensora_boost_mim
+generate $unit sky130_fd_pr__cap_mim_m3_1 [list w $unit_width l $unit_length]
+lassign [bounds $unit] unit_left unit_bottom unit_right unit_top
+lassign [found $unit mimcap $unit_left $unit_bottom $unit_right $unit_top] cap_left cap_bottom cap_right cap_top
+set cap_centre [expr {($cap_left + $cap_right) / 2.0}]
+set column_pitch [expr {$unit_right - $unit_left + $column_gap}]
+set row_pitch [expr {$unit_top - $unit_bottom + $row_gap}]
+
+# Common-centroid pattern: every unit has its partner at the point mirrored through the array centre
+set units [dict create c1a [expr {$c1_units / 2}] c2a [expr {$c2_units / 2}] c1b [expr {$c1_units / 2}] c2b [expr {$c2_units / 2}]]
+if {$c1_units % 2 || $c2_units % 2 || (2 * ($c1_units + $c2_units)) % $active_rows} {
+    error "each capacitor needs an even count of units, filling $active_rows rows"
+}
+set active_columns [expr {2 * ($c1_units + $c2_units) / $active_rows}]
+set half {}
+while {[llength $half] < $active_rows * $active_columns / 2} {
+    foreach name {c1a c1b c2a c2b} {
+        if {[dict get $units $name] > 0} {
+            lappend half $name
+            dict incr units $name -1
+        }
+    }
+}
+set rows [expr {$active_rows + 2}]
+set columns [expr {$active_columns + 2}]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        dict set pattern $row $column dummy
+    }
+}
+for {set index 0} {$index < [llength $half]} {incr index} {
+    set row [expr {1 + $index / $active_columns}]
+    set column [expr {1 + $index % $active_columns}]
+    dict set pattern $row $column [lindex $half $index]
+    dict set pattern [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}] [lindex $half $index]
+}
+
+set top_net [dict create c1a ta c2a ma c1b tb c2b mb dummy vssa]
+set bottom_net [dict create c1a ba c2a vssa c1b bb c2b vssa dummy vssa]
+set top_slot [dict create ta -8.8 ma -4.4 tb 0 mb 4.4 vssa 8.8]
+set bottom_slot [dict create ba -6 bb -2 vssa 2]
+
+# Buses below the array, from the top: layers and nets
+set band_top [expr {$unit_bottom - 0.7 - 2.5}]
+set buses {vssa {m3 m4} ba m3 bb m3 ta m4 ma m4 tb m4 mb m4 vdda m4 sns m4}
+set index 0
+foreach {net layers} $buses {
+    dict set bus_y $net [expr {$band_top - $bus_width / 2.0 - $index * $bus_pitch}]
+    dict set bus_layers $net $layers
+    incr index
+}
+
+# Array
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $column_pitch}]
+        set y [expr {$row * $row_pitch}]
+        set name [dict get $pattern $row $column]
+        place $unit $x $y
+
+        set top [dict get $top_net $name]
+        set slot [expr {$x + $cap_centre + [dict get $top_slot $top]}]
+        rect via4 [expr {$slot - 0.6}] [expr {$y - 0.6}] [expr {$slot + 0.6}] [expr {$y + 0.6}]
+        dict set top_reach $column $top $y
+
+        # The bottom plate is reached from a tab below it, since via2 may not lie under the MIM
+        set bottom [dict get $bottom_net $name]
+        set slot [expr {$x + [dict get $bottom_slot $bottom]}]
+        set edge [expr {$y + $unit_bottom}]
+        rect m3 [expr {$slot - 0.5}] [expr {$edge - 0.7}] [expr {$slot + 0.5}] [expr {$edge + 0.05}]
+        rect m2 [expr {$slot - 0.4}] [expr {$edge - 0.6}] [expr {$slot + 0.4}] [expr {$edge + 0.05}]
+        rect via2 [expr {$slot - 0.25}] [expr {$edge - 0.5}] [expr {$slot + 0.25}] [expr {$edge + 0.05}]
+        dict set bottom_reach $column $bottom $edge
+    }
+}
+
+# Tracks down each column to the buses
+dict for {column reached} $top_reach {
+    dict for {net y} $reached {
+        set slot [expr {$column * $column_pitch + $cap_centre + [dict get $top_slot $net]}]
+        set bus [dict get $bus_y $net]
+        rect m5 [expr {$slot - 1.0}] [expr {$bus - 0.8}] [expr {$slot + 1.0}] [expr {$y + 0.8}]
+        rect via4 [expr {$slot - 0.6}] [expr {$bus - 0.6}] [expr {$slot + 0.6}] [expr {$bus + 0.6}]
+    }
+}
+dict for {column reached} $bottom_reach {
+    dict for {net y} $reached {
+        set slot [expr {$column * $column_pitch + [dict get $bottom_slot $net]}]
+        set bus [dict get $bus_y $net]
+        rect m2 [expr {$slot - 0.4}] [expr {$bus - 0.4}] [expr {$slot + 0.4}] [expr {$y - 0.5}]
+        rect via2 [expr {$slot - 0.25}] [expr {$bus - 0.25}] [expr {$slot + 0.25}] [expr {$bus + 0.25}]
+    }
+}
+
+# Switches east of the array, one finger each, in a row above the buses
+set switches {}
+foreach side {a b} {
+    lappend switches \
+        [list pfet $charge_width $charge_length chg_${side}_b vdda t$side] \
+        [list nfet $clear_width $switch_length clr_$side m$side vssa] \
+        [list nfet $ground_width $switch_length gnd_$side b$side vssa] \
+        [list nfet $share_n_width $switch_length shr_$side t$side m$side] \
+        [list pfet $share_p_width $switch_length shr_${side}_b t$side m$side] \
+        [list nfet $stack_n_width $switch_length stk_$side b$side m$side] \
+        [list pfet $stack_p_width $switch_length stk_${side}_b b$side m$side] \
+        [list nfet $sense_n_width $switch_length con_$side t$side sns] \
+        [list pfet $sense_p_width $switch_length con_${side}_b t$side sns]
+}
+set array_right [expr {($columns - 1) * $column_pitch + $unit_right}]
+set switch_left [expr {$array_right + 6.0}]
+set switch_bottom [expr {$band_top + 3.0}]
+set heights {}
+foreach switch $switches {
+    lassign $switch type width length
+    set cell [string map {. p} ensora_boost_${type}_${width}_$length]
+    generate $cell sky130_fd_pr__${type}_01v8 [list w $width l $length nf 1 guard 1 viagb 100]
+    lappend heights [lindex [bounds $cell] 3]
+}
+set switch_top [expr {$switch_bottom + 2 * [tcl::mathfunc::max {*}$heights] + 1.5}]
+
+set index 0
+foreach switch $switches {
+    lassign $switch type width length gate left right
+    set cell [string map {. p} ensora_boost_${type}_${width}_$length]
+    lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
+    set x [expr {$switch_left + 2.5 + $index * $switch_pitch}]
+    set y [expr {$switch_bottom - $cell_bottom}]
+    place $cell $x $y
+
+    # Source and drain: m2 over each strip, jogged out to lanes of their own below the device
+    set jog [expr {$y + $cell_bottom - 0.6}]
+    foreach net [list $left $right] side {-1 1} {
+        if {$side < 0} {
+            lassign [found $cell m1 $cell_left -0.005 -0.005 0.005] strip_left
+            set strip [expr {$strip_left + 0.115}]
+        } else {
+            lassign [found $cell m1 0.005 -0.005 $cell_right 0.005] - - strip_right
+            set strip [expr {$strip_right - 0.115}]
+        }
+        lassign [found $cell m1 [expr {$strip - 0.005}] [expr {$cell_bottom + 0.5}] [expr {$strip + 0.005}] $cell_top] - strip_bottom - strip_top
+        set strip [expr {$x + $strip}]
+        set lane [expr {$x + $side * 0.9}]
+        rect m1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
+        rect m2 [expr {$strip - 0.13}] [expr {$jog - 0.13}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
+        rect via1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom + 0.05}] [expr {$strip + 0.13}] [expr {$y + $strip_top - 0.05}]
+        rect m2 [expr {min($strip, $lane) - 0.13}] [expr {$jog - 0.13}] [expr {max($strip, $lane) + 0.13}] [expr {$jog + 0.13}]
+        set bus [dict get $bus_y $net]
+        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$jog + 0.13}]
+        land $lane $bus [dict get $bus_layers $net]
+    }
+
+    # Guard ring to its supply through a lane on the left
+    lassign [found $cell m1 $cell_left $cell_bottom $cell_right [expr {$cell_bottom + 0.45}]] ring_left ring_bottom - ring_top
+    set ring [expr {$y + ($ring_bottom + $ring_top) / 2.0}]
+    set lane [expr {$x - 2.0}]
+    rect m1 [expr {$lane - 0.16}] [expr {$y + $ring_bottom}] [expr {$x + $ring_left + 0.1}] [expr {$y + $ring_top}]
+    via1 $lane $ring
+    set supply [expr {$type eq "pfet" ? "vdda" : "vssa"}]
+    set bus [dict get $bus_y $supply]
+    rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $ring
+    land $lane $bus [dict get $bus_layers $supply]
+
+    # Gate: from the upper poly contact up to its pin
+    lassign [found $cell m1 -0.5 [expr {$width / 2.0 + 0.05}] 0.5 $cell_top] pad_left pad_bottom pad_right
+    set pad [expr {$x + ($pad_left + $pad_right) / 2.0}]
+    set base [expr {$y + $pad_bottom}]
+    rect m1 [expr {$pad - 0.16}] $base [expr {$pad + 0.16}] [expr {$base + 0.45}]
+    rect m2 [expr {$pad - 0.16}] [expr {$base + 0.03}] [expr {$pad + 0.16}] $switch_top
+    rect via1 [expr {$pad - 0.13}] [expr {$base + 0.06}] [expr {$pad + 0.13}] [expr {$base + 0.32}]
+    box values [expr {$pad - 0.16}] [expr {$switch_top - 0.5}] [expr {$pad + 0.16}] $switch_top
+    label $gate c m2
+
+    # The lower poly contact's metal is below the least area on its own
+    lassign [found $cell m1 -0.5 [expr {$ring_top + 0.01}] 0.5 [expr {-$width / 2.0 - 0.05}]] pad_left pad_bottom pad_right pad_top
+    rect m1 [expr {$x + $pad_left}] [expr {$y + $pad_bottom - 0.1}] [expr {$x + $pad_right}] [expr {$y + $pad_top}]
+    incr index
+}
+set switch_right [expr {$switch_left + $index * $switch_pitch}]
+
+# Buses, with vssa on m3 and m4 stitched together
+set array_left $unit_left
+foreach {net layers} $buses {
+    set y [dict get $bus_y $net]
+    set start [expr {$net in {vdda sns} ? $switch_left : $array_left}]
+    foreach layer $layers {
+        rect $layer $start [expr {$y - $bus_width / 2.0}] $switch_right [expr {$y + $bus_width / 2.0}]
+    }
+    if {[llength $layers] > 1} {
+        rect via3 [expr {$start + 0.5}] [expr {$y - 0.5}] [expr {$switch_right - 0.5}] [expr {$y + 0.5}]
+    }
+    if {$net in {vssa vdda sns ta tb}} {
+        box values [expr {$switch_right - 1.0}] [expr {$y - 0.5}] [expr {$switch_right - 0.2}] [expr {$y + 0.5}]
+        label $net c m4
+    }
+}
+
+select top cell
+puts "ensora_boost bounds: [box values]"
+gds write $folder/ensora_boost.gds
+quit -noprompt
