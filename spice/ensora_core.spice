@@ -11,9 +11,10 @@ xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b vdda vssa ensora_boost
 
-* wiring estimates between blocks
+* wiring estimates between blocks, and from SNS to the pad
 cwire_ca ca vssa 10f
 cwire_cb cb vssa 10f
 cwire_vbp vbp vssa 20f
 cwire_vbn vbn vssa 20f
+cwire_sns sns vssa 50f
 .ends

@@ -36,18 +36,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2A W=23 L=23 MF=10}
 C {lab_pin.sym} 200 -30 0 1 {name=lc2at lab=ma}
 C {lab_pin.sym} 200 30 0 1 {name=lc2as lab=vssa}
 T {10 units; bottom plate on VSSA} 220 -10 0 0 0.15 0.15 {}
-C {capa.sym} 400 0 0 0 {name=CBA value=220f}
-C {lab_pin.sym} 400 -30 0 1 {name=lcbat lab=ba}
-C {lab_pin.sym} 400 30 0 1 {name=lcbas lab=vssa}
-T {estimate: C1 bottom plate (met3) to substrate, 6350 um2} 420 -10 0 0 0.15 0.15 {}
-C {capa.sym} 550 0 0 0 {name=CTA value=30f}
-C {lab_pin.sym} 550 -30 0 1 {name=lctat lab=ta}
-C {lab_pin.sym} 550 30 0 1 {name=lctas lab=vssa}
-T {estimate: T node wiring and comparator input} 570 -10 0 0 0.15 0.15 {}
-C {capa.sym} 700 0 0 0 {name=CMA value=20f}
-C {lab_pin.sym} 700 -30 0 1 {name=lcmat lab=ma}
-C {lab_pin.sym} 700 30 0 1 {name=lcmas lab=vssa}
-T {estimate: C2 top wiring} 720 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPA1 W=30 L=0.25}
 C {lab_pin.sym} 20 270 0 1 {name=lpa1t lab=vdda}
 C {lab_pin.sym} -20 300 0 0 {name=lpa1g lab=chg_a_b}
@@ -107,18 +95,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2B W=23 L=23 MF=10}
 C {lab_pin.sym} 1600 -30 0 1 {name=lc2bt lab=mb}
 C {lab_pin.sym} 1600 30 0 1 {name=lc2bs lab=vssa}
 T {10 units; bottom plate on VSSA} 1620 -10 0 0 0.15 0.15 {}
-C {capa.sym} 1800 0 0 0 {name=CBB value=220f}
-C {lab_pin.sym} 1800 -30 0 1 {name=lcbbt lab=bb}
-C {lab_pin.sym} 1800 30 0 1 {name=lcbbs lab=vssa}
-T {estimate: C1 bottom plate (met3) to substrate, 6350 um2} 1820 -10 0 0 0.15 0.15 {}
-C {capa.sym} 1950 0 0 0 {name=CTB value=30f}
-C {lab_pin.sym} 1950 -30 0 1 {name=lctbt lab=tb}
-C {lab_pin.sym} 1950 30 0 1 {name=lctbs lab=vssa}
-T {estimate: T node wiring and comparator input} 1970 -10 0 0 0.15 0.15 {}
-C {capa.sym} 2100 0 0 0 {name=CMB value=20f}
-C {lab_pin.sym} 2100 -30 0 1 {name=lcmbt lab=mb}
-C {lab_pin.sym} 2100 30 0 1 {name=lcmbs lab=vssa}
-T {estimate: C2 top wiring} 2120 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MPB1 W=30 L=0.25}
 C {lab_pin.sym} 1420 270 0 1 {name=lpb1t lab=vdda}
 C {lab_pin.sym} 1380 300 0 0 {name=lpb1g lab=chg_b_b}
@@ -170,7 +146,3 @@ C {lab_pin.sym} 1720 1170 0 1 {name=lpb5t lab=tb}
 C {lab_pin.sym} 1680 1200 0 0 {name=lpb5g lab=con_b_b}
 C {lab_pin.sym} 1720 1230 0 1 {name=lpb5s lab=sns}
 C {lab_pin.sym} 1720 1200 0 1 {name=lpb5b lab=vdda}
-C {capa.sym} 3000 0 0 0 {name=CS value=50f}
-C {lab_pin.sym} 3000 -30 0 1 {name=lcst lab=sns}
-C {lab_pin.sym} 3000 30 0 1 {name=lcss lab=vssa}
-T {estimate: SNS wiring to the pad} 3020 -10 0 0 0.15 0.15 {}
