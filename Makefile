@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist layout rtl build run test pytest signoff clean
+.PHONY: all netlist layout picture rtl build run test pytest signoff clean
 all: build
 
 include rtl/rtl.mk
@@ -36,6 +36,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/$*.log 2>&1 < /dev/null
 	grep -q '^$* bounds: ' $(@D)/$*.log
+
+# The committed picture in the design notes, drawn again by hand after a layout change
+picture: $(BUILD)/layout/ensora_boost.gds
+	klayout -zz -r doc/layout_picture.py -rd gds=$< -rd png=doc/ensora_boost_layout.png
 
 run: build
 	signoff sim $(MAIN_CONFIG) conversion --corner tt

@@ -89,6 +89,56 @@ fault set. After every conversion EN stays low for 64 cycles (2 us), longer than
 sequence, before a new request is served. In the whole-circuit benches the controller runs in Icarus
 through ngspice's d_cosim.
 
+## Boost network layout
+
+The boost network is drawn by one Magic script, `layout/ensora_boost.tcl`, from the kit's MIM and
+transistor generators, and `make build` writes its GDS under `build/layout`. Its device sizes and unit
+counts are variables at the top of the script. The block is 437 x 182 um, 79,610 um2.
+
+![Boost network layout: MIM array with its dummy ring, buses below, switches to the east](ensora_boost_layout.png)
+
+`make picture` draws the picture again from the GDS.
+
+The 44 MIM units lie in one array of four rows and eleven columns inside a ring of 34 dummy units. Every
+unit has a partner at the point mirrored through the array centre, so each of C1A, C2A, C1B and C2B has
+its centroid at the centre, and the four capacitors alternate along every row and column.
+
+| Row | Units, west to east |
+|---|---|
+| 5 | dummy ring |
+| 4 | D 2A 1B 1A 2B 2A 1B 1A 2B 2A 1B 1A D |
+| 3 | D 1B 1A 2B 2A 1B 1A 2B 2A 1B 1A 2B D |
+| 2 | D 2B 1A 1B 2A 2B 1A 1B 2A 2B 1A 1B D |
+| 1 | D 1A 1B 2A 2B 1A 1B 2A 2B 1A 1B 2A D |
+| 0 | dummy ring |
+
+Top plates (metal 4) reach metal 5 tracks that run down each column, one track for each net in that
+column. Bottom plates (metal 3) reach metal 2 tracks below the array through a tab at each unit's lower
+edge, since the rules keep via2 out from under the MIM. Both sets of tracks end on buses below the
+array, metal 4 for the top plates and metal 3 for the bottom plates, with VSSA on both. Dummy units have
+both plates on VSSA. The 18 switches are single-finger devices, each in its own guard ring, in a row east
+of the array. Their sources and drains leave on metal 2 lanes that end on the same buses, and each gate
+rises to a labelled metal 2 pin above the row.
+
+The schematic no longer holds the estimated wire and bottom-plate loads, since LVS compares it with the
+layout. They sit in a small subcircuit in `spice/ensora_boost_estimates.spice`, and the Makefile places
+one instance of it in a copy of the schematic netlist, `build/netlist/ensora_boost_estimated.spice`,
+which the main configuration names as the boost network's schematic. Runs of the schematic therefore see
+the same loads as before, and runs of the extraction see only what is drawn. The SNS wire to the pad is
+not part of the block, so its 50 fF estimate moved into the core netlist, where both runs keep it.
+
+| Load | Estimate | Extracted |
+|---|---|---|
+| C1 bottom plate to VSSA, per half | 220 fF | 334 fF |
+| T node to VSSA, per half | 30 fF | 199 to 217 fF |
+| C2 top plate to VSSA, per half | 20 fF | 647 to 694 fF |
+| C1 top to C1 bottom, in parallel with C1 | none | 571 fF |
+
+The C2 top plate's load and the load between the plates of C1 come mostly from Magic's metal 4 over
+metal 3 overlap term (0.084 fF/um2) inside each unit, about 48 fF a unit, which adds to the kit's MIM
+model although that model is fitted between the same two plates and likely holds it already. Together with the wider T node, they lower the frequency at
+100 kOhm from 0.982 MHz on the schematic to 0.924 MHz on the extraction at the typical corner.
+
 ## Measurements
 
 The benches write waveforms with ngspice's `wrdata`, and `ensora/post.py` turns them into figures with
