@@ -24,10 +24,11 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 ## Results
 
-Every figure below comes from the sign-off run of this commit (`signoff run signoff/ensora.toml`,
-schematic netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet).
+Every figure below comes from the last whole sign-off run (`signoff run signoff/ensora.toml`), made
+before the boost network was drawn, on schematic netlists with junction areas and estimated wire loads.
 Every row that is built is met. The rows marked "not built" (the model, the controller's logic bench and
-the flow) stand in `signoff/pending`, as do the layout, the extracted core and the planted faults. The
+the flow) stand in `signoff/pending`, as do the comparator layout, the extracted core and the planted
+faults. The boost network's layout and its row are under Layout below. The
 stretch rows, which gate nothing, are missed. The table was typed out by `doc/results_table.py` from that
 run's `values.csv`.
 
@@ -72,6 +73,17 @@ The comparators are current-starved inverters whose trip point is servoed to a V
 replica bias, so the threshold and the restacked start are both ratiometric to VDDA. Each comparator runs
 only while its own half stacks. The design is explained block by block in the Ensora design notes,
 and the review of the plan in the design review; both are under `doc/`.
+
+## Layout
+
+The boost network is drawn: a common-centroid array of its 44 MIM units in a ring of dummies, with the
+switches beside it, 79,610 um2 in all. Its own configuration, `signoff/ensora_boost.toml`, holds DRC, LVS
+and the boost_headroom row on its extraction, and the main configuration simulates that extraction in
+every whole-circuit bench. The comparator is not drawn yet. The design notes describe the layout.
+
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| boost_headroom | max 0.3 | 0.1732 | 0.1829 | 0.2219 | V | extracted boost network |
 
 ## Ports
 
