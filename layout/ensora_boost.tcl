@@ -17,7 +17,10 @@ set stack_n_width 20
 set stack_p_width 40
 set sense_n_width 20
 set sense_p_width 40
+set settle_n_width 4
+set settle_p_width 8
 set switch_length 0.15
+set lvt_p_length 0.35
 
 # Spacings in um
 set column_gap 1.5
@@ -197,32 +200,34 @@ dict for {column reached} $bottom_reach {
 set switches {}
 foreach side {a b} {
     lappend switches \
-        [list pfet $charge_width $charge_length chg_${side}_b vdda t$side] \
-        [list nfet $clear_width $switch_length clr_$side m$side vssa] \
-        [list nfet $ground_width $switch_length gnd_$side b$side vssa] \
-        [list nfet $share_n_width $switch_length shr_$side t$side m$side] \
-        [list pfet $share_p_width $switch_length shr_${side}_b t$side m$side] \
-        [list nfet $stack_n_width $switch_length stk_$side b$side m$side] \
-        [list pfet $stack_p_width $switch_length stk_${side}_b b$side m$side] \
-        [list nfet $sense_n_width $switch_length con_$side t$side sns] \
-        [list pfet $sense_p_width $switch_length con_${side}_b t$side sns]
+        [list pfet_01v8 $charge_width $charge_length chg_${side}_b vdda t$side] \
+        [list nfet_01v8 $clear_width $switch_length clr_$side m$side vssa] \
+        [list nfet_01v8 $ground_width $switch_length gnd_$side b$side vssa] \
+        [list nfet_01v8 $share_n_width $switch_length shr_$side t$side m$side] \
+        [list pfet_01v8 $share_p_width $switch_length shr_${side}_b t$side m$side] \
+        [list nfet_01v8_lvt $settle_n_width $switch_length settle_$side t$side m$side] \
+        [list pfet_01v8_lvt $settle_p_width $lvt_p_length settle_${side}_b t$side m$side] \
+        [list nfet_01v8_lvt $stack_n_width $switch_length stk_$side b$side m$side] \
+        [list pfet_01v8_lvt $stack_p_width $lvt_p_length stk_${side}_b b$side m$side] \
+        [list nfet_01v8_lvt $sense_n_width $switch_length con_$side t$side sns] \
+        [list pfet_01v8_lvt $sense_p_width $lvt_p_length con_${side}_b t$side sns]
 }
 set array_right [expr {($columns - 1) * $column_pitch + $unit_right}]
 set switch_left [expr {$array_right + 6.0}]
 set switch_bottom [expr {$band_top + 3.0}]
 set heights {}
 foreach switch $switches {
-    lassign $switch type width length
-    set cell [string map {. p} ensora_boost_${type}_${width}_$length]
-    generate $cell sky130_fd_pr__${type}_01v8 [list w $width l $length nf 1 guard 1 viagb 100]
+    lassign $switch device width length
+    set cell [string map {. p} ensora_boost_${device}_${width}_$length]
+    generate $cell sky130_fd_pr__$device [list w $width l $length nf 1 guard 1 viagb 100]
     lappend heights [lindex [bounds $cell] 3]
 }
 set switch_top [expr {$switch_bottom + 2 * [tcl::mathfunc::max {*}$heights] + 1.5}]
 
 set index 0
 foreach switch $switches {
-    lassign $switch type width length gate left right
-    set cell [string map {. p} ensora_boost_${type}_${width}_$length]
+    lassign $switch device width length gate left right
+    set cell [string map {. p} ensora_boost_${device}_${width}_$length]
     lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
     set x [expr {$switch_left + 2.5 + $index * $switch_pitch}]
     set y [expr {$switch_bottom - $cell_bottom}]
@@ -256,7 +261,7 @@ foreach switch $switches {
     set lane [expr {$x - 2.0}]
     rect m1 [expr {$lane - 0.16}] [expr {$y + $ring_bottom}] [expr {$x + $ring_left + 0.1}] [expr {$y + $ring_top}]
     via1 $lane $ring
-    set supply [expr {$type eq "pfet" ? "vdda" : "vssa"}]
+    set supply [expr {[string match pfet* $device] ? "vdda" : "vssa"}]
     set bus [dict get $bus_y $supply]
     rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $ring
     land $lane $bus [dict get $bus_layers $supply]

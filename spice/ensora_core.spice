@@ -2,14 +2,18 @@
 .subckt ensora_core sns en osc vdda vssa
 xenable en rst wk pre en_bias vdda vssa ensora_enable
 xbias en_bias vbp vbp vbn vref vdda vssa ensora_replica_bias
-* Each comparator runs only while its own half stacks: its foot switches and output enable follow the
-* STACK phase, which also gates its output into the latch. This halves the comparator current.
-xcomparator_a ta ca vbp stk_a stk_a vdda vssa ensora_comparator
-xcomparator_b tb cb vbp stk_b stk_b vdda vssa ensora_comparator
+
+* Each comparator is zeroed against its own T node, which SHARE holds at Vc, while the other half stacks.
+* Its second stage and threshold step follow the T-to-SNS phase con.
+xcomparator_a ta ca vbp vbn zero_a con_a pre vdda vssa ensora_comparator
+xcomparator_b tb cb vbp vbn zero_b con_b pre vdda vssa ensora_comparator
+
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
-+ chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b vdda vssa ensora_phase
++ chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
++ settle_a settle_a_b settle_b settle_b_b vdda vssa ensora_phase
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
-+ chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b vdda vssa ensora_boost
++ chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b
++ settle_a settle_a_b settle_b settle_b_b vdda vssa ensora_boost
 
 * wiring estimates between blocks, and from SNS to the pad
 cwire_ca ca vssa 10f

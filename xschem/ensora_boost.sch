@@ -25,8 +25,12 @@ C {iopin.sym} -400 40 0 0 {name=p17 lab=stk_b}
 C {iopin.sym} -400 60 0 0 {name=p18 lab=stk_b_b}
 C {iopin.sym} -400 80 0 0 {name=p19 lab=con_b}
 C {iopin.sym} -400 100 0 0 {name=p20 lab=con_b_b}
-C {iopin.sym} -400 120 0 0 {name=p21 lab=vdda}
-C {iopin.sym} -400 140 0 0 {name=p22 lab=vssa}
+C {iopin.sym} -400 120 0 0 {name=p30 lab=settle_a}
+C {iopin.sym} -400 140 0 0 {name=p31 lab=settle_a_b}
+C {iopin.sym} -400 160 0 0 {name=p32 lab=settle_b}
+C {iopin.sym} -400 180 0 0 {name=p33 lab=settle_b_b}
+C {iopin.sym} -400 200 0 0 {name=p21 lab=vdda}
+C {iopin.sym} -400 220 0 0 {name=p22 lab=vssa}
 T {Each half: C1 between t (top) and b, C2 between m and VSSA. CHARGE: t to VDDA, b and m to VSSA. SHARE: t joined to m, b at VSSA. STACK: b joined to m, then t to SNS.} -400 -450 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1A W=23 L=23 MF=12}
 C {lab_pin.sym} 0 -30 0 1 {name=lc1at lab=ta}
@@ -59,30 +63,30 @@ C {lab_pin.sym} 20 570 0 1 {name=lna3t lab=ta}
 C {lab_pin.sym} -20 600 0 0 {name=lna3g lab=shr_a}
 C {lab_pin.sym} 20 630 0 1 {name=lna3s lab=ma}
 C {lab_pin.sym} 20 600 0 1 {name=lna3b lab=vssa}
-T {SHARE gate kept small: about 2 kOhm limits the sharing current, so C1 bottom stays within 40 mV of VSSA; settles in 12 ns} 60 590 0 0 0.15 0.15 {}
+T {SHARE gate kept small: it limits the sharing current while C1 is at VDDA, so C1 bottom stays near VSSA} 60 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPA3 W=1 L=0.15}
 C {lab_pin.sym} 320 570 0 1 {name=lpa3t lab=ta}
 C {lab_pin.sym} 280 600 0 0 {name=lpa3g lab=shr_a_b}
 C {lab_pin.sym} 320 630 0 1 {name=lpa3s lab=ma}
 C {lab_pin.sym} 320 600 0 1 {name=lpa3b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNA4 W=20 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA4 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 870 0 1 {name=lna4t lab=ba}
 C {lab_pin.sym} -20 900 0 0 {name=lna4g lab=stk_a}
 C {lab_pin.sym} 20 930 0 1 {name=lna4s lab=ma}
 C {lab_pin.sym} 20 900 0 1 {name=lna4b lab=vssa}
-T {STACK gate carries the sensor current; about 150 ohm} 60 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MPA4 W=40 L=0.15}
+T {STACK gate carries the sensor current; lvt, because at 1.62 V and slow standard devices near mid-rail add a resistance that moves with VDDA} 60 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPA4 W=40 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 320 870 0 1 {name=lpa4t lab=ba}
 C {lab_pin.sym} 280 900 0 0 {name=lpa4g lab=stk_a_b}
 C {lab_pin.sym} 320 930 0 1 {name=lpa4s lab=ma}
 C {lab_pin.sym} 320 900 0 1 {name=lpa4b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNA5 W=20 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MNA5 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 1170 0 1 {name=lna5t lab=ta}
 C {lab_pin.sym} -20 1200 0 0 {name=lna5g lab=con_a}
 C {lab_pin.sym} 20 1230 0 1 {name=lna5s lab=sns}
 C {lab_pin.sym} 20 1200 0 1 {name=lna5b lab=vssa}
-T {sensor gate, in series with the sensor; T runs from VDDA/2 to 1.09 VDDA, so the PMOS is the wider} 60 1190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=MPA5 W=40 L=0.15}
+T {sensor gate, in series with the sensor; lvt for the same reason, PMOS the wider since T runs from VDDA/2 to 1.09 VDDA} 60 1190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=MPA5 W=40 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 320 1170 0 1 {name=lpa5t lab=ta}
 C {lab_pin.sym} 280 1200 0 0 {name=lpa5g lab=con_a_b}
 C {lab_pin.sym} 320 1230 0 1 {name=lpa5s lab=sns}
@@ -118,31 +122,53 @@ C {lab_pin.sym} 1420 570 0 1 {name=lnb3t lab=tb}
 C {lab_pin.sym} 1380 600 0 0 {name=lnb3g lab=shr_b}
 C {lab_pin.sym} 1420 630 0 1 {name=lnb3s lab=mb}
 C {lab_pin.sym} 1420 600 0 1 {name=lnb3b lab=vssa}
-T {SHARE gate kept small: about 2 kOhm limits the sharing current, so C1 bottom stays within 40 mV of VSSA; settles in 12 ns} 1460 590 0 0 0.15 0.15 {}
+T {SHARE gate kept small: it limits the sharing current while C1 is at VDDA, so C1 bottom stays near VSSA} 1460 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=MPB3 W=1 L=0.15}
 C {lab_pin.sym} 1720 570 0 1 {name=lpb3t lab=tb}
 C {lab_pin.sym} 1680 600 0 0 {name=lpb3g lab=shr_b_b}
 C {lab_pin.sym} 1720 630 0 1 {name=lpb3s lab=mb}
 C {lab_pin.sym} 1720 600 0 1 {name=lpb3b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=MNB4 W=20 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 900 0 0 {name=MNB4 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1420 870 0 1 {name=lnb4t lab=bb}
 C {lab_pin.sym} 1380 900 0 0 {name=lnb4g lab=stk_b}
 C {lab_pin.sym} 1420 930 0 1 {name=lnb4s lab=mb}
 C {lab_pin.sym} 1420 900 0 1 {name=lnb4b lab=vssa}
-T {STACK gate carries the sensor current; about 150 ohm} 1460 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 900 0 0 {name=MPB4 W=40 L=0.15}
+T {STACK gate carries the sensor current; lvt, because at 1.62 V and slow standard devices near mid-rail add a resistance that moves with VDDA} 1460 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 900 0 0 {name=MPB4 W=40 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1720 870 0 1 {name=lpb4t lab=bb}
 C {lab_pin.sym} 1680 900 0 0 {name=lpb4g lab=stk_b_b}
 C {lab_pin.sym} 1720 930 0 1 {name=lpb4s lab=mb}
 C {lab_pin.sym} 1720 900 0 1 {name=lpb4b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MNB5 W=20 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=MNB5 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1420 1170 0 1 {name=lnb5t lab=tb}
 C {lab_pin.sym} 1380 1200 0 0 {name=lnb5g lab=con_b}
 C {lab_pin.sym} 1420 1230 0 1 {name=lnb5s lab=sns}
 C {lab_pin.sym} 1420 1200 0 1 {name=lnb5b lab=vssa}
-T {sensor gate, in series with the sensor; T runs from VDDA/2 to 1.09 VDDA, so the PMOS is the wider} 1460 1190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1200 0 0 {name=MPB5 W=40 L=0.15}
+T {sensor gate, in series with the sensor; lvt for the same reason, PMOS the wider since T runs from VDDA/2 to 1.09 VDDA} 1460 1190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPB5 W=40 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1720 1170 0 1 {name=lpb5t lab=tb}
 C {lab_pin.sym} 1680 1200 0 0 {name=lpb5g lab=con_b_b}
 C {lab_pin.sym} 1720 1230 0 1 {name=lpb5s lab=sns}
 C {lab_pin.sym} 1720 1200 0 1 {name=lpb5b lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MNA6 W=4 L=0.15 model=nfet_01v8_lvt}
+C {lab_pin.sym} 20 1470 0 1 {name=lna6t lab=ta}
+C {lab_pin.sym} -20 1500 0 0 {name=lna6g lab=settle_a}
+C {lab_pin.sym} 20 1530 0 1 {name=lna6s lab=ma}
+C {lab_pin.sym} 20 1500 0 1 {name=lna6b lab=vssa}
+T {settling gate, lvt and wide, closed 40 ns into SHARE once little charge is left to move: the small SHARE gate alone leaves T millivolts off Vc at 1.62 V, and the comparator is zeroed on T} 60 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=MPA6 W=8 L=0.35 model=pfet_01v8_lvt}
+C {lab_pin.sym} 320 1470 0 1 {name=lpa6t lab=ma}
+C {lab_pin.sym} 280 1500 0 0 {name=lpa6g lab=settle_a_b}
+C {lab_pin.sym} 320 1530 0 1 {name=lpa6s lab=ta}
+C {lab_pin.sym} 320 1500 0 1 {name=lpa6b lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1500 0 0 {name=MNB6 W=4 L=0.15 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1420 1470 0 1 {name=lnb6t lab=tb}
+C {lab_pin.sym} 1380 1500 0 0 {name=lnb6g lab=settle_b}
+C {lab_pin.sym} 1420 1530 0 1 {name=lnb6s lab=mb}
+C {lab_pin.sym} 1420 1500 0 1 {name=lnb6b lab=vssa}
+T {settling gate, lvt and wide, closed 40 ns into SHARE once little charge is left to move: the small SHARE gate alone leaves T millivolts off Vc at 1.62 V, and the comparator is zeroed on T} 1460 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1500 0 0 {name=MPB6 W=8 L=0.35 model=pfet_01v8_lvt}
+C {lab_pin.sym} 1720 1470 0 1 {name=lpb6t lab=mb}
+C {lab_pin.sym} 1680 1500 0 0 {name=lpb6g lab=settle_b_b}
+C {lab_pin.sym} 1720 1530 0 1 {name=lpb6s lab=tb}
+C {lab_pin.sym} 1720 1500 0 1 {name=lpb6b lab=vdda}

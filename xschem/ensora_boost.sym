@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 460 -100 460 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 540 -100 540 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=sns dir=inout}
 L 4 -120 0 -100 0 {}
 T {sns} -95 -6 0 0 0.2 0.2 {}
@@ -71,11 +71,23 @@ T {con_b} -95 374 0 0 0.2 0.2 {}
 B 5 -122.5 397.5 -117.5 402.5 {name=con_b_b dir=inout}
 L 4 -120 400 -100 400 {}
 T {con_b_b} -95 394 0 0 0.2 0.2 {}
-B 5 -122.5 417.5 -117.5 422.5 {name=vdda dir=inout}
+B 5 -122.5 417.5 -117.5 422.5 {name=settle_a dir=inout}
 L 4 -120 420 -100 420 {}
-T {vdda} -95 414 0 0 0.2 0.2 {}
-B 5 -122.5 437.5 -117.5 442.5 {name=vssa dir=inout}
+T {settle_a} -95 414 0 0 0.2 0.2 {}
+B 5 -122.5 437.5 -117.5 442.5 {name=settle_a_b dir=inout}
 L 4 -120 440 -100 440 {}
-T {vssa} -95 434 0 0 0.2 0.2 {}
+T {settle_a_b} -95 434 0 0 0.2 0.2 {}
+B 5 -122.5 457.5 -117.5 462.5 {name=settle_b dir=inout}
+L 4 -120 460 -100 460 {}
+T {settle_b} -95 454 0 0 0.2 0.2 {}
+B 5 -122.5 477.5 -117.5 482.5 {name=settle_b_b dir=inout}
+L 4 -120 480 -100 480 {}
+T {settle_b_b} -95 474 0 0 0.2 0.2 {}
+B 5 -122.5 497.5 -117.5 502.5 {name=vdda dir=inout}
+L 4 -120 500 -100 500 {}
+T {vdda} -95 494 0 0 0.2 0.2 {}
+B 5 -122.5 517.5 -117.5 522.5 {name=vssa dir=inout}
+L 4 -120 520 -100 520 {}
+T {vssa} -95 514 0 0 0.2 0.2 {}
 T {@symname} -60 -36 0 0 0.25 0.25 {}
-T {@name} -60 464 0 0 0.25 0.25 {}
+T {@name} -60 544 0 0 0.25 0.25 {}

@@ -7,7 +7,8 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
+T {@symname} -40 -36 0 0 0.25 0.25 {}
+P 4 5 -80 -20 80 -20 80 180 -80 180 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=inout}
 L 4 -100 0 -80 0 {}
 T {in} -75 -6 0 0 0.2 0.2 {}
@@ -20,14 +21,19 @@ T {vbp} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbn dir=inout}
 L 4 -100 60 -80 60 {}
 T {vbn} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=en dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=zero dir=inout}
 L 4 -100 80 -80 80 {}
-T {en} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vdda dir=inout}
+T {zero} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=en dir=inout}
 L 4 -100 100 -80 100 {}
-T {vdda} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vssa dir=inout}
+T {en} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=pre dir=inout}
 L 4 -100 120 -80 120 {}
-T {vssa} -75 114 0 0 0.2 0.2 {}
-T {@symname} -40 -36 0 0 0.25 0.25 {}
-T {@name} -40 164 0 0 0.25 0.25 {}
+T {pre} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vdda dir=inout}
+L 4 -100 140 -80 140 {}
+T {vdda} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vssa dir=inout}
+L 4 -100 160 -80 160 {}
+T {vssa} -75 154 0 0 0.2 0.2 {}
+T {@name} -40 184 0 0 0.25 0.25 {}

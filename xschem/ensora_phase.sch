@@ -28,10 +28,16 @@ C {iopin.sym} -400 100 0 0 {name=p20 lab=stk_b}
 C {iopin.sym} -400 120 0 0 {name=p21 lab=stk_b_b}
 C {iopin.sym} -400 140 0 0 {name=p22 lab=con_b}
 C {iopin.sym} -400 160 0 0 {name=p23 lab=con_b_b}
-C {iopin.sym} -400 180 0 0 {name=p24 lab=vdda}
-C {iopin.sym} -400 200 0 0 {name=p25 lab=vssa}
-T {Latch: qa high while half A stacks. A comparator can end only its own half, so ca and cb are gated by their own STACK phases.} 0 -450 0 0 0.25 0.25 {}
-T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag (x1..x4). Rising act: SHARE and C1 ground open, STACK closes at x1, SNS at x2. Falling act: SNS and STACK open, C1 ground closes at x1, CHARGE from x2 to x3, SHARE from x4.} 0 -420 0 0 0.25 0.25 {}
+C {iopin.sym} -400 180 0 0 {name=p40 lab=zero_a}
+C {iopin.sym} -400 200 0 0 {name=p41 lab=zero_b}
+C {iopin.sym} -400 220 0 0 {name=p42 lab=settle_a}
+C {iopin.sym} -400 240 0 0 {name=p43 lab=settle_a_b}
+C {iopin.sym} -400 260 0 0 {name=p44 lab=settle_b}
+C {iopin.sym} -400 280 0 0 {name=p45 lab=settle_b_b}
+C {iopin.sym} -400 300 0 0 {name=p24 lab=vdda}
+C {iopin.sym} -400 320 0 0 {name=p25 lab=vssa}
+T {Latch: qa high while half A stacks. A comparator can end only its own half, so ca and cb are gated by their own STACK phases. osc stays low until the latch is released.} 0 -450 0 0 0.25 0.25 {}
+T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag (x1..x4). Rising act: SHARE and C1 ground open, STACK closes at x1, SNS at x2. Falling act: SNS and STACK open, C1 ground closes at x1, CHARGE from x2 to x3, SHARE from x4, the wide settling switch from x5, 40 ns later. The comparator is zeroed from x1 until act rises.} 0 -420 0 0 0.25 0.25 {}
 C {ensora_inverter.sym} 0 -300 0 0 {name=xri}
 C {lab_pin.sym} -60 -300 0 0 {name=lxria lab=rst}
 C {lab_pin.sym} 60 -300 0 1 {name=lxriy lab=rstb}
@@ -77,8 +83,9 @@ C {lab_pin.sym} 1340 -280 0 0 {name=lxlbb lab=qa}
 C {lab_pin.sym} 1460 -300 0 1 {name=lxlby lab=qb}
 C {lab_pin.sym} 1400 -360 0 1 {name=lxlbp lab=vdda}
 C {lab_pin.sym} 1400 -240 0 1 {name=lxlbn lab=vssa}
-C {ensora_inverter.sym} 1600 -300 0 0 {name=xoi}
-C {lab_pin.sym} 1540 -300 0 0 {name=lxoia lab=qa}
+C {ensora_nand.sym} 1600 -300 0 0 {name=xoi}
+C {lab_pin.sym} 1540 -320 0 0 {name=lxoia lab=qa}
+C {lab_pin.sym} 1540 -280 0 0 {name=lxoib lab=rstb}
 C {lab_pin.sym} 1660 -300 0 1 {name=lxoiy lab=oscn}
 C {lab_pin.sym} 1600 -360 0 1 {name=lxoip lab=vdda}
 C {lab_pin.sym} 1600 -240 0 1 {name=lxoin lab=vssa}
@@ -343,3 +350,59 @@ C {lab_pin.sym} 1340 1100 0 0 {name=lxr2ba lab=shr_b_b}
 C {lab_pin.sym} 1460 1100 0 1 {name=lxr2by lab=shr_b}
 C {lab_pin.sym} 1400 1040 0 1 {name=lxr2bp lab=vdda}
 C {lab_pin.sym} 1400 1160 0 1 {name=lxr2bn lab=vssa}
+T {Zeroing and settling, half A} 1600 480 0 0 0.25 0.25 {}
+C {ensora_nor.sym} 1600 600 0 0 {name=xza}
+C {lab_pin.sym} 1540 580 0 0 {name=lxzaa lab=acta}
+C {lab_pin.sym} 1540 620 0 0 {name=lxzab lab=x1a}
+C {lab_pin.sym} 1660 600 0 1 {name=lxzay lab=zero_a}
+C {lab_pin.sym} 1600 540 0 1 {name=lxzap lab=vdda}
+C {lab_pin.sym} 1600 660 0 1 {name=lxzan lab=vssa}
+C {ensora_delay.sym} 1800 600 0 0 {name=xd5a}
+C {lab_pin.sym} 1740 600 0 0 {name=lxd5aa lab=x4a}
+C {lab_pin.sym} 1860 600 0 1 {name=lxd5ay lab=x5a}
+C {lab_pin.sym} 1800 540 0 1 {name=lxd5ap lab=vdda}
+C {lab_pin.sym} 1800 660 0 1 {name=lxd5an lab=vssa}
+C {ensora_nor.sym} 2000 600 0 0 {name=xta}
+C {lab_pin.sym} 1940 580 0 0 {name=lxtaa lab=acta}
+C {lab_pin.sym} 1940 620 0 0 {name=lxtab lab=x5a}
+C {lab_pin.sym} 2060 600 0 1 {name=lxtay lab=tna}
+C {lab_pin.sym} 2000 540 0 1 {name=lxtap lab=vdda}
+C {lab_pin.sym} 2000 660 0 1 {name=lxtan lab=vssa}
+C {ensora_driver.sym} 2200 600 0 0 {name=xt1a}
+C {lab_pin.sym} 2140 600 0 0 {name=lxt1aa lab=tna}
+C {lab_pin.sym} 2260 600 0 1 {name=lxt1ay lab=settle_a_b}
+C {lab_pin.sym} 2200 540 0 1 {name=lxt1ap lab=vdda}
+C {lab_pin.sym} 2200 660 0 1 {name=lxt1an lab=vssa}
+C {ensora_driver.sym} 2400 600 0 0 {name=xt2a}
+C {lab_pin.sym} 2340 600 0 0 {name=lxt2aa lab=settle_a_b}
+C {lab_pin.sym} 2460 600 0 1 {name=lxt2ay lab=settle_a}
+C {lab_pin.sym} 2400 540 0 1 {name=lxt2ap lab=vdda}
+C {lab_pin.sym} 2400 660 0 1 {name=lxt2an lab=vssa}
+T {Zeroing and settling, half B} 1600 1180 0 0 0.25 0.25 {}
+C {ensora_nor.sym} 1600 1300 0 0 {name=xzb}
+C {lab_pin.sym} 1540 1280 0 0 {name=lxzba lab=actb}
+C {lab_pin.sym} 1540 1320 0 0 {name=lxzbb lab=x1b}
+C {lab_pin.sym} 1660 1300 0 1 {name=lxzby lab=zero_b}
+C {lab_pin.sym} 1600 1240 0 1 {name=lxzbp lab=vdda}
+C {lab_pin.sym} 1600 1360 0 1 {name=lxzbn lab=vssa}
+C {ensora_delay.sym} 1800 1300 0 0 {name=xd5b}
+C {lab_pin.sym} 1740 1300 0 0 {name=lxd5ba lab=x4b}
+C {lab_pin.sym} 1860 1300 0 1 {name=lxd5by lab=x5b}
+C {lab_pin.sym} 1800 1240 0 1 {name=lxd5bp lab=vdda}
+C {lab_pin.sym} 1800 1360 0 1 {name=lxd5bn lab=vssa}
+C {ensora_nor.sym} 2000 1300 0 0 {name=xtb}
+C {lab_pin.sym} 1940 1280 0 0 {name=lxtba lab=actb}
+C {lab_pin.sym} 1940 1320 0 0 {name=lxtbb lab=x5b}
+C {lab_pin.sym} 2060 1300 0 1 {name=lxtby lab=tnb}
+C {lab_pin.sym} 2000 1240 0 1 {name=lxtbp lab=vdda}
+C {lab_pin.sym} 2000 1360 0 1 {name=lxtbn lab=vssa}
+C {ensora_driver.sym} 2200 1300 0 0 {name=xt1b}
+C {lab_pin.sym} 2140 1300 0 0 {name=lxt1ba lab=tnb}
+C {lab_pin.sym} 2260 1300 0 1 {name=lxt1by lab=settle_b_b}
+C {lab_pin.sym} 2200 1240 0 1 {name=lxt1bp lab=vdda}
+C {lab_pin.sym} 2200 1360 0 1 {name=lxt1bn lab=vssa}
+C {ensora_driver.sym} 2400 1300 0 0 {name=xt2b}
+C {lab_pin.sym} 2340 1300 0 0 {name=lxt2ba lab=settle_b_b}
+C {lab_pin.sym} 2460 1300 0 1 {name=lxt2by lab=settle_b}
+C {lab_pin.sym} 2400 1240 0 1 {name=lxt2bp lab=vdda}
+C {lab_pin.sym} 2400 1360 0 1 {name=lxt2bn lab=vssa}

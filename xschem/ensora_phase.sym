@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 520 -100 520 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 640 -100 640 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=ca dir=inout}
 L 4 -120 0 -100 0 {}
 T {ca} -95 -6 0 0 0.2 0.2 {}
@@ -80,11 +80,29 @@ T {con_b} -95 434 0 0 0.2 0.2 {}
 B 5 -122.5 457.5 -117.5 462.5 {name=con_b_b dir=inout}
 L 4 -120 460 -100 460 {}
 T {con_b_b} -95 454 0 0 0.2 0.2 {}
-B 5 -122.5 477.5 -117.5 482.5 {name=vdda dir=inout}
+B 5 -122.5 477.5 -117.5 482.5 {name=zero_a dir=inout}
 L 4 -120 480 -100 480 {}
-T {vdda} -95 474 0 0 0.2 0.2 {}
-B 5 -122.5 497.5 -117.5 502.5 {name=vssa dir=inout}
+T {zero_a} -95 474 0 0 0.2 0.2 {}
+B 5 -122.5 497.5 -117.5 502.5 {name=zero_b dir=inout}
 L 4 -120 500 -100 500 {}
-T {vssa} -95 494 0 0 0.2 0.2 {}
+T {zero_b} -95 494 0 0 0.2 0.2 {}
+B 5 -122.5 517.5 -117.5 522.5 {name=settle_a dir=inout}
+L 4 -120 520 -100 520 {}
+T {settle_a} -95 514 0 0 0.2 0.2 {}
+B 5 -122.5 537.5 -117.5 542.5 {name=settle_a_b dir=inout}
+L 4 -120 540 -100 540 {}
+T {settle_a_b} -95 534 0 0 0.2 0.2 {}
+B 5 -122.5 557.5 -117.5 562.5 {name=settle_b dir=inout}
+L 4 -120 560 -100 560 {}
+T {settle_b} -95 554 0 0 0.2 0.2 {}
+B 5 -122.5 577.5 -117.5 582.5 {name=settle_b_b dir=inout}
+L 4 -120 580 -100 580 {}
+T {settle_b_b} -95 574 0 0 0.2 0.2 {}
+B 5 -122.5 597.5 -117.5 602.5 {name=vdda dir=inout}
+L 4 -120 600 -100 600 {}
+T {vdda} -95 594 0 0 0.2 0.2 {}
+B 5 -122.5 617.5 -117.5 622.5 {name=vssa dir=inout}
+L 4 -120 620 -100 620 {}
+T {vssa} -95 614 0 0 0.2 0.2 {}
 T {@symname} -60 -36 0 0 0.25 0.25 {}
-T {@name} -60 524 0 0 0.25 0.25 {}
+T {@name} -60 644 0 0 0.25 0.25 {}
