@@ -14,7 +14,7 @@ all: build
 include rtl/rtl.mk
 
 netlist: $(NETLISTS) $(BUILD)/netlist/ensora_boost_estimated.spice
-layout: $(BUILD)/layout/ensora_boost.gds
+layout: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
 rtl: $(BUILD)/rtl/ensora_ctrl.vvp
 build: netlist layout rtl
 
@@ -32,7 +32,7 @@ $(BUILD)/netlist/ensora_boost_estimated.spice: $(BUILD)/netlist/ensora_boost.spi
 	cat spice/ensora_boost_estimates.spice >> $@
 	test $$(grep -c '^xestimates ' $@) = 1
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p $(@D)
 	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/$*.log 2>&1 < /dev/null
 	grep -q '^$* bounds: ' $(@D)/$*.log

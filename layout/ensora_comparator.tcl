@@ -1,0 +1,219 @@
+# Ensora comparator, drawn by Magic with the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensora_comparator.tcl
+
+# Capacitors in um
+set input_side 16
+set step_side 2.2
+
+# Devices in row order: generator, width, length, gate, left, right. The two stages are copies, so each
+# pair of their devices sits side by side in the same orientation, between dummies, so that the second
+# stage trips where the first rests when zeroed.
+set devices {
+    {nfet_01v8_lvt 0.42 0.15 vssa vssa vssa}
+    {nfet_01v8_lvt 0.42 0.15 gate first foot1}
+    {nfet_01v8_lvt 0.42 0.15 first second foot2}
+    {nfet_01v8_lvt 0.42 0.15 vssa vssa vssa}
+    {nfet_01v8 0.42 0.15 vbn foot1 vssa}
+    {nfet_01v8 0.42 0.15 en foot2 vssa}
+    {nfet_01v8_lvt 0.42 0.15 zero gate first}
+    {nfet_01v8 0.42 0.15 pre first vssa}
+    {nfet_01v8 0.42 0.15 second out vssa}
+    {pfet_01v8_lvt 0.42 0.35 vdda vdda vdda}
+    {pfet_01v8_lvt 0.42 0.35 gate first source1}
+    {pfet_01v8_lvt 0.42 0.35 first second source2}
+    {pfet_01v8_lvt 0.42 0.35 vdda vdda vdda}
+    {pfet_01v8 2 1 vdda vdda vdda}
+    {pfet_01v8 2 1 vbp source1 vdda}
+    {pfet_01v8 2 1 vbp source2 vdda}
+    {pfet_01v8 2 1 vdda vdda vdda}
+    {pfet_01v8 0.42 0.15 vbn source1 vdda}
+    {pfet_01v8 0.42 0.15 en second vdda}
+    {pfet_01v8 0.84 0.25 second out vdda}
+}
+
+# Buses: below the row for sources and drains, above it for gates; a net on both is strapped at the east end
+set lower {vssa vdda in en gate first foot1 foot2 source1 source2 second out}
+set upper {gate first second zero vbn en pre vbp vssa vdda}
+set ports {in out vbp vbn zero en pre vdda vssa}
+
+# Spacings in um
+set bus_width 0.8
+set bus_pitch 1.6
+set device_pitch 5.0
+set row_gap 3.0
+
+set folder build/layout
+if {[info exists env(LAYOUT_DIR)]} {
+    set folder $env(LAYOUT_DIR)
+}
+file mkdir $folder
+
+load ensora_comparator
+units microns
+snap internal
+box values 0 0 0 0
+
+source [file join [file dirname [info script]] procs.tcl]
+
+# Device cells and the row's height
+set heights {}
+foreach device $devices {
+    lassign $device generator width length
+    set cell [string map {. p} ensora_comparator_${generator}_${width}_$length]
+    generate $cell sky130_fd_pr__$generator [list w $width l $length nf 1 guard 1 viagb 100]
+    lassign [bounds $cell] - cell_bottom - cell_top
+    lappend heights [expr {$cell_top - $cell_bottom}]
+}
+foreach side [list $input_side $step_side] {
+    set cell [string map {. p} ensora_comparator_mim_$side]
+    generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
+    lassign [bounds $cell] - cell_bottom - cell_top
+    lappend heights [expr {$cell_top - $cell_bottom}]
+}
+set row_height [tcl::mathfunc::max {*}$heights]
+
+set row_bottom 0.0
+set lower_top [expr {$row_bottom - $row_gap}]
+set index 0
+foreach net $lower {
+    dict set lower_y $net [expr {$lower_top - $bus_width / 2.0 - $index * $bus_pitch}]
+    incr index
+}
+set upper_bottom [expr {$row_bottom + $row_height + $row_gap}]
+set index 0
+foreach net $upper {
+    dict set upper_y $net [expr {$upper_bottom + $bus_width / 2.0 + $index * $bus_pitch}]
+    incr index
+}
+
+# MIM capacitors west of the row: top plates on the gate, bottom plates on in and en
+set row_left 0.0
+set capacitors [list [list $input_side in] [list $step_side en]]
+set x $row_left
+foreach capacitor $capacitors {
+    lassign $capacitor side bottom
+    set cell [string map {. p} ensora_comparator_mim_$side]
+    lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
+    lassign [found $cell mimcap $cell_left $cell_bottom $cell_right $cell_top] cap_left - cap_right
+    set x [expr {$x - ($cell_right - $cell_left) - 3.0}]
+    set y [expr {$row_bottom - $cell_bottom}]
+    place $cell [expr {$x - $cell_left}] $y
+    set centre [expr {$x - $cell_left + ($cap_left + $cap_right) / 2.0}]
+
+    # Top plate: via4 onto an m5 track up to the gate bus
+    set bus [dict get $upper_y gate]
+    rect m5 [expr {$centre - 1.0}] $y [expr {$centre + 1.0}] [expr {$bus + 0.8}]
+    rect via4 [expr {$centre - 0.6}] [expr {$y - 0.6}] [expr {$centre + 0.6}] [expr {$y + 0.6}]
+    rect m4 [expr {$centre - 0.8}] [expr {$bus - 0.8}] [expr {$centre + 0.8}] [expr {$bus + 0.8}]
+    rect via4 [expr {$centre - 0.6}] [expr {$bus - 0.6}] [expr {$centre + 0.6}] [expr {$bus + 0.6}]
+    rect via3 [expr {$centre - 0.3}] [expr {$bus - 0.3}] [expr {$centre + 0.3}] [expr {$bus + 0.3}]
+
+    # Bottom plate: a tab below it, since via2 may not lie under the MIM, then m2 down to its bus
+    set edge [expr {$y + $cell_bottom}]
+    set slot [expr {$x + 1.0}]
+    rect m3 [expr {$slot - 0.5}] [expr {$edge - 0.7}] [expr {$slot + 0.5}] [expr {$edge + 0.05}]
+    rect m2 [expr {$slot - 0.4}] [expr {$edge - 0.6}] [expr {$slot + 0.4}] [expr {$edge + 0.05}]
+    rect via2 [expr {$slot - 0.25}] [expr {$edge - 0.5}] [expr {$slot + 0.25}] [expr {$edge + 0.05}]
+    set bus [dict get $lower_y $bottom]
+    rect m2 [expr {$slot - 0.4}] [expr {$bus - 0.4}] [expr {$slot + 0.4}] [expr {$edge - 0.5}]
+    rect via2 [expr {$slot - 0.25}] [expr {$bus - 0.25}] [expr {$slot + 0.25}] [expr {$bus + 0.25}]
+}
+set west [expr {$x - 1.0}]
+
+# Device row
+set index 0
+foreach device $devices {
+    lassign $device generator width length gate left right
+    set cell [string map {. p} ensora_comparator_${generator}_${width}_$length]
+    lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
+    set x [expr {$row_left + 2.5 + $index * $device_pitch}]
+    set y [expr {$row_bottom - $cell_bottom}]
+    place $cell $x $y
+
+    # Source and drain: m2 over each strip, jogged out to lanes of their own below the device
+    set jog [expr {$y + $cell_bottom - 0.6}]
+    foreach net [list $left $right] side {-1 1} {
+        if {$side < 0} {
+            lassign [found $cell m1 $cell_left -0.005 -0.005 0.005] strip_left
+            set strip [expr {$strip_left + 0.115}]
+        } else {
+            lassign [found $cell m1 0.005 -0.005 $cell_right 0.005] - - strip_right
+            set strip [expr {$strip_right - 0.115}]
+        }
+        lassign [found $cell m1 [expr {$strip - 0.005}] [expr {$cell_bottom + 0.5}] [expr {$strip + 0.005}] $cell_top] - strip_bottom - strip_top
+        set strip [expr {$x + $strip}]
+        set lane [expr {$x + $side * 0.9}]
+        rect m1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
+        rect m2 [expr {$strip - 0.13}] [expr {$jog - 0.13}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
+        rect via1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom + 0.05}] [expr {$strip + 0.13}] [expr {$y + $strip_top - 0.05}]
+        rect m2 [expr {min($strip, $lane) - 0.13}] [expr {$jog - 0.13}] [expr {max($strip, $lane) + 0.13}] [expr {$jog + 0.13}]
+        set bus [dict get $lower_y $net]
+        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$jog + 0.13}]
+        land $lane $bus m3
+    }
+
+    # Guard ring to its supply through a lane on the left
+    lassign [found $cell m1 $cell_left $cell_bottom $cell_right [expr {$cell_bottom + 0.45}]] ring_left ring_bottom - ring_top
+    set ring [expr {$y + ($ring_bottom + $ring_top) / 2.0}]
+    set lane [expr {$x - 2.0}]
+    rect m1 [expr {$lane - 0.16}] [expr {$y + $ring_bottom}] [expr {$x + $ring_left + 0.1}] [expr {$y + $ring_top}]
+    via1 $lane $ring
+    set supply [expr {[string match pfet* $generator] ? "vdda" : "vssa"}]
+    set bus [dict get $lower_y $supply]
+    rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $ring
+    land $lane $bus m3
+
+    # Gate: from the upper poly contact up to its bus
+    lassign [found $cell m1 -0.5 [expr {$width / 2.0 + 0.05}] 0.5 $cell_top] pad_left pad_bottom pad_right
+    set pad [expr {$x + ($pad_left + $pad_right) / 2.0}]
+    set base [expr {$y + $pad_bottom}]
+    set bus [dict get $upper_y $gate]
+    rect m1 [expr {$pad - 0.16}] $base [expr {$pad + 0.16}] [expr {$base + 0.45}]
+    rect m2 [expr {$pad - 0.16}] [expr {$base + 0.03}] [expr {$pad + 0.16}] $bus
+    rect via1 [expr {$pad - 0.13}] [expr {$base + 0.06}] [expr {$pad + 0.13}] [expr {$base + 0.32}]
+    land $pad $bus m3
+
+    # The lower poly contact's metal is below the least area on its own
+    lassign [found $cell m1 -0.5 [expr {$ring_top + 0.01}] 0.5 [expr {-$width / 2.0 - 0.05}]] pad_left pad_bottom pad_right pad_top
+    rect m1 [expr {$x + $pad_left}] [expr {$y + $pad_bottom - 0.1}] [expr {$x + $pad_right}] [expr {$y + $pad_top}]
+    incr index
+}
+set east [expr {$row_left + 2.5 + $index * $device_pitch}]
+
+# Buses on m3, and m4 straps at the east end joining a net's upper and lower buses
+foreach {buses places} [list $lower $lower_y $upper $upper_y] {
+    foreach net $buses {
+        set y [dict get $places $net]
+        rect m3 $west [expr {$y - $bus_width / 2.0}] [expr {$east + 3.0 + [llength $upper] * 1.5}] [expr {$y + $bus_width / 2.0}]
+    }
+}
+set index 0
+foreach net $upper {
+    if {$net ni $lower} {
+        continue
+    }
+    set strap [expr {$east + 1.5 + $index * 1.5}]
+    set bottom [dict get $lower_y $net]
+    set top [dict get $upper_y $net]
+    rect m4 [expr {$strap - 0.5}] [expr {$bottom - 0.4}] [expr {$strap + 0.5}] [expr {$top + 0.4}]
+    foreach y [list $bottom $top] {
+        rect via3 [expr {$strap - 0.2}] [expr {$y - 0.2}] [expr {$strap + 0.2}] [expr {$y + 0.2}]
+    }
+    incr index
+}
+
+# Port labels at the west end of their buses
+foreach net $ports {
+    if {[dict exists $lower_y $net]} {
+        set y [dict get $lower_y $net]
+    } else {
+        set y [dict get $upper_y $net]
+    }
+    box values [expr {$west + 0.2}] [expr {$y - 0.3}] [expr {$west + 1.0}] [expr {$y + 0.3}]
+    label $net c m3
+}
+
+select top cell
+puts "ensora_comparator bounds: [box values]"
+gds write $folder/ensora_comparator.gds
+quit -noprompt
