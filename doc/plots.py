@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ensora import measure, waveform  # noqa: E402
+from ensora import measure, post, waveform  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 
@@ -21,9 +21,9 @@ def period_against_resistance(run, out):
         for kilohms in (50, 100, 200):
             data = waveform.read(run / "linearity" / corner / f"linearity_{kilohms}k.dat", ["v(osc)", "v(en)"])
             volts = data["v(en)"].max()
-            start = measure.crossings(data["time"], data["v(en)"], volts / 2, "rise")[0]
-            edges = measure.crossings(data["time"], data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
-            edges = edges[edges > start][2:6]
+            start = measure.edges(data["time"], data["v(en)"], volts / 2, "rise", 0.1 * volts)[0]
+            edges = measure.edges(data["time"], data["v(osc)"], volts / 2, "rise", 0.1 * volts, post.SHORTEST_PULSE)
+            edges = edges[edges > start][1:5]
             periods.append((edges[-1] - edges[0]) / 3 * 1e6)
         axes.plot((50, 100, 200), periods, "o-", label=corner)
     axes.set_xlabel("sensor resistance (kOhm)")

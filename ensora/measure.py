@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -8,43 +10,102 @@ class MeasureError(ValueError):
 EDGES = ("rise", "fall")
 
 
-def crossings(time, value, level, edge, hysteresis=0.0):
-    """Interpolated times at which value passes level in the given direction.
+def finite(name, value):
+    """The value as a float, or an error naming it if it is not a finite number."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}, not a finite number")
+    return value
 
-    With hysteresis h, a crossing counts only after the value has been beyond level -/+ h on the other side,
-    so noise at the level gives one crossing, not several."""
+
+def _record(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value need the same length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the record holds a value that is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time does not increase strictly")
+    return time, value
+
+
+def _transitions(time, value, level, hysteresis):
+    """Alternating (time, +1 or -1) where the signal passes level and goes on beyond the hysteresis band."""
+    above = value > level
+    changed = np.where(above[1:] != above[:-1])[0] + 1
+    fraction = (level - value[changed - 1]) / (value[changed] - value[changed - 1])
+    moments = time[changed - 1] + fraction * (time[changed] - time[changed - 1])
+
+    # The first sample outside the band sets the state, and each later change of side is a transition.
+    band = np.where(value > level + hysteresis, 1, np.where(value < level - hysteresis, -1, 0))
+    outside = np.where(band != 0)[0]
+    switches = outside[1:][band[outside[1:]] != band[outside[:-1]]]
+    latest = np.searchsorted(changed, switches, side="right") - 1
+    return [(float(moments[crossing]), int(band[index])) for index, crossing in zip(switches, latest)]
+
+
+def _without_pulses(transitions, min_width):
+    transitions = list(transitions)
+    while len(transitions) > 1:
+        widths = np.diff([moment for moment, _ in transitions])
+        narrowest = int(np.argmin(widths))
+        if widths[narrowest] >= min_width:
+            break
+        del transitions[narrowest:narrowest + 2]
+    return transitions
+
+
+def edges(time, value, level, edge="rise", hysteresis=0.0, min_width=0.0):
+    """Interpolated times at which a signal passes level in the given direction.
+
+    Between two edges the signal must go beyond level -/+ hysteresis, so noise at the level gives one edge.
+    A pulse narrower than min_width, high or low, is not a pulse: both of its edges are dropped."""
     if edge not in EDGES:
         raise MeasureError(f"edge is one of {EDGES}, not {edge!r}")
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value need the same length, at least 2")
-    sign = 1.0 if edge == "rise" else -1.0
-    shifted = sign * (value - level)
-    found, armed = [], shifted[0] < -hysteresis if hysteresis else shifted[0] < 0
-    for index in range(1, len(time)):
-        if shifted[index] < -hysteresis:
-            armed = True
-        if armed and shifted[index - 1] < 0 <= shifted[index]:
-            fraction = -shifted[index - 1] / (shifted[index] - shifted[index - 1])
-            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-            armed = False
-    return np.array(found)
+    if hysteresis < 0 or min_width < 0:
+        raise MeasureError("hysteresis and min_width cannot be negative")
+    time, value = _record(time, value)
+    wanted = 1 if edge == "rise" else -1
+    kept = _without_pulses(_transitions(time, value, level, hysteresis), min_width)
+    return np.array([moment for moment, direction in kept if direction == wanted])
 
 
-def periods(time, value, level, edge="rise", hysteresis=0.0):
-    return np.diff(crossings(time, value, level, edge, hysteresis))
+def require(found, needed, what):
+    """The found edges, if there are at least needed of them."""
+    if len(found) < needed:
+        raise MeasureError(f"{len(found)} {what}, {needed} needed")
+    return found
 
 
-def mean_period(time, value, level, edge="rise", start=0.0, count=None, hysteresis=0.0):
-    """Mean of count whole periods between crossings after start."""
-    edges = crossings(time, value, level, edge, hysteresis)
-    edges = edges[edges >= start]
-    needed = 2 if count is None else count + 1
-    if len(edges) < needed:
-        raise MeasureError(f"{len(edges)} {edge} crossings after {start:g} s, {needed} needed")
-    if count is not None:
-        edges = edges[:needed]
-    return (edges[-1] - edges[0]) / (len(edges) - 1)
+def mean_period(rises, skip, count):
+    """Mean of count whole periods between rising edges, after skipping the first skip periods."""
+    chosen = require(rises, skip + count + 1, "rising edges")[skip:skip + count + 1]
+    return (chosen[-1] - chosen[0]) / count
+
+
+def settled_period(rises, skip, count, tolerance):
+    """Mean period as mean_period, once the first and second halves of the window agree within tolerance (a share)."""
+    if count < 4:
+        raise MeasureError("a settled period needs at least 4 periods, to compare two halves")
+    period = mean_period(rises, skip, count)
+    spans = np.diff(rises[skip:skip + count + 1])
+    half = count // 2
+    early, late = spans[:half].mean(), spans[-half:].mean()
+    if abs(late - early) > tolerance * period:
+        raise MeasureError(f"the period is still moving: {early * 1e9:.4f} ns, then {late * 1e9:.4f} ns")
+    return period
+
+
+def third_period_error_pct(rises, steady_from=5, steady_count=3):
+    """Third period against the mean of the periods from the steady_from-th on, counted from 1.
+
+    The first period runs from rises[0] to rises[1]."""
+    spans = np.diff(require(rises, steady_from + steady_count, "rising edges"))
+    steady = spans[steady_from - 1:].mean()
+    return abs(spans[2] - steady) / steady * 100
 
 
 def slopes(time, value, level, edge, window, hysteresis=0.0, before=False):
@@ -52,9 +113,9 @@ def slopes(time, value, level, edge, window, hysteresis=0.0, before=False):
 
     With before, the fit takes the window ending at the crossing, for a node that a circuit switches
     right after it crosses."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
+    time, value = _record(time, value)
     found = []
-    for moment in crossings(time, value, level, edge, hysteresis):
+    for moment in edges(time, value, level, edge, hysteresis):
         if before:
             inside = (time >= moment - window) & (time <= moment)
         else:
@@ -65,22 +126,35 @@ def slopes(time, value, level, edge, window, hysteresis=0.0, before=False):
     return np.array(found)
 
 
+def shallowest(values):
+    """The value of smallest magnitude."""
+    values = np.asarray(values, float)
+    if values.size == 0:
+        raise MeasureError("no values to pick from")
+    return float(values[np.argmin(np.abs(values))])
+
+
 def period_jitter_pct(noise_rms_volts, slope_volts_per_second, period_seconds, crossings_per_period=2):
     """RMS period jitter as a share of the period, estimated from the threshold noise and the slope there.
 
     Each crossing moves by noise/|slope|, and the independent crossings of a period add in power.
     It is an estimate: ngspice has no periodic noise analysis."""
-    if slope_volts_per_second == 0 or period_seconds <= 0 or noise_rms_volts < 0:
-        raise MeasureError("jitter needs a non-zero slope, a positive period and a noise that is not negative")
-    return np.sqrt(crossings_per_period) * noise_rms_volts / abs(slope_volts_per_second) / period_seconds * 100
+    noise = finite("the threshold noise", noise_rms_volts)
+    slope = finite("the threshold slope", slope_volts_per_second)
+    period = finite("the period", period_seconds)
+    if noise < 0:
+        raise MeasureError(f"the threshold noise is {noise:g} V, and a noise cannot be negative")
+    if slope == 0 or period <= 0:
+        raise MeasureError("jitter needs a non-zero slope and a positive period")
+    return math.sqrt(crossings_per_period) * noise / abs(slope) / period * 100
 
 
 def mean_current(time, current, start, stop):
-    time, current = np.asarray(time, float), np.asarray(current, float)
+    time, current = _record(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    return np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+    return float(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
 
 
 def energy_per_cycle(volts, current, period):
@@ -97,32 +171,27 @@ def nonlinearity_pct(resistances, periods_seconds):
     return float(np.max(np.abs(periods_seconds - line) / line) * 100)
 
 
+def _relative_slope(name, x_a, period_a, x_b, period_b):
+    x_a, x_b = finite(name, x_a), finite(name, x_b)
+    period_a, period_b = finite("a period", period_a), finite("a period", period_b)
+    if period_a <= 0 or period_b <= 0:
+        raise MeasureError("periods must be positive")
+    if x_a == x_b:
+        raise MeasureError(f"two different values of the {name} are needed")
+    return abs(period_b - period_a) / ((period_a + period_b) / 2) / abs(x_b - x_a)
+
+
 def supply_sensitivity_pct_per_volt(volts_a, period_a, volts_b, period_b):
-    if volts_a == volts_b:
-        raise MeasureError("two different supplies are needed")
-    return abs(period_b - period_a) / ((period_a + period_b) / 2) / abs(volts_b - volts_a) * 100
+    return _relative_slope("supply", volts_a, period_a, volts_b, period_b) * 100
 
 
 def tempco_ppm_per_c(temperature_a, period_a, temperature_b, period_b):
-    if temperature_a == temperature_b:
-        raise MeasureError("two different temperatures are needed")
-    return abs(period_b - period_a) / ((period_a + period_b) / 2) / abs(temperature_b - temperature_a) * 1e6
-
-
-def third_period_error_pct(time, value, level, start, steady_from=6):
-    """Third period after start against the mean of the periods from the steady_from-th on (counted from 1)."""
-    edges = crossings(time, value, level, "rise")
-    edges = edges[edges > start]
-    if len(edges) < steady_from + 2:
-        raise MeasureError(f"{len(edges)} rising edges after {start:g} s, {steady_from + 2} needed")
-    spans = np.diff(edges)
-    steady = spans[steady_from - 1:].mean()
-    return abs(spans[2] - steady) / steady * 100
+    return _relative_slope("temperature", temperature_a, period_a, temperature_b, period_b) * 1e6
 
 
 def settle_time(time, value, start, tolerance=0.01):
     """Time from start until the value stays within tolerance (a share) of its final value."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
+    time, value = _record(time, value)
     final = value[-1]
     if final == 0:
         raise MeasureError("a final value of 0 has no relative tolerance")
@@ -160,17 +229,48 @@ def integrated_noise(frequency, spectrum, start, stop):
     return float(np.sqrt(np.trapezoid(spectrum[inside] ** 2, frequency[inside])))
 
 
-def alternation(time, a_active, b_active, level):
+def last_time_both_low(time, first, second, level, before):
+    """The last sample before a moment at which both signals were below level."""
+    time = np.asarray(time, float)
+    both = (np.asarray(first) < level) & (np.asarray(second) < level) & (time < before)
+    if not both.any():
+        raise MeasureError(f"the two signals are never both low before {before:g} s")
+    return float(time[np.where(both)[0][-1]])
+
+
+def half_order(a_rises, b_rises):
     """The halves in the order that they became active, as a string such as 'ABAB'."""
-    events = [(moment, "A") for moment in crossings(time, a_active, level, "rise")]
-    events += [(moment, "B") for moment in crossings(time, b_active, level, "rise")]
-    return "".join(name for _, name in sorted(events))
+    events = sorted([(moment, "A") for moment in a_rises] + [(moment, "B") for moment in b_rises])
+    return "".join(name for _, name in events)
+
+
+def alternates(order, count=4):
+    """1 if the first count halves alternate starting with A and no half follows itself anywhere, else 0."""
+    expected = "AB" * (count // 2) + "A" * (count % 2)
+    return int(order[:count] == expected and "AA" not in order and "BB" not in order)
+
+
+def _intervals_above(time, value, level):
+    """Intervals in which a signal is above level, from its interpolated crossings."""
+    time, value = _record(time, value)
+    starts = list(edges(time, value, level, "rise"))
+    stops = list(edges(time, value, level, "fall"))
+    if value[0] > level:
+        starts.insert(0, time[0])
+    if value[-1] > level:
+        stops.append(time[-1])
+    if len(starts) != len(stops):
+        raise MeasureError("rises and falls do not pair up")
+    return list(zip(starts, stops))
 
 
 def overlap_time(time, first, second, level):
-    time = np.asarray(time, float)
-    both = (np.asarray(first) > level) & (np.asarray(second) > level)
-    return float(np.sum(np.diff(time) * both[:-1]))
+    """Total time during which both signals are above level."""
+    total = 0.0
+    for start_a, stop_a in _intervals_above(time, first, level):
+        for start_b, stop_b in _intervals_above(time, second, level):
+            total += max(0.0, min(stop_a, stop_b) - max(start_a, start_b))
+    return total
 
 
 def excursion(columns, high, low=0.0):
@@ -179,6 +279,9 @@ def excursion(columns, high, low=0.0):
     for name, values in columns.items():
         if not name.lower().startswith("v("):
             continue
+        values = np.asarray(values, float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} is empty or not finite")
         beyond = max(float(np.max(values)) - high, low - float(np.min(values)))
         if beyond > worst:
             worst, where = beyond, name
@@ -189,11 +292,3 @@ def excursion(columns, high, low=0.0):
 
 def code_error_counts(code, period_seconds, count_periods, reference_hz):
     return abs(code - count_periods * period_seconds * reference_hz)
-
-
-def worst(values):
-    """The value of largest magnitude; ties go to the first in sorted order, so input order does not matter."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no values to pick from")
-    return max(sorted(values), key=abs)

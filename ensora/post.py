@@ -1,4 +1,4 @@
-"""Figures of the whole-circuit benches, read from the waveforms that each deck leaves in $SIGNOFF_DIR."""
+"""Figures of the whole-circuit benches, read from the records that each deck leaves in $SIGNOFF_DIR."""
 
 import argparse
 import os
@@ -17,6 +17,17 @@ BOLTZMANN = 1.380649e-23
 # Typical values: the series pair of 12 and 10 MIM units of 1.07 pF, and the bench sensor's capacitance.
 SERIES_PAIR_FARADS = 12 * 10 / 22 * 1.07e-12
 SENSOR_FARADS = 2e-12
+# An osc pulse narrower than this is not a period. The shortest half, at 50 kOhm and the fast corner, lasts
+# about 250 ns, and a wake pulse about 40 ns.
+SHORTEST_PULSE = 50e-9
+SUPPLY_TOLERANCE_VOLTS = 1e-3
+TEMPERATURE_TOLERANCE = 0.01
+# The supply and drift benches take their figure from periods that agree this closely, half window to half window.
+SETTLED_SHARE = 1e-4
+LOW_SUPPLY, HIGH_SUPPLY = 1.62, 1.98
+COLD, HOT = -20.0, 85.0
+ANALYSES = ("tran", "op", "dc", "ac", "noise", "tf", "pz", "sens", "disto")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def folder():
@@ -27,148 +38,319 @@ def corner(name):
     """The corner's supply or temperature, which the sign-off tool sets for every run."""
     if f"SIGNOFF_{name}" not in os.environ:
         raise measure.MeasureError(f"SIGNOFF_{name} is not set, so the corner is unknown")
-    return float(os.environ[f"SIGNOFF_{name}"])
+    return measure.finite(f"SIGNOFF_{name}", os.environ[f"SIGNOFF_{name}"])
 
 
-def enable_time(data, volts):
-    rises = measure.crossings(data["time"], data["v(en)"], volts / 2, "rise")
-    if len(rises) == 0:
-        raise measure.MeasureError("EN never rises")
-    return rises[0]
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise measure.MeasureError(f"{word!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def steady_period(name, skip=2, count=3, columns=()):
-    """Mean period of osc over count periods, after skipping the first skip periods from EN."""
-    data = waveform.read(folder() / name, ["v(osc)", "v(en)", *columns])
-    volts = data["v(en)"].max()
-    start = enable_time(data, volts)
-    edges = measure.crossings(data["time"], data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
-    edges = edges[edges > start]
-    if len(edges) < skip + count + 1:
-        raise measure.MeasureError(f"{name}: {len(edges)} rising edges of osc after EN, {skip + count + 1} needed")
-    chosen = edges[skip:skip + count + 1]
-    return (chosen[-1] - chosen[0]) / count, data, chosen
+def _text(name):
+    path = folder() / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    return path.read_text(errors="replace")
+
+
+def deck():
+    """The analyses of the deck as it ran, in order, and for each record the analysis that wrote it."""
+    control = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$", _text("run.sp"))
+    if not control:
+        raise measure.MeasureError("run.sp has no .control section")
+    analyses, records = [], {}
+    for line in control.group(1).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command in ANALYSES:
+            stop = spice_number(words[2]) if command == "tran" else None
+            analyses.append((command, stop))
+        elif command == "wrdata":
+            if not analyses:
+                raise measure.MeasureError(f"run.sp writes {words[1]} before any analysis")
+            records[words[1]] = len(analyses) - 1
+    return analyses, records
+
+
+def temperatures():
+    """The temperature of each analysis, from the simulator's log."""
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", _text("run.log"))
+    analyses, _ = deck()
+    if len(found) != len(analyses):
+        raise measure.MeasureError(f"run.log reports {len(found)} analyses, and run.sp runs {len(analyses)}")
+    return [measure.finite("a temperature in run.log", value) for value in found]
+
+
+def _check_temperature(found, intended, what):
+    if abs(found - intended) > TEMPERATURE_TOLERANCE:
+        raise measure.MeasureError(f"{what} ran at {found:g} C, not {intended:g} C")
+    return found
+
+
+def temperature_of(name, intended):
+    """The temperature at which a record's analysis ran, which must be the intended one."""
+    _, records = deck()
+    return _check_temperature(temperatures()[records[name]], intended, name)
+
+
+def check_temperature(intended):
+    """Every analysis must have run at the intended temperature."""
+    for found in temperatures():
+        _check_temperature(found, intended, "an analysis")
+    return intended
+
+
+def check_log():
+    """Initial conditions on a node that the circuit no longer has are only a warning to ngspice."""
+    lost = re.findall(r"IC on non-existent node - (\S+)", _text("run.log"))
+    if lost:
+        raise measure.MeasureError(f"initial conditions name nodes that do not exist: {', '.join(sorted(set(lost)))}")
+
+
+def record(name, columns):
+    """A record written by the deck, which must reach the stop time of the analysis that wrote it."""
+    analyses, records = deck()
+    if name not in records:
+        raise measure.MeasureError(f"run.sp writes no record {name}")
+    kind, stop = analyses[records[name]]
+    data = waveform.read(folder() / name, columns)
+    if kind == "tran" and data["time"][-1] < stop * (1 - 1e-9):
+        raise measure.MeasureError(f"{name} stops at {data['time'][-1]:g} s, before the deck's stop time {stop:g} s")
+    return data
+
+
+def supply(data, intended, name="v(supply)"):
+    """The supply that ran, from the record, which must be the intended one throughout."""
+    values = data[name]
+    if np.max(np.abs(values - intended)) > SUPPLY_TOLERANCE_VOLTS:
+        raise measure.MeasureError(f"the supply ran from {values.min():.4g} to {values.max():.4g} V, not at {intended:g} V")
+    return float(np.mean(values))
+
+
+def enable(data, volts, rises, falls, name="v(en)"):
+    """EN's edges, which must be as many as the deck drives, and its level where it is held."""
+    time, value = data["time"], data[name]
+    found = [measure.edges(time, value, volts / 2, edge, 0.1 * volts) for edge in ("rise", "fall")]
+    if (len(found[0]), len(found[1])) != (rises, falls):
+        raise measure.MeasureError(f"EN rose {len(found[0])} and fell {len(found[1])} times, and the deck drives {rises} and {falls}")
+    if rises == falls == 0:
+        held = value[0] > volts / 2
+        if held and value.min() < 0.9 * volts or not held and value.max() > 0.1 * volts:
+            raise measure.MeasureError("EN left the level at which the deck holds it")
+    return found
+
+
+def release(data, volts, after):
+    """The moment the latch is released, when rst falls after EN has risen."""
+    falls = measure.edges(data["time"], data["v(xcore.rst)"], volts / 2, "fall", 0.1 * volts)
+    falls = falls[falls > after]
+    if len(falls) != 1:
+        raise measure.MeasureError(f"rst fell {len(falls)} times after EN rose, and once is expected")
+    return falls[0]
+
+
+def osc_rises(data, volts, after, needed):
+    """True rising edges of osc after a moment: found with hysteresis, pulses under SHORTEST_PULSE removed, and counted."""
+    found = measure.edges(data["time"], data["v(osc)"], volts / 2, "rise", 0.1 * volts, SHORTEST_PULSE)
+    return measure.require(found[found > after], needed, f"rising edges of osc after {after * 1e6:.4g} us")
+
+
+def woken(name, columns=(), skip=1, count=3):
+    """Mean period over count periods, skipping skip periods from the first true rising edge after the release.
+
+    The first period is already steady, as the wake bench shows; one is skipped all the same."""
+    data = record(name, ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", *columns])
+    volts = supply(data, corner("VDD"))
+    (rise,), _ = enable(data, volts, 1, 0)
+    rises = osc_rises(data, volts, release(data, volts, rise), skip + count + 1)
+    chosen = rises[skip:skip + count + 1]
+    return measure.mean_period(rises, skip, count), data, volts, chosen
 
 
 def wake():
-    data = waveform.read(folder() / "wake.dat", ["v(osc)", "v(en)", "v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)", "v(xcore.rst)"])
-    volts = data["v(en)"].max()
-    start = enable_time(data, volts)
-    time = data["time"]
-    error = measure.third_period_error_pct(time, data["v(osc)"], volts / 2, start, steady_from=5)
-    edges = measure.crossings(time, data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
-    steady = np.diff(edges[edges > start])[4:].mean()
-    released = measure.crossings(time, data["v(xcore.rst)"], volts / 2, "fall")
-    if len(released) == 0:
-        raise measure.MeasureError("the latch was never released")
-    run = time > released[0]
-    order = measure.alternation(time[run], data["v(xcore.stk_a)"][run], data["v(xcore.stk_b)"][run], volts / 2)
-    overlap = measure.overlap_time(time[run], data["v(xcore.xphase.r)"][run], data["v(xcore.xphase.s)"][run], volts / 2)
-    print(f"third_period_error_pct = {error:.6g}")
-    print(f"frequency_mhz = {1e-6 / steady:.6g}")
-    print(f"steady_period_us = {steady * 1e6:.6g}")
-    print(f"first_halves_alternate = {int(order[:4] == 'ABAB' and 'AA' not in order and 'BB' not in order)}")
-    print(f"set_reset_overlap_ns = {overlap * 1e9:.6g}")
+    check_log()
+    check_temperature(corner("TEMP"))
+    data = record("wake.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"])
+    volts = supply(data, corner("VDD"))
+    time, level, hysteresis = data["time"], volts / 2, 0.1 * volts
+    (rise,), _ = enable(data, volts, 1, 0)
+    released = release(data, volts, rise)
+
+    # Periods from the first true rising edge after the release
+    steady_from, steady_count = 5, 3
+    rises = osc_rises(data, volts, released, steady_from + steady_count)
+    error = measure.third_period_error_pct(rises, steady_from, steady_count)
+    steady = np.diff(rises)[steady_from - 1:].mean()
+
+    # The first half may start as rst falls, so the halves are counted from the last moment before the
+    # release at which neither half stacked.
+    idle = measure.last_time_both_low(time, data["v(xcore.stk_a)"], data["v(xcore.stk_b)"], level, released)
+    if idle <= rise:
+        raise measure.MeasureError("no moment between EN and the release at which neither half stacks")
+    halves = [measure.edges(time, data[name], level, "rise", hysteresis) for name in ("v(xcore.stk_a)", "v(xcore.stk_b)")]
+    order = measure.half_order(*(found[found > idle] for found in halves))
+    run = time > released
+    overlap = measure.overlap_time(time[run], data["v(xcore.xphase.r)"][run], data["v(xcore.xphase.s)"][run], level)
+    print(f"halves after the release: {order}", file=sys.stderr)
+    return {
+        "third_period_error_pct": error,
+        "frequency_mhz": 1e-6 / steady,
+        "steady_period_us": steady * 1e6,
+        "first_halves_alternate": measure.alternates(order),
+        "set_reset_overlap_ns": overlap * 1e9,
+    }
 
 
 def conversion():
+    check_log()
+    check_temperature(corner("TEMP"))
     names = [f"v(code{bit})" for bit in range(20)]
-    data = waveform.read(folder() / "conversion.dat", ["v(osc)", "v(en)", "v(valid)", "v(fault)", *names])
-    volts = data["v(en)"].max()
+    data = record("conversion.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(valid)", "v(fault)", *names])
+    volts = supply(data, corner("VDD"))
     time = data["time"]
-    rises = measure.crossings(time, data["v(en)"], volts / 2, "rise")
-    falls = measure.crossings(time, data["v(en)"], volts / 2, "fall")
-    if len(rises) == 0 or len(falls) == 0:
-        raise measure.MeasureError("EN did not rise and fall again: the controller did not finish a conversion")
-    valid = measure.crossings(time, data["v(valid)"], volts / 2, "rise")
+    (rise,), (fall,) = enable(data, volts, 1, 1)
+    valid = measure.edges(time, data["v(valid)"], volts / 2, "rise", 0.1 * volts)
     if len(valid) == 0 or data["v(fault)"][-1] > volts / 2:
         raise measure.MeasureError("the controller gave no valid code")
     code = sum(int(data[name][-1] > volts / 2) << bit for bit, name in enumerate(names))
-    periods = WINDOW_PERIODS
-    edges = measure.crossings(time, data["v(osc)"], volts / 2, "rise", hysteresis=0.1 * volts)
-    edges = edges[(edges > rises[0]) & (edges < falls[0])]
-    if len(edges) < periods + 3:
-        raise measure.MeasureError(f"{len(edges)} rising edges of osc while EN was high, {periods + 3} needed")
-    counted = edges[2:periods + 3]
-    period = (counted[-1] - counted[0]) / periods
-    print(f"code = {code}")
-    print(f"period_us = {period * 1e6:.6g}")
-    print(f"frequency_mhz = {1e-6 / period:.6g}")
-    print(f"code_error_counts = {measure.code_error_counts(code, period, periods, REFERENCE_HZ):.6g}")
+
+    # The controller drops EN a few reference cycles after the last edge that it counts, so its window is
+    # the last WINDOW_PERIODS true periods before EN fell. The figure first_counted_edge says which true
+    # rising edge after the release opened it; the controller means it to be the third.
+    rises = osc_rises(data, volts, release(data, volts, rise), WINDOW_PERIODS + 1)
+    before = measure.require(rises[rises < fall], WINDOW_PERIODS + 1, "rising edges of osc before EN fell")
+    counted = before[-(WINDOW_PERIODS + 1):]
+    period = (counted[-1] - counted[0]) / WINDOW_PERIODS
+    return {
+        "code": code,
+        "period_us": period * 1e6,
+        "frequency_mhz": 1e-6 / period,
+        "code_error_counts": measure.code_error_counts(code, period, WINDOW_PERIODS, REFERENCE_HZ),
+        "first_counted_edge": len(before) - WINDOW_PERIODS,
+    }
 
 
 def linearity():
-    resistances, periods = [], []
+    check_log()
+    check_temperature(corner("TEMP"))
+    figures, resistances, periods = {}, [], []
     for kilohms in (50, 100, 200):
-        period, _, _ = steady_period(f"linearity_{kilohms}k.dat")
+        period, _, _, _ = woken(f"linearity_{kilohms}k.dat")
         resistances.append(kilohms * 1e3)
         periods.append(period)
-        print(f"period_{kilohms}k_us = {period * 1e6:.6g}")
-    print(f"nonlinearity_pct = {measure.nonlinearity_pct(resistances, periods):.6g}")
+        figures[f"period_{kilohms}k_us"] = period * 1e6
+    figures["nonlinearity_pct"] = measure.nonlinearity_pct(resistances, periods)
+    return figures
 
 
-def two_runs(bench, first, second):
-    """Steady periods of a bench's two runs, averaged over six periods each, as printed figures."""
-    periods = []
-    for name in (first, second):
-        period, _, _ = steady_period(f"{bench}_{name}.dat", count=6)
-        print(f"period_{name}_us = {period * 1e6:.6g}")
-        periods.append(period)
-    return periods
+def settled(name, intended_volts, intended_temperature, skip, count):
+    """Period of a run that starts from the operating cycle with EN held high, its supply and temperature checked."""
+    data = record(name, ["v(osc)", "v(en)", "v(supply)"])
+    volts = supply(data, intended_volts)
+    temperature = temperature_of(name, intended_temperature)
+    enable(data, volts, 0, 0)
+    rises = osc_rises(data, volts, data["time"][0], skip + count + 1)
+    return measure.settled_period(rises, skip, count, SETTLED_SHARE), volts, temperature
+
+
+# Periods skipped and averaged by the supply and drift benches, which start near the operating cycle
+SETTLED_SKIP, SETTLED_COUNT = 1, 4
 
 
 def supply_sweep():
-    low, high = two_runs("supply", "low", "high")
-    print(f"sensitivity_pct_per_v = {measure.supply_sensitivity_pct_per_volt(1.62, low, 1.98, high):.6g}")
+    check_log()
+    temperature = corner("TEMP")
+    low, low_volts, _ = settled("supply_low.dat", LOW_SUPPLY, temperature, SETTLED_SKIP, SETTLED_COUNT)
+    high, high_volts, _ = settled("supply_high.dat", HIGH_SUPPLY, temperature, SETTLED_SKIP, SETTLED_COUNT)
+    return {
+        "period_low_us": low * 1e6,
+        "period_high_us": high * 1e6,
+        "sensitivity_pct_per_v": measure.supply_sensitivity_pct_per_volt(low_volts, low, high_volts, high),
+    }
 
 
 def drift():
-    cold, hot = two_runs("drift", "cold", "hot")
-    print(f"tempco_ppm_per_c = {measure.tempco_ppm_per_c(-20, cold, 85, hot):.6g}")
+    check_log()
+    volts = corner("VDD")
+    cold, _, cold_temperature = settled("drift_cold.dat", volts, COLD, SETTLED_SKIP, SETTLED_COUNT)
+    hot, _, hot_temperature = settled("drift_hot.dat", volts, HOT, SETTLED_SKIP, SETTLED_COUNT)
+    return {
+        "period_cold_us": cold * 1e6,
+        "period_hot_us": hot * 1e6,
+        "tempco_ppm_per_c": measure.tempco_ppm_per_c(cold_temperature, cold, hot_temperature, hot),
+    }
 
 
 def active():
-    period, data, chosen = steady_period("active.dat", columns=["i(vsupply)"])
+    check_log()
+    check_temperature(corner("TEMP"))
+    period, data, volts, chosen = woken("active.dat", columns=["i(vsupply)"])
     current = -measure.mean_current(data["time"], data["i(vsupply)"], chosen[0], chosen[-1])
-    volts = corner("VDD")
-    print(f"supply_current_ua = {current * 1e6:.6g}")
-    print(f"energy_per_cycle_pj = {measure.energy_per_cycle(volts, current, period) * 1e12:.6g}")
+    if current <= 0:
+        raise measure.MeasureError(f"the supply delivers {current * 1e6:.4g} uA, and a running core draws current")
+    return {
+        "supply_current_ua": current * 1e6,
+        "energy_per_cycle_pj": measure.energy_per_cycle(volts, current, period) * 1e12,
+    }
 
 
 def powerdown():
-    data = waveform.read(folder() / "powerdown.dat", ["i(vsupply)"])
+    check_log()
+    check_temperature(corner("TEMP"))
+    data = record("powerdown.dat", ["i(vsupply)", "v(en)", "v(supply)"])
+    supply(data, corner("VDD"))
+    enable(data, corner("VDD"), 0, 0)
     time = data["time"]
     current = -measure.mean_current(time, data["i(vsupply)"], time[-1] - 1e-6, time[-1])
-    print(f"supply_current_na = {current * 1e9:.6g}")
+    if current < 0:
+        raise measure.MeasureError(f"the supply takes in {-current * 1e9:.4g} nA in power-down")
+    return {"supply_current_na": current * 1e9}
+
+
+# The headroom bench's EN: high at 0.2 us, then three falls, each followed 2 us later by a rise
+HEADROOM_START = 0.2e-6
+HEADROOM_RESTART = 2e-6
 
 
 def headroom():
     """Every node voltage, written by wrdata allv under bare node names."""
-    data = waveform.read(folder() / "headroom.dat", ["en", "osc"])
+    check_log()
+    check_temperature(corner("TEMP"))
+    data = record("headroom.dat", ["en", "osc", "supply"])
+    volts = supply(data, corner("VDD"), "supply")
+    rises, falls = enable(data, volts, 4, 3, "en")
+    if abs(rises[0] - HEADROOM_START) > 10e-9:
+        raise measure.MeasureError(f"EN first rose at {rises[0] * 1e6:.4g} us, not at {HEADROOM_START * 1e6:g} us")
+    for fall, rise in zip(falls, rises[1:]):
+        if not fall < rise or abs(rise - fall - HEADROOM_RESTART) > 0.05 * HEADROOM_RESTART:
+            raise measure.MeasureError(f"EN fell at {fall * 1e6:.4g} us and rose again at {rise * 1e6:.4g} us, not 2 us later")
     nodes = {f"v({name})": values for name, values in data.items() if name != "time"}
-    worst, where = measure.excursion(nodes, corner("VDD"))
-    print(f"excursion_v = {worst:.6g}")
-    print(f"nodes_checked = {len(nodes)}")
+    worst, where = measure.excursion(nodes, volts)
     print(f"largest excursion at {where}", file=sys.stderr)
+    return {"excursion_v": worst, "nodes_checked": len(nodes)}
 
 
 def printed(name):
     """A figure that the deck printed into its own log as 'name = number'."""
-    log = folder() / "run.log"
-    if not log.is_file():
-        raise measure.MeasureError(f"{log}: no such file")
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", _text("run.log"))
     if not found:
-        raise measure.MeasureError(f"{log}: no line '{name} = number'")
+        raise measure.MeasureError(f"run.log: no line '{name} = number'")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError:
-        raise measure.MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+        raise measure.MeasureError(f"run.log: '{name} = {found[-1]}' is not a number") from None
+    return measure.finite(name, value)
 
 
 def jitter():
     """Threshold noise: the comparator's .noise figure, with kT/C of the sensor node and of the sampled boost pair."""
-    period, data, chosen = steady_period("jitter.dat", columns=["v(xcore.ta)", "v(xcore.vref)"])
+    check_log()
+    temperature = check_temperature(corner("TEMP"))
+    period, data, _, chosen = woken("jitter.dat", columns=["v(xcore.ta)", "v(xcore.vref)"])
     time = data["time"]
     threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
     inside = (time > chosen[0]) & (time < chosen[-1])
@@ -176,29 +358,46 @@ def jitter():
     # slope is fitted over the 20 ns before each crossing, with 50 mV of hysteresis against re-crossings,
     # and the shallowest crossing is taken.
     found = measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9, hysteresis=0.05, before=True)
-    if len(found) == 0:
-        raise measure.MeasureError("the T node never crosses the threshold while running")
-    slope = found[np.argmin(np.abs(found))]
-    kelvin = corner("TEMP") + 273.15
-    node_capacitance = SERIES_PAIR_FARADS + SENSOR_FARADS
-    thermal = np.sqrt(2 * BOLTZMANN * kelvin / node_capacitance)
+    measure.require(found, len(chosen) - 1, "falling crossings of the T node while running")
+    slope = measure.shallowest(found)
     comparator = printed("comparator_noise_mv") * 1e-3
+    if comparator <= 0:
+        raise measure.MeasureError(f"the comparator noise is {comparator * 1e3:g} mV, and a noise is positive")
+    thermal = np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (SERIES_PAIR_FARADS + SENSOR_FARADS))
     total = np.hypot(comparator, thermal)
-    print(f"threshold_slope_v_per_us = {slope * 1e-6:.6g}")
-    print(f"comparator_noise_mv = {comparator * 1e3:.6g}")
-    print(f"total_noise_mv = {total * 1e3:.6g}")
-    print(f"period_jitter_pct = {measure.period_jitter_pct(total, slope, period):.6g}")
+    return {
+        "threshold_slope_v_per_us": slope * 1e-6,
+        "comparator_noise_mv": comparator * 1e3,
+        "total_noise_mv": total * 1e3,
+        "period_jitter_pct": measure.period_jitter_pct(total, slope, period),
+    }
 
 
 BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "supply": supply_sweep, "drift": drift,
            "active": active, "powerdown": powerdown, "headroom": headroom, "jitter": jitter}
 
 
-def main():
+def figures(bench):
+    """A bench's figures, every one of them a finite number."""
+    found = BENCHES[bench]()
+    for name, value in found.items():
+        measure.finite(name, value)
+    return found
+
+
+def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ensora.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    BENCHES[parser.parse_args().bench]()
+    bench = parser.parse_args(arguments).bench
+    try:
+        found = figures(bench)
+    except (measure.MeasureError, waveform.WaveformError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -5,6 +5,7 @@ import make_cases
 from ensora import measure, waveform
 
 PERIOD = 1e-6
+VOLTS = 1.8
 
 
 @pytest.fixture(scope="module")
@@ -13,16 +14,88 @@ def relaxation():
     return waveform.read(make_cases.HERE / "relaxation.dat")
 
 
-def test_period_of_square_wave(relaxation):
-    found = measure.mean_period(relaxation["time"], relaxation["v(osc)"], 0.9, "rise", start=0.2e-6)
-    assert found == pytest.approx(PERIOD, rel=1e-4)
+def square(time, rises, width, volts=VOLTS):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value[(time >= rise) & (time < rise + width)] = volts
+    return value
 
 
-def test_rise_and_fall_differ_by_half_a_period(relaxation):
-    rise = measure.crossings(relaxation["time"], relaxation["v(osc)"], 0.9, "rise")
-    fall = measure.crossings(relaxation["time"], relaxation["v(osc)"], 0.9, "fall")
-    assert fall[0] == pytest.approx(PERIOD / 2, rel=1e-2)
-    assert rise[0] == pytest.approx(PERIOD, rel=1e-2)
+def test_edges_of_square_wave(relaxation):
+    rises = measure.edges(relaxation["time"], relaxation["v(osc)"], 0.9, "rise", 0.18)
+    falls = measure.edges(relaxation["time"], relaxation["v(osc)"], 0.9, "fall", 0.18)
+    assert np.allclose(np.diff(rises), PERIOD, rtol=1e-4)
+    assert rises[0] == pytest.approx(PERIOD, rel=1e-2)
+    assert falls[0] == pytest.approx(PERIOD / 2, rel=1e-2)
+
+
+def test_edges_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.edges(time, value, 0.25, "rise") == pytest.approx([1.25])
+    assert len(measure.edges(time, value, 0.25, "fall")) == 0
+
+
+def test_hysteresis_gives_one_edge_for_chatter():
+    time = np.linspace(0, 1, 1001)
+    value = np.where(time < 0.5, 0.0, 1.0) + 0.02 * np.sin(2 * np.pi * 200 * time) * (np.abs(time - 0.5) < 0.02)
+    assert len(measure.edges(time, value, 0.5, "rise", hysteresis=0.1)) == 1
+    assert len(measure.edges(time, value, 0.5, "fall", hysteresis=0.1)) == 0
+
+
+def test_signal_that_stays_in_the_band_has_no_edges():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 0.9 + 0.05 * np.sin(2 * np.pi * time / 1e-6)
+    assert len(measure.edges(time, value, 0.9, "rise", 0.18)) == 0
+    with pytest.raises(measure.MeasureError, match="0 rising edges, 3 needed"):
+        measure.require(measure.edges(time, value, 0.9, "rise", 0.18), 3, "rising edges")
+
+
+def test_narrow_pulses_are_not_edges():
+    time = np.linspace(0, 5e-6, 50001)
+    osc = square(time, [0.2e-6, 1.0e-6, 2.0e-6, 3.0e-6, 4.0e-6], 0.5e-6)
+    low_glitch = osc.copy()
+    low_glitch[(time > 0.3e-6) & (time < 0.33e-6)] = 0
+    high_glitch = osc + square(time, [1.7e-6], 30e-9)
+    for value in (low_glitch, high_glitch):
+        assert len(measure.edges(time, value, 0.9, "rise", 0.18)) == 6
+        kept = measure.edges(time, value, 0.9, "rise", 0.18, min_width=50e-9)
+        assert kept == pytest.approx([0.2e-6, 1.0e-6, 2.0e-6, 3.0e-6, 4.0e-6], abs=2e-10)
+
+
+def test_edges_reject_bad_input():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, time[:-1], 0.5, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, time, 0.5, "up")
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, np.where(time > 0.5, np.nan, 0.0), 0.5, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time[::-1], time, 0.5, "rise")
+
+
+def test_mean_and_settled_period():
+    rises = np.cumsum([0.3e-6, 1.2e-6, 1.1e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6])
+    assert measure.mean_period(rises, 0, 2) == pytest.approx(1.15e-6)
+    assert measure.mean_period(rises, 2, 4) == pytest.approx(1.0e-6)
+    assert measure.settled_period(rises, 2, 4, 1e-4) == pytest.approx(1.0e-6)
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.settled_period(rises, 0, 4, 1e-4)
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        measure.mean_period(rises, 3, 5)
+
+
+def test_third_period_error_takes_the_third_period():
+    spans = np.array([1.3, 1.05, 1.02, 1.04, 1.0, 1.0, 1.0]) * 1e-6
+    rises = np.concatenate([[0.5e-6], 0.5e-6 + np.cumsum(spans)])
+    assert measure.third_period_error_pct(rises, steady_from=5, steady_count=3) == pytest.approx(2.0)
+    swapped = spans.copy()
+    swapped[[2, 3]] = swapped[[3, 2]]
+    rises = np.concatenate([[0.5e-6], 0.5e-6 + np.cumsum(swapped)])
+    assert measure.third_period_error_pct(rises, steady_from=5, steady_count=3) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.third_period_error_pct(rises[:-1], steady_from=5, steady_count=3)
 
 
 def test_slope_of_exponential_at_threshold(relaxation):
@@ -44,24 +117,39 @@ def test_slope_before_a_step_ignores_the_step():
     assert abs(both[0] + 1e7) > 1e6
 
 
-def test_hysteresis_ignores_chatter():
-    time = np.linspace(0, 1, 1001)
-    value = np.where(time < 0.5, 0.0, 1.0) + 0.02 * np.sin(2 * np.pi * 200 * time) * (np.abs(time - 0.5) < 0.02)
-    assert len(measure.crossings(time, value, 0.5, "rise", hysteresis=0.1)) == 1
+def test_shallowest_in_both_orders():
+    assert measure.shallowest([-1.2e6, -0.9e6, -1.1e6]) == -0.9e6
+    assert measure.shallowest([-1.1e6, -1.2e6, -0.9e6]) == -0.9e6
+    assert measure.shallowest([0.8e6, -1.0e6]) == 0.8e6
+    with pytest.raises(measure.MeasureError):
+        measure.shallowest([])
 
 
 def test_jitter_estimate():
     assert measure.period_jitter_pct(0.35e-3, 1.14e6, 0.98e-6) == pytest.approx(0.0443, rel=1e-2)
     assert measure.period_jitter_pct(0.35e-3, -1.14e6, 0.98e-6) == measure.period_jitter_pct(0.35e-3, 1.14e6, 0.98e-6)
+    assert measure.period_jitter_pct(0.35e-3, 1.14e6, 0.98e-6, crossings_per_period=1) == pytest.approx(0.0443 / np.sqrt(2), rel=1e-2)
+
+
+@pytest.mark.parametrize("noise, slope, period", [
+    (np.nan, 1e6, 1e-6), (np.inf, 1e6, 1e-6), (-0.296e-3, 1e6, 1e-6), (0.3e-3, 0, 1e-6),
+    (0.3e-3, np.nan, 1e-6), (0.3e-3, 1e6, 0), (0.3e-3, 1e6, np.nan), (None, 1e6, 1e-6),
+])
+def test_jitter_rejects_broken_inputs(noise, slope, period):
     with pytest.raises(measure.MeasureError):
-        measure.period_jitter_pct(0.35e-3, 0, 1e-6)
+        measure.period_jitter_pct(noise, slope, period)
 
 
 def test_mean_current_of_sine_over_whole_periods(relaxation):
     found = measure.mean_current(relaxation["time"], relaxation["i(vsupply)"], 1e-6, 5e-6)
     assert found == pytest.approx(20e-6, rel=1e-3)
+    assert measure.mean_current(relaxation["time"], -relaxation["i(vsupply)"], 1e-6, 5e-6) == pytest.approx(-20e-6, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.mean_current(relaxation["time"], relaxation["i(vsupply)"], 1e-6, 50e-6)
+
+
+def test_energy_per_cycle():
+    assert measure.energy_per_cycle(1.8, 58e-6, 1.02e-6) == pytest.approx(106.5e-12, rel=1e-3)
 
 
 def test_nonlinearity_of_a_bent_line():
@@ -70,6 +158,8 @@ def test_nonlinearity_of_a_bent_line():
     bent = resistance * 1e-11 * np.array([1.0, 1.03, 1.0])
     assert 2.3 < measure.nonlinearity_pct(resistance, bent) < 2.7
     assert measure.nonlinearity_pct(resistance[::-1], bent[::-1]) == pytest.approx(measure.nonlinearity_pct(resistance, bent))
+    with pytest.raises(measure.MeasureError):
+        measure.nonlinearity_pct(resistance[:2], bent[:2])
 
 
 def test_supply_and_temperature_slopes_in_both_orders():
@@ -81,14 +171,14 @@ def test_supply_and_temperature_slopes_in_both_orders():
     assert measure.tempco_ppm_per_c(85, 1.0105e-6, -20, 1.000e-6) == pytest.approx(warm)
 
 
-def test_third_period_error():
-    edges = np.array([0.3, 0.9, 1.9, 2.9, 3.9, 4.9, 5.9, 6.9, 7.9, 8.9]) * 1e-6
-    edges[3] += 20e-9
-    time = np.linspace(0, 9.5e-6, 95001)
-    osc = np.zeros_like(time)
-    for edge in edges:
-        osc[(time >= edge) & (time < edge + 0.5e-6)] = 1.8
-    assert measure.third_period_error_pct(time, osc, 0.9, 0.0) == pytest.approx(2.0, abs=0.05)
+@pytest.mark.parametrize("arguments", [
+    (1.62, 1e-6, 1.62, 1.01e-6), (1.62, np.nan, 1.98, 1e-6), (1.62, 1e-6, np.inf, 1e-6), (1.62, -1e-6, 1.98, 1e-6),
+])
+def test_supply_slope_rejects_broken_inputs(arguments):
+    with pytest.raises(measure.MeasureError):
+        measure.supply_sensitivity_pct_per_volt(*arguments)
+    with pytest.raises(measure.MeasureError):
+        measure.tempco_ppm_per_c(*arguments)
 
 
 def test_settle_time_of_first_order_step():
@@ -115,14 +205,34 @@ def test_integrated_white_noise():
     assert measure.integrated_noise(frequency, np.full_like(frequency, 1e-7), 0, 1e6) == pytest.approx(1e-4)
 
 
-def test_alternation_and_overlap():
+def test_half_order_and_alternation():
+    assert measure.half_order([1.0, 3.0, 5.0], [2.0, 4.0]) == "ABABA"
+    assert measure.half_order([2.0, 4.0], [1.0, 3.0, 5.0]) == "BABAB"
+    assert measure.alternates("ABABA") == 1
+    assert measure.alternates("BABAB") == 0
+    assert measure.alternates("ABABBA") == 0
+    assert measure.alternates("ABA") == 0
+
+
+def test_last_time_both_low():
+    time = np.linspace(0, 10, 11)
+    a = np.array([0, 1, 0, 0, 0, 0, 1, 1, 0, 0, 0], float)
+    b = np.array([0, 1, 0, 0, 1, 0, 0, 0, 0, 1, 0], float)
+    assert measure.last_time_both_low(time, a, b, 0.5, before=6.5) == 5.0
+    assert measure.last_time_both_low(time, b, a, 0.5, before=5.0) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.last_time_both_low(time, np.ones(11), b, 0.5, before=10)
+
+
+def test_overlap_time():
     time = np.linspace(0, 4, 4001)
     a = ((time % 2) < 1).astype(float)
     b = 1 - a
-    a[time < 0.01] = 0
-    assert measure.alternation(time, a, b, 0.5) == "ABABA"
     assert measure.overlap_time(time, a, b, 0.5) == pytest.approx(0, abs=2e-3)
-    assert measure.overlap_time(time, a, np.ones_like(a), 0.5) == pytest.approx(2, abs=0.02)
+    late = square(time, [0.9, 2.9], 1.0, 1.0)
+    assert measure.overlap_time(time, a, late, 0.5) == pytest.approx(0.2, abs=3e-3)
+    assert measure.overlap_time(time, late, a, 0.5) == pytest.approx(0.2, abs=3e-3)
+    assert measure.overlap_time(time, a, np.ones_like(a), 0.5) == pytest.approx(2, abs=3e-3)
 
 
 def test_excursion_picks_worst_side_in_any_order():
@@ -131,14 +241,18 @@ def test_excursion_picks_worst_side_in_any_order():
     assert measure.excursion(high, 1.8) == (pytest.approx(0.2), "v(a)")
     assert measure.excursion(low, 1.8) == (pytest.approx(0.3), "v(b)")
     assert measure.excursion(dict(reversed(list(low.items()))), 1.8) == (pytest.approx(0.3), "v(b)")
-
-
-def test_worst_in_both_orders():
-    assert measure.worst([0.2, -0.7, 0.5]) == -0.7
-    assert measure.worst([0.5, -0.7, 0.2]) == -0.7
-    assert measure.worst([0.3, -0.3]) == measure.worst([-0.3, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.excursion({"i(v1)": np.array([0.0])}, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion({"v(a)": np.array([0.0, np.nan])}, 1.8)
 
 
 def test_code_error():
     assert measure.code_error_counts(513, 1.0e-6, 16, 32e6) == pytest.approx(1)
     assert measure.code_error_counts(511, 1.0e-6, 16, 32e6) == pytest.approx(1)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf, "nan-ish", None])
+def test_finite_rejects(value):
+    with pytest.raises(measure.MeasureError):
+        measure.finite("figure", value)

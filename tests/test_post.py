@@ -1,61 +1,498 @@
 import numpy as np
 import pytest
 
-import make_cases
 from ensora import measure, post, waveform
 
 VOLTS = 1.8
+STEP = 1e-9
+RELEASE = 0.958e-6
+# Steady period, and a third period 12 ns longer, so that any other period taken for it misses
+STEADY = 1.018e-6
+SPANS = np.array([1.021, 1.019, 1.030, 1.0185, 1.018, 1.018, 1.018, 1.018, 1.018, 1.018]) * 1e-6
 
 
-def square(time, edges, width):
-    value = np.zeros_like(time)
-    for edge in edges:
-        value[(time >= edge) & (time < edge + width)] = VOLTS
-    return value
+def grid(stop):
+    return np.arange(0, stop + STEP / 2, STEP)
 
 
-def write_conversion(folder, code, period=1.0e-6):
-    time = np.linspace(0, 10e-6, 20001)
-    en = VOLTS * ((time > 0.3e-6) & (time < 8.6e-6))
-    edges = [1.5e-6 + 0.6e-6] + [1.5e-6 + 0.6e-6 + period * k for k in range(1, 7)]
-    osc = square(time, edges, period / 2) * (time < 8.6e-6)
-    valid = VOLTS * (time > 8.7e-6)
-    columns = [time, osc, en, valid, np.zeros_like(time)]
-    columns += [VOLTS * ((code >> bit) & 1) * np.ones_like(time) for bit in range(20)]
-    header = ["time", "v(osc)", "v(en)", "v(valid)", "v(fault)"] + [f"v(code{bit})" for bit in range(20)]
-    rows = np.column_stack(columns)
-    (folder / "conversion.dat").write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows))
+def high(time, intervals, volts=VOLTS, ramp=2e-9):
+    """High during each interval, with linear edges centred on its ends, so that the crossings at half level are exact."""
+    points, levels = [time[0] - 1.0], [0.0]
+    for start, stop in intervals:
+        if start <= time[0]:
+            levels[0] = volts
+        else:
+            points += [start - ramp / 2, start + ramp / 2]
+            levels += [0.0, volts]
+        points += [stop - ramp / 2, stop + ramp / 2]
+        levels += [volts, 0.0]
+    return np.interp(time, points, levels)
 
 
-def test_conversion_code_error(tmp_path, monkeypatch, capsys):
+def write_record(folder, name, columns):
+    with open(folder / name, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.12e")
+
+
+def write_run(folder, commands, temperatures, log_extra=""):
+    control = "\n".join(commands)
+    (folder / "run.sp").write_text(f"bench\n.param rsense=100k\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    lines = [f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000" for temperature in temperatures]
+    (folder / "run.log").write_text("Circuit: bench\n" + "\n".join(lines) + "\n" + log_extra)
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_conversion(tmp_path, 129)
-    post.conversion()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(printed["period_us"]) == pytest.approx(1.0, rel=1e-3)
-    assert float(printed["code_error_counts"]) == pytest.approx(1.0, abs=0.01)
-    assert int(printed["code"]) == 129
+    monkeypatch.setenv("SIGNOFF_VDD", str(VOLTS))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
 
 
-def test_conversion_without_valid_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_conversion(tmp_path, 129)
-    text = (tmp_path / "conversion.dat").read_text().replace("v(valid)", "v(other)")
-    (tmp_path / "conversion.dat").write_text(text)
+def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, glitch=None, doubled_half=False):
+    """A wake as the core runs it: a 45 ns wake pulse on both halves, the latch held until RELEASE, then A, B, A, B."""
+    time = grid(stop)
+    rises = RELEASE + first_half + second_half + np.concatenate([[0], np.cumsum(spans)])
+    rises = rises[rises < stop]
+    falls = rises + np.append(spans, spans[-1])[:len(rises)] / 2
+    a = [(0.202e-6, 0.247e-6), (RELEASE - 0.5e-9, RELEASE + first_half)] + [(rise, fall) for rise, fall in zip(rises, falls)]
+    b = [(0.202e-6, 0.247e-6), (RELEASE + first_half, rises[0])] + [(fall, rise) for fall, rise in zip(falls, rises[1:])]
+    if doubled_half:
+        a.insert(2, (RELEASE + first_half + 5e-9, rises[0] - 5e-9))
+        del b[1]
+    osc = [(0, 0.203e-6), (0.247e-6, RELEASE + first_half)] + [(rise, fall) for rise, fall in zip(rises, falls)]
+    osc = high(time, osc)
+    if glitch is not None:
+        osc[(time >= glitch) & (time < glitch + 30e-9)] = VOLTS - osc[(time >= glitch) & (time < glitch + 30e-9)]
+    columns = {
+        "time": time,
+        "v(osc)": osc,
+        "v(en)": high(time, [(0.2e-6, stop + 1)]),
+        "v(supply)": np.full_like(time, VOLTS),
+        "v(xcore.rst)": high(time, [(0, RELEASE)]),
+        "v(xcore.stk_a)": high(time, a),
+        "v(xcore.stk_b)": high(time, b),
+        "v(xcore.xphase.r)": high(time, [(0.2027e-6, 0.2472e-6)]),
+        "v(xcore.xphase.s)": high(time, [(0, RELEASE)]),
+    }
+    return columns, rises
+
+
+def write_wake(folder, stop=13e-6, **options):
+    columns, rises = woken_columns(stop, **options)
+    write_record(folder, "wake.dat", columns)
+    write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata wake.dat v(osc)"], [27])
+    return columns, rises
+
+
+def test_wake_takes_the_third_true_period(run):
+    write_wake(run)
+    found = post.figures("wake")
+    steady = SPANS[4:].mean()
+    assert found["third_period_error_pct"] == pytest.approx((1.030e-6 - steady) / steady * 100, rel=1e-3)
+    assert found["steady_period_us"] == pytest.approx(steady * 1e6, rel=1e-6)
+    assert found["frequency_mhz"] == pytest.approx(1e-6 / steady, rel=1e-6)
+    assert found["first_halves_alternate"] == 1
+    assert found["set_reset_overlap_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_wake_ignores_a_narrow_osc_pulse_after_the_release(run):
+    write_wake(run, glitch=RELEASE + 0.1e-6)
+    assert post.figures("wake")["third_period_error_pct"] == pytest.approx((1.030e-6 - SPANS[4:].mean()) / SPANS[4:].mean() * 100, rel=1e-3)
+
+
+def test_wake_with_a_half_that_follows_itself_does_not_alternate(run):
+    write_wake(run, doubled_half=True)
+    assert post.figures("wake")["first_halves_alternate"] == 0
+
+
+def test_wake_measures_set_and_reset_overlap(run):
+    columns, rises = woken_columns(13e-6)
+    time = columns["time"]
+    columns["v(xcore.xphase.r)"] = high(time, [(rises[2] - 2e-9, rises[2] + 1e-9)])
+    columns["v(xcore.xphase.s)"] = high(time, [(0, RELEASE), (rises[2], rises[2] + 3e-9)])
+    write_record(run, "wake.dat", columns)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+    assert post.figures("wake")["set_reset_overlap_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_wake_fails_when_osc_stays_in_the_threshold_band(run):
+    columns, _ = woken_columns(13e-6)
+    columns["v(osc)"] = VOLTS / 2 + 0.05 * np.sin(2 * np.pi * columns["time"] / 1e-6)
+    write_record(run, "wake.dat", columns)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+    with pytest.raises(measure.MeasureError, match="rising edges of osc"):
+        post.figures("wake")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda columns: columns.update({"v(en)": np.zeros_like(columns["time"])}), "EN rose 0"),
+    (lambda columns: columns.update({"v(supply)": np.full_like(columns["time"], 1.98)}), "supply"),
+    (lambda columns: columns.update({"v(xcore.rst)": np.full_like(columns["time"], VOLTS)}), "rst fell 0"),
+    (lambda columns: columns.pop("v(xcore.stk_b)"), "stk_b"),
+])
+def test_wake_fails_on_a_broken_record(run, damage, message):
+    columns, _ = woken_columns(13e-6)
+    damage(columns)
+    write_record(run, "wake.dat", columns)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+    with pytest.raises((measure.MeasureError, waveform.WaveformError), match=message):
+        post.figures("wake")
+
+
+def test_wake_fails_on_a_record_cut_short(run):
+    write_wake(run)
+    write_run(run, ["tran 1n 14u", "wrdata wake.dat v(osc)"], [27])
+    with pytest.raises(measure.MeasureError, match="before the deck's stop time"):
+        post.figures("wake")
+
+
+def test_wake_fails_at_another_temperature(run):
+    write_wake(run)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [85])
+    with pytest.raises(measure.MeasureError, match="85 C"):
+        post.figures("wake")
+
+
+def test_wake_fails_on_a_garbled_record(run):
+    write_wake(run)
+    text = (run / "wake.dat").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (run / "wake.dat").write_text("\n".join(text))
     with pytest.raises(waveform.WaveformError):
-        post.conversion()
+        post.figures("wake")
 
 
-def test_missing_waveform_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_wake_fails_on_initial_conditions_for_lost_nodes(run):
+    write_wake(run)
+    with open(run / "run.log", "a") as log:
+        log.write("Warning : IC on non-existent node - xcore.xphase.qa, ignored\n")
+    with pytest.raises(measure.MeasureError, match="xcore.xphase.qa"):
+        post.figures("wake")
+
+
+def write_conversion(folder, code, spans=SPANS, fall=9.5e-6, stop=10e-6):
+    columns, rises = woken_columns(stop, spans=spans)
+    time = columns["time"]
+    columns["v(en)"] = high(time, [(0.2e-6, fall)])
+    columns["v(valid)"] = high(time, [(fall, stop + 1)])
+    columns["v(fault)"] = np.zeros_like(time)
+    for bit in range(20):
+        columns[f"v(code{bit})"] = np.full_like(time, VOLTS * ((code >> bit) & 1))
+    for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
+        columns.pop(name)
+    write_record(folder, "conversion.dat", columns)
+    write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata conversion.dat v(osc)"], [27])
+    return rises
+
+
+@pytest.mark.parametrize("fall, first", [(8.5e-6, 3), (7.5e-6, 2)])
+def test_conversion_takes_the_last_periods_before_en_fell(run, fall, first):
+    period = SPANS[first - 1:first + 3].mean()
+    code = round(4 * period * 32e6)
+    write_conversion(run, code, fall=fall)
+    found = post.figures("conversion")
+    assert found["period_us"] == pytest.approx(period * 1e6, rel=1e-6)
+    assert found["code"] == code
+    assert found["code_error_counts"] == pytest.approx(abs(code - 4 * period * 32e6), abs=1e-6)
+    assert found["first_counted_edge"] == first
+
+
+def test_conversion_without_valid_fails(run):
+    write_conversion(run, 130)
+    text = (run / "conversion.dat").read_text().replace("v(valid)", "v(other)")
+    (run / "conversion.dat").write_text(text)
     with pytest.raises(waveform.WaveformError):
-        post.wake()
+        post.figures("conversion")
 
 
-def test_printed_figure_must_be_a_number(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("comparator_noise_mv = nan-ish\n")
+def test_conversion_fails_when_en_falls_during_the_count(run):
+    write_conversion(run, 130, fall=5e-6)
+    with pytest.raises(measure.MeasureError, match="before EN fell"):
+        post.figures("conversion")
+
+
+def settled_columns(period, volts, stop=6e-6, first=1.3e-6):
+    time = grid(stop)
+    rises = 0.4e-6 + np.concatenate([[0, first], first + period * np.arange(1, 10)])
+    rises = rises[rises < stop]
+    return {
+        "time": time,
+        "v(osc)": high(time, [(rise, rise + period / 2) for rise in rises], volts),
+        "v(en)": np.full_like(time, volts),
+        "v(supply)": np.full_like(time, volts),
+    }
+
+
+def write_two_runs(folder, bench, names, periods, volts, temperatures):
+    commands = []
+    for name, period, supply in zip(names, periods, volts):
+        write_record(folder, f"{bench}_{name}.dat", settled_columns(period, supply))
+        commands += ["reset", "tran 1n 6u", f"wrdata {bench}_{name}.dat v(osc) v(en) v(supply)"]
+    write_run(folder, commands, temperatures)
+
+
+@pytest.mark.parametrize("low, high_period", [(1.0221e-6, 1.0165e-6), (1.0165e-6, 1.0221e-6)])
+def test_supply_sensitivity_in_both_orders(run, low, high_period):
+    write_two_runs(run, "supply", ("low", "high"), (low, high_period), (1.62, 1.98), [27, 27])
+    found = post.figures("supply")
+    assert found["period_low_us"] == pytest.approx(low * 1e6, rel=1e-6)
+    assert found["period_high_us"] == pytest.approx(high_period * 1e6, rel=1e-6)
+    expected = abs(high_period - low) / ((low + high_period) / 2) / 0.36 * 100
+    assert found["sensitivity_pct_per_v"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_fails_with_one_supply_in_both_runs(run):
+    write_two_runs(run, "supply", ("low", "high"), (1.0165e-6, 1.0165e-6), (1.98, 1.98), [27, 27])
+    with pytest.raises(measure.MeasureError, match="not at 1.62 V"):
+        post.figures("supply")
+
+
+def test_supply_fails_at_another_temperature(run):
+    write_two_runs(run, "supply", ("low", "high"), (1.0221e-6, 1.0165e-6), (1.62, 1.98), [27, -20])
+    with pytest.raises(measure.MeasureError, match="supply_high.dat ran at -20 C"):
+        post.figures("supply")
+
+
+def test_supply_fails_when_the_period_is_still_moving(run):
+    write_two_runs(run, "supply", ("low", "high"), (1.0221e-6, 1.0165e-6), (1.62, 1.98), [27, 27])
+    columns = settled_columns(1.0221e-6, 1.62)
+    rises = 0.4e-6 + np.cumsum([0, 1.3e-6, 1.020e-6, 1.021e-6, 1.022e-6, 1.023e-6, 1.024e-6])
+    columns["v(osc)"] = high(columns["time"], [(rise, rise + 0.5e-6) for rise in rises], 1.62)
+    write_record(run, "supply_low.dat", columns)
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        post.figures("supply")
+
+
+def test_supply_fails_when_en_drops(run):
+    write_two_runs(run, "supply", ("low", "high"), (1.0221e-6, 1.0165e-6), (1.62, 1.98), [27, 27])
+    columns = settled_columns(1.0165e-6, 1.98)
+    columns["v(en)"][2000:2100] = 0
+    write_record(run, "supply_high.dat", columns)
+    with pytest.raises(measure.MeasureError, match="EN"):
+        post.figures("supply")
+
+
+def test_supply_fails_when_the_log_misses_an_analysis(run):
+    write_two_runs(run, "supply", ("low", "high"), (1.0221e-6, 1.0165e-6), (1.62, 1.98), [27])
+    with pytest.raises(measure.MeasureError, match="reports 1 analyses"):
+        post.figures("supply")
+
+
+@pytest.mark.parametrize("cold, hot", [(1.0150e-6, 1.0200e-6), (1.0200e-6, 1.0150e-6)])
+def test_drift_in_both_orders(run, cold, hot):
+    write_two_runs(run, "drift", ("cold", "hot"), (cold, hot), (VOLTS, VOLTS), [-20, 85])
+    found = post.figures("drift")
+    assert found["period_cold_us"] == pytest.approx(cold * 1e6, rel=1e-6)
+    assert found["period_hot_us"] == pytest.approx(hot * 1e6, rel=1e-6)
+    assert found["tempco_ppm_per_c"] == pytest.approx(abs(hot - cold) / ((hot + cold) / 2) / 105 * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("temperatures", [[27, 27], [85, -20], [-20, 27]])
+def test_drift_fails_at_other_temperatures(run, temperatures):
+    write_two_runs(run, "drift", ("cold", "hot"), (1.0150e-6, 1.0200e-6), (VOLTS, VOLTS), temperatures)
+    with pytest.raises(measure.MeasureError, match="ran at"):
+        post.figures("drift")
+
+
+def test_drift_fails_at_another_supply(run):
+    write_two_runs(run, "drift", ("cold", "hot"), (1.0150e-6, 1.0200e-6), (VOLTS, 1.62), [-20, 85])
+    with pytest.raises(measure.MeasureError, match="supply"):
+        post.figures("drift")
+
+
+def write_active(folder, current, stop=8e-6):
+    columns, rises = woken_columns(stop)
+    for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
+        columns.pop(name)
+    ripple = 20e-6 * np.sin(2 * np.pi * (columns["time"] - rises[0]) / STEADY)
+    columns["i(vsupply)"] = -(current + ripple)
+    write_record(folder, "active.dat", columns)
+    write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata active.dat v(osc)"], [27])
+    return rises
+
+
+def test_active_current_and_energy(run):
+    write_active(run, 58e-6)
+    found = post.figures("active")
+    period = SPANS[1:4].mean()
+    assert found["supply_current_ua"] == pytest.approx(58, rel=2e-3)
+    assert found["energy_per_cycle_pj"] == pytest.approx(VOLTS * 58e-6 * period * 1e12, rel=2e-3)
+
+
+def test_active_fails_on_a_current_of_the_wrong_sign(run):
+    write_active(run, -58e-6)
+    with pytest.raises(measure.MeasureError, match="draws current"):
+        post.figures("active")
+
+
+def write_powerdown(folder, current=9e-9, stop=3e-6, en=None):
+    time = grid(stop)
+    columns = {
+        "time": time,
+        "i(vsupply)": np.full_like(time, -current) + np.where(time < 1e-6, -1e-6, 0),
+        "v(en)": np.zeros_like(time) if en is None else en(time),
+        "v(supply)": np.full_like(time, VOLTS),
+    }
+    write_record(folder, "powerdown.dat", columns)
+    write_run(folder, ["tran 1n 3u", "wrdata powerdown.dat i(vsupply)"], [27])
+
+
+def test_powerdown_current_over_the_last_microsecond(run):
+    write_powerdown(run)
+    assert post.figures("powerdown")["supply_current_na"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_powerdown_fails_with_a_negative_current(run):
+    write_powerdown(run, current=-9e-9)
+    with pytest.raises(measure.MeasureError, match="takes in"):
+        post.figures("powerdown")
+
+
+def test_powerdown_fails_when_cut_short(run):
+    write_powerdown(run, stop=2.5e-6)
+    with pytest.raises(measure.MeasureError, match="stop time"):
+        post.figures("powerdown")
+
+
+def test_powerdown_fails_when_en_rises(run):
+    write_powerdown(run, en=lambda time: high(time, [(1.5e-6, 1.6e-6)]))
+    with pytest.raises(measure.MeasureError, match="EN rose 1"):
+        post.figures("powerdown")
+
+
+def headroom_columns(stop=20e-6, falls=(5.2e-6, 10.6e-6, 16.1e-6), restart=2e-6):
+    time = grid(stop)
+    starts = [0.2e-6] + [fall + restart for fall in falls]
+    stops = list(falls) + [stop + 1]
+    return {
+        "time": time,
+        "en": high(time, list(zip(starts, stops))),
+        "osc": high(time, [(rise, rise + 0.5e-6) for rise in np.arange(1.8e-6, stop, 1.0e-6)]),
+        "supply": np.full_like(time, VOLTS),
+        "vdda": np.full_like(time, VOLTS - 1e-4),
+        "xcore.ta": VOLTS / 2 + (VOLTS / 2 + 0.27) * np.cos(2 * np.pi * time / 0.5e-6),
+        "sns": -0.12 * np.ones_like(time),
+    }
+
+
+def write_headroom(folder, columns, stop="20u"):
+    write_record(folder, "headroom.dat", columns)
+    write_run(folder, [f"tran 1n {stop}", "wrdata headroom.dat allv"], [27])
+
+
+def test_headroom_excursion(run, capsys):
+    write_headroom(run, headroom_columns())
+    found = post.figures("headroom")
+    assert found["excursion_v"] == pytest.approx(0.27, abs=1e-3)
+    assert found["nodes_checked"] == 6
+    assert "xcore.ta" in capsys.readouterr().err
+
+
+def test_headroom_fails_on_a_record_cut_after_its_first_row(run):
+    columns = headroom_columns()
+    write_headroom(run, {name: values[:1] for name, values in columns.items()})
+    with pytest.raises(measure.MeasureError, match="stop time"):
+        post.figures("headroom")
+
+
+@pytest.mark.parametrize("options", [{"falls": (5.2e-6, 10.6e-6)}, {"restart": 1.0e-6}])
+def test_headroom_fails_when_en_does_not_follow_the_deck(run, options):
+    write_headroom(run, headroom_columns(**options))
+    with pytest.raises(measure.MeasureError, match="EN"):
+        post.figures("headroom")
+
+
+def write_jitter(folder, slopes, noise="0.3", stop=7e-6):
+    columns, rises = woken_columns(stop)
+    time = columns["time"]
+    for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
+        columns.pop(name)
+    threshold = VOLTS / 2
+    ta = np.full_like(time, VOLTS)
+    # T falls through the threshold as A's half ends, at each fall of osc, with a given slope, then restarts high.
+    for index, fall in enumerate(rises + SPANS[:len(rises)] / 2):
+        slope = slopes[index % len(slopes)]
+        ramp = (time > fall - 200e-9) & (time <= fall)
+        ta[ramp] = threshold + slope * (time[ramp] - fall)
+        ta[(time > fall) & (time < fall + 10e-9)] = threshold - 0.2
+    columns["v(xcore.ta)"] = ta
+    columns["v(xcore.vref)"] = np.full_like(time, threshold)
+    write_record(folder, "jitter.dat", columns)
+    commands = [f"tran 1n {stop * 1e6:g}u", "wrdata jitter.dat v(osc)", "op", "dc vnoise_input 0.87 0.93 0.001", "ac dec 10 1k 10g", "noise v(out) vnoise_input dec 20 1k 100g"]
+    write_run(folder, commands, [27] * 5, f"comparator_noise_mv = {noise}\n")
+    return rises
+
+
+@pytest.mark.parametrize("slopes", [(-1.2e6, -1.0e6), (-1.0e6, -1.2e6)])
+def test_jitter_takes_the_shallowest_slope_in_both_orders(run, slopes):
+    write_jitter(run, slopes)
+    found = post.figures("jitter")
+    thermal = np.sqrt(2 * 1.380649e-23 * 300.15 / (12 * 10 / 22 * 1.07e-12 + 2e-12))
+    total = np.hypot(0.3e-3, thermal)
+    period = SPANS[1:4].mean()
+    assert found["threshold_slope_v_per_us"] == pytest.approx(-1.0, rel=1e-3)
+    assert found["total_noise_mv"] == pytest.approx(total * 1e3, rel=1e-6)
+    assert found["period_jitter_pct"] == pytest.approx(np.sqrt(2) * total / 1.0e6 / period * 100, rel=2e-3)
+
+
+@pytest.mark.parametrize("noise", ["nan", "inf", "-0.296", "0", "n/a"])
+def test_jitter_fails_on_a_broken_noise_figure(run, noise):
+    write_jitter(run, (-1.0e6,), noise=noise)
     with pytest.raises(measure.MeasureError):
-        post.printed("comparator_noise_mv")
-    (tmp_path / "run.log").write_text("comparator_noise_mv = 2.5e-01\n")
-    assert post.printed("comparator_noise_mv") == pytest.approx(0.25)
+        post.figures("jitter")
+
+
+def test_jitter_fails_without_a_noise_figure(run):
+    write_jitter(run, (-1.0e6,))
+    (run / "run.log").write_text((run / "run.log").read_text().replace("comparator_noise_mv", "other"))
+    with pytest.raises(measure.MeasureError, match="comparator_noise_mv"):
+        post.figures("jitter")
+
+
+def write_linearity(folder, periods):
+    commands = []
+    for kilohms, period in zip((50, 100, 200), periods):
+        stop = RELEASE + 1e-6 + 8 * period
+        columns, _ = woken_columns(stop, spans=np.full(10, period))
+        for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
+            columns.pop(name)
+        write_record(folder, f"linearity_{kilohms}k.dat", columns)
+        commands += ["reset", f"tran 1n {stop * 1e9:.0f}n", f"wrdata linearity_{kilohms}k.dat v(osc)"]
+    write_run(folder, commands, [27] * 3)
+
+
+def test_linearity_of_a_bent_line(run):
+    periods = np.array([0.55e-6, 1.02e-6, 2.05e-6])
+    write_linearity(run, periods)
+    found = post.figures("linearity")
+    assert [found[f"period_{kilohms}k_us"] for kilohms in (50, 100, 200)] == pytest.approx(periods * 1e6, rel=1e-6)
+    assert found["nonlinearity_pct"] == pytest.approx(measure.nonlinearity_pct([50e3, 100e3, 200e3], periods), rel=1e-6)
+
+
+def test_main_reports_a_failure_on_stderr(run, capsys, monkeypatch):
+    assert post.main(["wake"]) == 1
+    assert "post wake:" in capsys.readouterr().err
+    monkeypatch.setitem(post.BENCHES, "wake", lambda: {"frequency_mhz": float("nan")})
+    assert post.main(["wake"]) == 1
+    captured = capsys.readouterr()
+    assert "frequency_mhz" in captured.err and captured.out == ""
+
+
+def test_main_prints_figures(run, capsys):
+    write_wake(run)
+    assert post.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert printed["first_halves_alternate"] == "1"
+    assert float(printed["steady_period_us"]) == pytest.approx(SPANS[4:].mean() * 1e6, rel=1e-5)
+
+
+def test_spice_numbers():
+    assert post.spice_number("12u") == pytest.approx(12e-6)
+    assert post.spice_number("10.5u") == pytest.approx(10.5e-6)
+    assert post.spice_number("1meg") == pytest.approx(1e6)
+    assert post.spice_number("2e-6") == pytest.approx(2e-6)
+    assert post.spice_number("3ms") == pytest.approx(3e-3)
+    with pytest.raises(measure.MeasureError):
+        post.spice_number("$&stop")
