@@ -10,8 +10,9 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) i(vsupply)
+save v(osc) v(en) v(supply) v(xcore.rst) i(vsupply)
 tran 1n 8u
-wrdata active.dat v(osc) v(en) i(vsupply)
+wrdata active.dat v(osc) v(en) v(supply) v(xcore.rst) i(vsupply)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

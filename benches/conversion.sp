@@ -35,8 +35,9 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) v(valid) v(fault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+save v(osc) v(en) v(supply) v(xcore.rst) v(valid) v(fault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
 tran 1n 10.5u
-wrdata conversion.dat v(osc) v(en) v(valid) v(fault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+wrdata conversion.dat v(osc) v(en) v(supply) v(xcore.rst) v(valid) v(fault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

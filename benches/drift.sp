@@ -1,23 +1,31 @@
-Ensora period at -20 and 85 C, 100 kOhm
+Ensora period at -20 and 85 C, 100 kOhm, from the operating cycle
 .param rsense=100k
 .include harness.spice
+.include operating_cycle.spice
 
-ven en_source 0 pulse(0 {supply_volts} 0.1u 1n 1n 1 2)
+* EN held high through its source impedance
+ven en_source 0 {supply_volts}
 ren en_source en 1k
 cen en 0 20f
 
+* At the default reltol of 1e-3 the integrator steps over the comparator's decision, and single periods
+* scatter by about 1 ns. At 1e-4 they repeat within 0.02 ns.
+.option reltol=1e-4
+
+* reset restores the deck's temperature, so each temperature is set after it.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en)
+save v(osc) v(en) v(supply)
 reset
 option temp=-20
-tran 1n 12u
-wrdata drift_cold.dat v(osc) v(en)
+tran 1n 7u
+wrdata drift_cold.dat v(osc) v(en) v(supply)
 reset
 option temp=85
-tran 1n 12u
-wrdata drift_hot.dat v(osc) v(en)
+tran 1n 7u
+wrdata drift_hot.dat v(osc) v(en) v(supply)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

@@ -53,5 +53,6 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 20u
 wrdata headroom.dat allv
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

@@ -23,9 +23,9 @@ cnoise_other_out noise_other_out 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) v(xcore.ta) v(xcore.vref)
+save v(osc) v(en) v(supply) v(xcore.rst) v(xcore.ta) v(xcore.vref)
 tran 1n 7u
-wrdata jitter.dat v(osc) v(en) v(xcore.ta) v(xcore.vref)
+wrdata jitter.dat v(osc) v(en) v(supply) v(xcore.rst) v(xcore.ta) v(xcore.vref)
 
 * trip point of the noise comparator
 * The core is in power-down here, and the 1 mV step keeps the sweep short; the first stage stays linear within it.
@@ -49,5 +49,6 @@ let decision_gain = $gain
 let comparator_noise_mv = onoise_total/decision_gain*1000
 echo "comparator_noise_mv: integrated noise at the second stage output, 1 kHz to 100 GHz, over its gain at 1 kHz; an estimate from .noise"
 print comparator_noise_mv
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

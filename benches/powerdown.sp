@@ -11,8 +11,9 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsupply)
+save i(vsupply) v(en) v(supply)
 tran 1n 3u
-wrdata powerdown.dat i(vsupply)
+wrdata powerdown.dat i(vsupply) v(en) v(supply)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

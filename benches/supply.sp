@@ -1,23 +1,30 @@
-Ensora period at 1.62 and 1.98 V, 100 kOhm
+Ensora period at 1.62 and 1.98 V, 100 kOhm, from the operating cycle
 .param rsense=100k
 .include harness.spice
+.include operating_cycle.spice
 
-ven en_source 0 pulse(0 {supply_volts} 0.1u 1n 1n 1 2)
+* EN held high through its source impedance
+ven en_source 0 {supply_volts}
 ren en_source en 1k
 cen en 0 20f
+
+* At the default reltol of 1e-3 the integrator steps over the comparator's decision, and single periods
+* scatter by about 1 ns. At 1e-4 they repeat within 0.02 ns.
+.option reltol=1e-4
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en)
+save v(osc) v(en) v(supply)
 alterparam supply_volts=1.62
 reset
-tran 1n 12u
-wrdata supply_low.dat v(osc) v(en)
+tran 1n 7u
+wrdata supply_low.dat v(osc) v(en) v(supply)
 alterparam supply_volts=1.98
 reset
-tran 1n 12u
-wrdata supply_high.dat v(osc) v(en)
+tran 1n 7u
+wrdata supply_high.dat v(osc) v(en) v(supply)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

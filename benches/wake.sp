@@ -7,12 +7,17 @@ ven en_source 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 ren en_source en 1k
 cen en 0 20f
 
+* At the default reltol of 1e-3 the integrator steps over the latch's set and reset pulses and scatters
+* single periods by about 1 ns. At 1e-4 it resolves them in steps of 0.01 to 0.05 ns.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) v(xcore.ta) v(xcore.tb) v(xcore.stk_a) v(xcore.stk_b) v(xcore.xphase.r) v(xcore.xphase.s) v(xcore.rst)
-tran 1n 13u
-wrdata wake.dat v(osc) v(en) v(xcore.stk_a) v(xcore.stk_b) v(xcore.xphase.r) v(xcore.xphase.s) v(xcore.rst)
+save v(osc) v(en) v(supply) v(xcore.rst) v(xcore.stk_a) v(xcore.stk_b) v(xcore.xphase.r) v(xcore.xphase.s)
+tran 1n 11u
+wrdata wake.dat v(osc) v(en) v(supply) v(xcore.rst) v(xcore.stk_a) v(xcore.stk_b) v(xcore.xphase.r) v(xcore.xphase.s)
+shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end
