@@ -24,8 +24,8 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - high
      - Both halves run one CHARGE and SHARE from a wake pulse while the latch is held; each comparator
        output is gated by its own STACK phase before the latch.
-     - wake bench: ``first_halves_alternate`` (halves after release alternate A, B, A, B) and
-       ``set_reset_overlap_ns``; headroom bench through wake.
+     - rows ``halves_alternate`` (halves from the release alternate A, B, A, B) and ``set_reset_overlap``
+       (at most 0.1 ns) at every corner, from the wake bench; headroom bench through wake.
    * - F2. At ss, 1.62 V and -20 C a slow loop delay moves with supply and temperature and breaks the
        supply and drift rows.
      - high

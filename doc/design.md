@@ -92,8 +92,36 @@ through ngspice's d_cosim.
 ## Measurements
 
 The benches write waveforms with ngspice's `wrdata`, and `ensora/post.py` turns them into figures with
-the functions of `ensora/measure.py`: interpolated crossings with hysteresis, periods, slopes from a local
-fit, current averages over whole periods, the line fit for linearity, and the node excursion beyond the
-rails. The jitter figure adds the comparator's noise from `.noise` (at the second stage's output, where
-the comparator decides, over the gain to it) to kT/C of the sensor node and of the sampled pair, and
-divides by the threshold slope of a core transient.
+the functions of `ensora/measure.py`: edges with hysteresis, periods, slopes from a local fit, current
+averages over whole periods, the line fit for linearity, and the node excursion beyond the rails. The
+jitter figure adds the comparator's noise from `.noise` (at the second stage's output, where the
+comparator decides, over the gain to it) to kT/C of the sensor node and of the sampled pair, and divides
+by the threshold slope of a core transient.
+
+Every bench finds the edges of osc with one function, at half supply with 10% of the supply as
+hysteresis, and drops any pulse narrower than 50 ns, so a wake pulse on osc is never taken for a period.
+Periods are counted from the first true rising edge after the latch is released. The wake bench takes
+the order of the halves from the last moment before the release at which neither half stacks, because
+half A's STACK rises with the release itself.
+
+A post step fails, with its reason on stderr, whenever a figure is not a finite number or the run is not
+the one intended. Each record must reach the stop time of the analysis that wrote it, as the run's own
+deck gives it, and EN must rise and fall as often as the deck drives it. The supply of a run is read
+from the saved supply node and its temperature from the simulator's log, and both must be the ones the
+bench intends. Initial conditions on a node that no longer exists fail the run as well.
+
+| Bench | Start | Tolerance | Periods averaged |
+|---|---|---|---|
+| wake | power-down, EN at 0.2 us | reltol 1e-4 | 5th period on, against the 3rd |
+| supply, drift | the operating cycle, EN held high | reltol 1e-4 | 2nd to 5th, settled within 1e-4 |
+| linearity, active, jitter | power-down, EN at 0.1 us | default | 2nd to 4th |
+
+At the default reltol of 1e-3 the integrator steps over the comparator's decision, so single periods
+scatter by about 1 ns and read about 2 ns short. At 1e-4 they repeat within 0.03 ns, for about a third
+more time steps. The supply and drift benches start from the initial conditions in
+`benches/operating_cycle.spice`, half A stacking at 0.75 VDDA and half B shared, and their first period
+already equals the steady period of a wake within 0.03 ns. Both benches were run twice, once with an
+unused source and resistor added to the deck (schematic, `signoff sim`). The supply figure read
+1.5229 and 1.5221 %/V at tt and 1.8748 and 1.8749 %/V at fast, and the drift figure 29.10 and
+29.19 ppm/C at tt and 64.43 and 64.47 ppm/C at slow, so the benches repeat within 0.001 %/V and
+0.1 ppm/C.
