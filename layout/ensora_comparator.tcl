@@ -3,41 +3,44 @@
 
 # Capacitors in um
 set input_side 16
-set step_side 2.2
+set step_width 4.4
+set step_length 1.1
 
 # Devices in row order: generator, width, length, gate, left, right. The two stages are copies, so each
 # pair of their devices sits side by side in the same orientation, between dummies, so that the second
-# stage trips where the first rests when zeroed.
+# stage trips where the first rests when zeroed. The devices on first and second come first, so that
+# these starved nodes have short buses.
 set devices {
     {nfet_01v8_lvt 0.42 0.15 vssa vssa vssa}
     {nfet_01v8_lvt 0.42 0.15 gate first foot1}
     {nfet_01v8_lvt 0.42 0.15 first second foot2}
     {nfet_01v8_lvt 0.42 0.15 vssa vssa vssa}
-    {nfet_01v8 0.42 0.15 vbn foot1 vssa}
-    {nfet_01v8 0.42 0.15 en foot2 vssa}
-    {nfet_01v8_lvt 0.42 0.15 zero gate first}
-    {nfet_01v8 0.42 0.15 pre first vssa}
-    {nfet_01v8 0.42 0.15 second out vssa}
     {pfet_01v8_lvt 0.42 0.35 vdda vdda vdda}
     {pfet_01v8_lvt 0.42 0.35 gate first source1}
     {pfet_01v8_lvt 0.42 0.35 first second source2}
     {pfet_01v8_lvt 0.42 0.35 vdda vdda vdda}
+    {nfet_01v8_lvt 0.42 0.15 zero gate first}
+    {nfet_01v8 0.42 0.15 pre first vssa}
+    {pfet_01v8 0.42 0.15 en second vdda}
+    {pfet_01v8 0.84 0.25 second out vdda}
+    {nfet_01v8 0.42 0.15 second out vssa}
+    {nfet_01v8 0.42 0.15 vbn foot1 vssa}
+    {nfet_01v8 0.42 0.15 en foot2 vssa}
+    {pfet_01v8 0.42 0.15 vbn source1 vdda}
     {pfet_01v8 2 1 vdda vdda vdda}
     {pfet_01v8 2 1 vbp source1 vdda}
     {pfet_01v8 2 1 vbp source2 vdda}
     {pfet_01v8 2 1 vdda vdda vdda}
-    {pfet_01v8 0.42 0.15 vbn source1 vdda}
-    {pfet_01v8 0.42 0.15 en second vdda}
-    {pfet_01v8 0.84 0.25 second out vdda}
 }
 
-# Buses: below the row for sources and drains, above it for gates; a net on both is strapped at the east end
-set lower {vssa vdda in en gate first foot1 foot2 source1 source2 second out}
-set upper {gate first second zero vbn en pre vbp vssa vdda}
+# Buses: below the row for sources and drains, above it for gates; a net on both is strapped at the east end.
+# The gate buses lie between the input and the rails, since coupling from en or zero would add to the threshold step.
+set lower {in gate vdda first foot1 foot2 source1 source2 second out en vssa}
+set upper {vdda gate vssa first second zero vbn en pre vbp}
 set ports {in out vbp vbn zero en pre vdda vssa}
 
 # Spacings in um
-set bus_width 0.8
+set bus_width 0.4
 set bus_pitch 1.6
 set device_pitch 5.0
 set row_gap 3.0
@@ -64,9 +67,9 @@ foreach device $devices {
     lassign [bounds $cell] - cell_bottom - cell_top
     lappend heights [expr {$cell_top - $cell_bottom}]
 }
-foreach side [list $input_side $step_side] {
-    set cell [string map {. p} ensora_comparator_mim_$side]
-    generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
+foreach {width length} [list $input_side $input_side $step_width $step_length] {
+    set cell [string map {. p} ensora_comparator_mim_${width}_$length]
+    generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]
     lassign [bounds $cell] - cell_bottom - cell_top
     lappend heights [expr {$cell_top - $cell_bottom}]
 }
@@ -88,11 +91,13 @@ foreach net $upper {
 
 # MIM capacitors west of the row: top plates on the gate, bottom plates on in and en
 set row_left 0.0
-set capacitors [list [list $input_side in] [list $step_side en]]
+set capacitors [list [list $input_side $input_side in] [list $step_width $step_length en]]
+set reach_lower [dict create]
+set reach_upper [dict create]
 set x $row_left
 foreach capacitor $capacitors {
-    lassign $capacitor side bottom
-    set cell [string map {. p} ensora_comparator_mim_$side]
+    lassign $capacitor width length bottom
+    set cell [string map {. p} ensora_comparator_mim_${width}_$length]
     lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
     lassign [found $cell mimcap $cell_left $cell_bottom $cell_right $cell_top] cap_left - cap_right
     set x [expr {$x - ($cell_right - $cell_left) - 3.0}]
@@ -102,11 +107,12 @@ foreach capacitor $capacitors {
 
     # Top plate: via4 onto an m5 track up to the gate bus
     set bus [dict get $upper_y gate]
-    rect m5 [expr {$centre - 1.0}] $y [expr {$centre + 1.0}] [expr {$bus + 0.8}]
+    rect m5 [expr {$centre - 1.0}] [expr {$y - 1.0}] [expr {$centre + 1.0}] [expr {$bus + 1.0}]
     rect via4 [expr {$centre - 0.6}] [expr {$y - 0.6}] [expr {$centre + 0.6}] [expr {$y + 0.6}]
     rect m4 [expr {$centre - 0.8}] [expr {$bus - 0.8}] [expr {$centre + 0.8}] [expr {$bus + 0.8}]
     rect via4 [expr {$centre - 0.6}] [expr {$bus - 0.6}] [expr {$centre + 0.6}] [expr {$bus + 0.6}]
     rect via3 [expr {$centre - 0.3}] [expr {$bus - 0.3}] [expr {$centre + 0.3}] [expr {$bus + 0.3}]
+    dict lappend reach_upper gate $centre
 
     # Bottom plate: a tab below it, since via2 may not lie under the MIM, then m2 down to its bus
     set edge [expr {$y + $cell_bottom}]
@@ -117,6 +123,7 @@ foreach capacitor $capacitors {
     set bus [dict get $lower_y $bottom]
     rect m2 [expr {$slot - 0.4}] [expr {$bus - 0.4}] [expr {$slot + 0.4}] [expr {$edge - 0.5}]
     rect via2 [expr {$slot - 0.25}] [expr {$bus - 0.25}] [expr {$slot + 0.25}] [expr {$bus + 0.25}]
+    dict lappend reach_lower $bottom $slot
 }
 set west [expr {$x - 1.0}]
 
@@ -150,6 +157,7 @@ foreach device $devices {
         set bus [dict get $lower_y $net]
         rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$jog + 0.13}]
         land $lane $bus m3
+        dict lappend reach_lower $net $lane
     }
 
     # Guard ring to its supply through a lane on the left
@@ -162,6 +170,7 @@ foreach device $devices {
     set bus [dict get $lower_y $supply]
     rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $ring
     land $lane $bus m3
+    dict lappend reach_lower $supply $lane
 
     # Gate: from the upper poly contact up to its bus
     lassign [found $cell m1 -0.5 [expr {$width / 2.0 + 0.05}] 0.5 $cell_top] pad_left pad_bottom pad_right
@@ -172,34 +181,45 @@ foreach device $devices {
     rect m2 [expr {$pad - 0.16}] [expr {$base + 0.03}] [expr {$pad + 0.16}] $bus
     rect via1 [expr {$pad - 0.13}] [expr {$base + 0.06}] [expr {$pad + 0.13}] [expr {$base + 0.32}]
     land $pad $bus m3
+    dict lappend reach_upper $gate $pad
 
     # The lower poly contact's metal is below the least area on its own
     lassign [found $cell m1 -0.5 [expr {$ring_top + 0.01}] 0.5 [expr {-$width / 2.0 - 0.05}]] pad_left pad_bottom pad_right pad_top
     rect m1 [expr {$x + $pad_left}] [expr {$y + $pad_bottom - 0.1}] [expr {$x + $pad_right}] [expr {$y + $pad_top}]
     incr index
 }
-set east [expr {$row_left + 2.5 + $index * $device_pitch}]
 
-# Buses on m3, and m4 straps at the east end joining a net's upper and lower buses
-foreach {buses places} [list $lower $lower_y $upper $upper_y] {
-    foreach net $buses {
-        set y [dict get $places $net]
-        rect m3 $west [expr {$y - $bus_width / 2.0}] [expr {$east + 3.0 + [llength $upper] * 1.5}] [expr {$y + $bus_width / 2.0}]
-    }
-}
-set index 0
+# Straps on m4 just east of a net's last connection join its upper and lower buses
+set straps {}
 foreach net $upper {
-    if {$net ni $lower} {
+    if {$net ni $lower || ![dict exists $reach_upper $net] || ![dict exists $reach_lower $net]} {
         continue
     }
-    set strap [expr {$east + 1.5 + $index * 1.5}]
+    set strap [expr {max([tcl::mathfunc::max {*}[dict get $reach_upper $net]], [tcl::mathfunc::max {*}[dict get $reach_lower $net]]) + 0.7}]
+    while {[lsearch -exact -real [lmap other $straps {expr {abs($other - $strap) < 1.4}}] 1] >= 0} {
+        set strap [expr {$strap + 1.5}]
+    }
+    lappend straps $strap
     set bottom [dict get $lower_y $net]
     set top [dict get $upper_y $net]
     rect m4 [expr {$strap - 0.5}] [expr {$bottom - 0.4}] [expr {$strap + 0.5}] [expr {$top + 0.4}]
     foreach y [list $bottom $top] {
         rect via3 [expr {$strap - 0.2}] [expr {$y - 0.2}] [expr {$strap + 0.2}] [expr {$y + 0.2}]
     }
-    incr index
+    dict lappend reach_lower $net $strap
+    dict lappend reach_upper $net $strap
+}
+
+# Buses on m3, each as long as its connections need
+foreach {reached places} [list $reach_lower $lower_y $reach_upper $upper_y] {
+    dict for {net xs} $reached {
+        set y [dict get $places $net]
+        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+        if {$net in $ports} {
+            set start [expr {min($start, $west)}]
+        }
+        rect m3 $start [expr {$y - $bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] [expr {$y + $bus_width / 2.0}]
+    }
 }
 
 # Port labels at the west end of their buses
@@ -209,7 +229,7 @@ foreach net $ports {
     } else {
         set y [dict get $upper_y $net]
     }
-    box values [expr {$west + 0.2}] [expr {$y - 0.3}] [expr {$west + 1.0}] [expr {$y + 0.3}]
+    box values [expr {$west + 0.2}] [expr {$y - 0.1}] [expr {$west + 1.0}] [expr {$y + 0.1}]
     label $net c m3
 }
 
