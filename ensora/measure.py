@@ -126,6 +126,18 @@ def slopes(time, value, level, edge, window, hysteresis=0.0, before=False):
     return np.array(found)
 
 
+def slopes_before(time, value, moments, window):
+    """dV/dt from a straight-line fit over the window that ends at each moment."""
+    time, value = _record(time, value)
+    found = []
+    for moment in moments:
+        inside = (time >= moment - window) & (time <= moment)
+        if inside.sum() < 3:
+            raise MeasureError(f"fewer than 3 points within {window:g} s before {moment:g} s")
+        found.append(np.polyfit(time[inside] - moment, value[inside], 1)[0])
+    return np.array(found)
+
+
 def shallowest(values):
     """The value of smallest magnitude."""
     values = np.asarray(values, float)

@@ -14,6 +14,10 @@ REFERENCE_HZ = 32e6
 # The conversion bench sets window 2
 WINDOW_PERIODS = 4
 BOLTZMANN = 1.380649e-23
+# An open first and second stage give hundreds; a closed zeroing loop gives about one
+MINIMUM_DECISION_GAIN = 50
+DECISION_LEAD = 10e-9
+SLOPE_WINDOW = 20e-9
 # Typical values: the series pair of 12 and 10 MIM units of 1.07 pF, and the bench sensor's capacitance.
 SERIES_PAIR_FARADS = 12 * 10 / 22 * 1.07e-12
 SENSOR_FARADS = 2e-12
@@ -60,15 +64,25 @@ def deck():
     control = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$", _text("run.sp"))
     if not control:
         raise measure.MeasureError("run.sp has no .control section")
-    analyses, records = [], {}
+    analyses, records, blocks = [], {}, []
     for line in control.group(1).splitlines():
         words = line.split()
         if not words:
             continue
         command = words[0].lower()
-        if command in ANALYSES:
+        if command == "foreach":
+            blocks.append(len(words) - 2)
+        elif command in ("if", "while", "repeat", "dowhile"):
+            blocks.append(None)
+        elif command == "end":
+            if not blocks:
+                raise measure.MeasureError("run.sp has an 'end' with no block open")
+            blocks.pop()
+        elif command in ANALYSES:
+            if None in blocks:
+                raise measure.MeasureError(f"run.sp runs {command} inside a condition, so its analyses cannot be counted")
             stop = spice_number(words[2]) if command == "tran" else None
-            analyses.append((command, stop))
+            analyses.extend([(command, stop)] * int(np.prod(blocks or [1])))
         elif command == "wrdata":
             if not analyses:
                 raise measure.MeasureError(f"run.sp writes {words[1]} before any analysis")
@@ -347,27 +361,32 @@ def printed(name):
 
 
 def jitter():
-    """Threshold noise: the comparator's .noise figure, with kT/C of the sensor node and of the sampled boost pair."""
+    """Threshold noise: the comparator's .noise figures, open loop and sampled on its gate, with kT/C of the
+    sensor node and of the sampled boost pair."""
     check_log()
     temperature = check_temperature(corner("TEMP"))
-    period, data, _, chosen = woken("jitter.dat", columns=["v(xcore.ta)", "v(xcore.vref)"])
+    period, data, _, chosen = woken("jitter.dat", columns=["v(xcore.ta)", "v(xcore.con_a)"])
     time = data["time"]
-    threshold = float(np.median(data["v(xcore.vref)"][time > chosen[0]]))
-    inside = (time > chosen[0]) & (time < chosen[-1])
-    # The half ends a few ns after the T node crosses, and its switches then move the node in steps, so the
-    # slope is fitted over the 20 ns before each crossing, with 50 mV of hysteresis against re-crossings,
-    # and the shallowest crossing is taken.
-    found = measure.slopes(time[inside], data["v(xcore.ta)"][inside], threshold, "fall", window=20e-9, hysteresis=0.05, before=True)
-    measure.require(found, len(chosen) - 1, "falling crossings of the T node while running")
-    slope = measure.shallowest(found)
-    comparator = printed("comparator_noise_mv") * 1e-3
-    if comparator <= 0:
-        raise measure.MeasureError(f"the comparator noise is {comparator * 1e3:g} mV, and a noise is positive")
+    volts = data["v(supply)"].max()
+    # Half A ends some ns after T crosses its threshold, and its switches then move the node in steps, so
+    # the slope is fitted over the 20 ns that end 10 ns before each end, and the shallowest is taken.
+    ends = measure.edges(time, data["v(xcore.con_a)"], volts / 2, "fall")
+    ends = measure.require(ends[(ends > chosen[0]) & (ends < chosen[-1])], 2, "ends of half A while running")
+    slope = measure.shallowest(measure.slopes_before(time, data["v(xcore.ta)"], ends - DECISION_LEAD, SLOPE_WINDOW))
+    noises = {}
+    for name in ("comparator_noise_mv", "sampled_noise_mv"):
+        noises[name] = printed(name) * 1e-3
+        if noises[name] <= 0:
+            raise measure.MeasureError(f"{name} is {noises[name] * 1e3:g} mV, and a noise is positive")
+    gain = printed("decision_gain")
+    if gain < MINIMUM_DECISION_GAIN:
+        raise measure.MeasureError(f"the comparator's gain to its decision is {gain:g}, so its loop was not open for .noise")
     thermal = np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (SERIES_PAIR_FARADS + SENSOR_FARADS))
-    total = np.hypot(comparator, thermal)
+    total = np.sqrt(noises["comparator_noise_mv"] ** 2 + noises["sampled_noise_mv"] ** 2 + thermal ** 2)
     return {
         "threshold_slope_v_per_us": slope * 1e-6,
-        "comparator_noise_mv": comparator * 1e3,
+        "comparator_noise_mv": noises["comparator_noise_mv"] * 1e3,
+        "sampled_noise_mv": noises["sampled_noise_mv"] * 1e3,
         "total_noise_mv": total * 1e3,
         "period_jitter_pct": measure.period_jitter_pct(total, slope, period),
     }

@@ -35,8 +35,8 @@ set devices {
 
 # Buses: below the row for sources and drains, above it for gates; a net on both is strapped at the east end.
 # The gate buses lie between the input and the rails, since coupling from en or zero would add to the threshold step.
-set lower {in gate vdda first foot1 foot2 source1 source2 second out en vssa}
-set upper {vdda gate vssa first second zero vbn en pre vbp}
+set lower {second first in gate vdda foot1 foot2 source1 source2 out en vssa}
+set upper {first second vdda gate vssa zero vbn en pre vbp}
 set ports {in out vbp vbn zero en pre vdda vssa}
 
 # Spacings in um
@@ -70,8 +70,6 @@ foreach device $devices {
 foreach {width length} [list $input_side $input_side $step_width $step_length] {
     set cell [string map {. p} ensora_comparator_mim_${width}_$length]
     generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]
-    lassign [bounds $cell] - cell_bottom - cell_top
-    lappend heights [expr {$cell_top - $cell_bottom}]
 }
 set row_height [tcl::mathfunc::max {*}$heights]
 
@@ -105,15 +103,13 @@ foreach capacitor $capacitors {
     place $cell [expr {$x - $cell_left}] $y
     set centre [expr {$x - $cell_left + ($cap_left + $cap_right) / 2.0}]
 
-    # Top plate: via4 onto an m5 track up to the gate bus
+    # Top plate: via4 onto an m5 track up to the gate bus level, then east past the capacitors to the bus,
+    # so that no m3 bus runs over a bottom plate
     set bus [dict get $upper_y gate]
+    set landing [expr {$row_left - 0.5}]
     rect m5 [expr {$centre - 1.0}] [expr {$y - 1.0}] [expr {$centre + 1.0}] [expr {$bus + 1.0}]
+    rect m5 [expr {$centre - 1.0}] [expr {$bus - 1.0}] [expr {$landing + 1.0}] [expr {$bus + 1.0}]
     rect via4 [expr {$centre - 0.6}] [expr {$y - 0.6}] [expr {$centre + 0.6}] [expr {$y + 0.6}]
-    rect m4 [expr {$centre - 0.8}] [expr {$bus - 0.8}] [expr {$centre + 0.8}] [expr {$bus + 0.8}]
-    rect via4 [expr {$centre - 0.6}] [expr {$bus - 0.6}] [expr {$centre + 0.6}] [expr {$bus + 0.6}]
-    rect via3 [expr {$centre - 0.3}] [expr {$bus - 0.3}] [expr {$centre + 0.3}] [expr {$bus + 0.3}]
-    dict lappend reach_upper gate $centre
-
     # Bottom plate: a tab below it, since via2 may not lie under the MIM, then m2 down to its bus
     set edge [expr {$y + $cell_bottom}]
     set slot [expr {$x + 1.0}]
@@ -126,6 +122,11 @@ foreach capacitor $capacitors {
     dict lappend reach_lower $bottom $slot
 }
 set west [expr {$x - 1.0}]
+set bus [dict get $upper_y gate]
+rect m4 [expr {$landing - 0.8}] [expr {$bus - 0.8}] [expr {$landing + 0.8}] [expr {$bus + 0.8}]
+rect via4 [expr {$landing - 0.6}] [expr {$bus - 0.6}] [expr {$landing + 0.6}] [expr {$bus + 0.6}]
+rect via3 [expr {$landing - 0.3}] [expr {$bus - 0.3}] [expr {$landing + 0.3}] [expr {$bus + 0.3}]
+dict lappend reach_upper gate $landing
 
 # Device row
 set index 0
@@ -210,26 +211,25 @@ foreach net $upper {
     dict lappend reach_upper $net $strap
 }
 
-# Buses on m3, each as long as its connections need
-foreach {reached places} [list $reach_lower $lower_y $reach_upper $upper_y] {
+# Buses on m3, each as long as its connections need; the lower port buses run west past the capacitors
+foreach {reached places side} [list $reach_lower $lower_y lower $reach_upper $upper_y upper] {
     dict for {net xs} $reached {
         set y [dict get $places $net]
         set start [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
-        if {$net in $ports} {
+        if {$side eq "lower" && $net in $ports} {
             set start [expr {min($start, $west)}]
         }
+        dict set starts $side $net $start
         rect m3 $start [expr {$y - $bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] [expr {$y + $bus_width / 2.0}]
     }
 }
 
 # Port labels at the west end of their buses
 foreach net $ports {
-    if {[dict exists $lower_y $net]} {
-        set y [dict get $lower_y $net]
-    } else {
-        set y [dict get $upper_y $net]
-    }
-    box values [expr {$west + 0.2}] [expr {$y - 0.1}] [expr {$west + 1.0}] [expr {$y + 0.1}]
+    set side [expr {[dict exists $starts lower $net] ? "lower" : "upper"}]
+    set y [dict get [set ${side}_y] $net]
+    set start [dict get $starts $side $net]
+    box values [expr {$start + 0.2}] [expr {$y - 0.1}] [expr {$start + 1.0}] [expr {$y + 0.1}]
     label $net c m3
 }
 

@@ -404,24 +404,31 @@ def test_headroom_fails_when_en_does_not_follow_the_deck(run, options):
         post.figures("headroom")
 
 
-def write_jitter(folder, slopes, noise="0.3", stop=7e-6):
+JITTER_COMMANDS = ["tran 1n 7u", "wrdata jitter.dat v(osc)", "noise v(gate) vnoise_input dec 20 100k 100g", "op",
+                   "foreach offset 0.2 0.3", "ac lin 1 1meg 1meg", "end", "ac dec 10 1k 10g",
+                   "noise v(second) vnoise_input dec 20 100k 100g"]
+
+
+def write_jitter(folder, slopes, noise="0.3", sampled="0.1", gain="500", analyses=7, stop=7e-6):
     columns, rises = woken_columns(stop)
     time = columns["time"]
     for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
         columns.pop(name)
-    threshold = VOLTS / 2
+    threshold = 0.53 * VOLTS
     ta = np.full_like(time, VOLTS)
-    # T falls through the threshold as A's half ends, at each fall of osc, with a given slope, then restarts high.
-    for index, fall in enumerate(rises + SPANS[:len(rises)] / 2):
+    con = np.zeros_like(time)
+    # T falls through the threshold with a given slope until A's half ends, then drops and restarts high.
+    for index, end in enumerate(rises + SPANS[:len(rises)] / 2):
         slope = slopes[index % len(slopes)]
-        ramp = (time > fall - 200e-9) & (time <= fall)
-        ta[ramp] = threshold + slope * (time[ramp] - fall)
-        ta[(time > fall) & (time < fall + 10e-9)] = threshold - 0.2
+        ramp = (time > end - 200e-9) & (time <= end)
+        ta[ramp] = threshold + slope * (time[ramp] - end)
+        con[ramp] = VOLTS
+        ta[(time > end) & (time < end + 10e-9)] = threshold - 0.2
     columns["v(xcore.ta)"] = ta
-    columns["v(xcore.vref)"] = np.full_like(time, threshold)
+    columns["v(xcore.con_a)"] = con
     write_record(folder, "jitter.dat", columns)
-    commands = [f"tran 1n {stop * 1e6:g}u", "wrdata jitter.dat v(osc)", "op", "dc vnoise_input 0.87 0.93 0.001", "ac dec 10 1k 10g", "noise v(out) vnoise_input dec 20 1k 100g"]
-    write_run(folder, commands, [27] * 5, f"comparator_noise_mv = {noise}\n")
+    figures = f"comparator_noise_mv = {noise}\nsampled_noise_mv = {sampled}\ndecision_gain = {gain}\n"
+    write_run(folder, JITTER_COMMANDS, [27] * analyses, figures)
     return rises
 
 
@@ -430,24 +437,39 @@ def test_jitter_takes_the_shallowest_slope_in_both_orders(run, slopes):
     write_jitter(run, slopes)
     found = post.figures("jitter")
     thermal = np.sqrt(2 * 1.380649e-23 * 300.15 / (12 * 10 / 22 * 1.07e-12 + 2e-12))
-    total = np.hypot(0.3e-3, thermal)
+    total = np.sqrt(0.3e-3 ** 2 + 0.1e-3 ** 2 + thermal ** 2)
     period = SPANS[1:4].mean()
     assert found["threshold_slope_v_per_us"] == pytest.approx(-1.0, rel=1e-3)
+    assert found["sampled_noise_mv"] == pytest.approx(0.1, rel=1e-9)
     assert found["total_noise_mv"] == pytest.approx(total * 1e3, rel=1e-6)
     assert found["period_jitter_pct"] == pytest.approx(np.sqrt(2) * total / 1.0e6 / period * 100, rel=2e-3)
 
 
 @pytest.mark.parametrize("noise", ["nan", "inf", "-0.296", "0", "n/a"])
-def test_jitter_fails_on_a_broken_noise_figure(run, noise):
-    write_jitter(run, (-1.0e6,), noise=noise)
+@pytest.mark.parametrize("which", ["noise", "sampled"])
+def test_jitter_fails_on_a_broken_noise_figure(run, noise, which):
+    write_jitter(run, (-1.0e6,), **{which: noise})
     with pytest.raises(measure.MeasureError):
         post.figures("jitter")
 
 
-def test_jitter_fails_without_a_noise_figure(run):
+@pytest.mark.parametrize("name", ["comparator_noise_mv", "sampled_noise_mv", "decision_gain"])
+def test_jitter_fails_without_a_figure(run, name):
     write_jitter(run, (-1.0e6,))
-    (run / "run.log").write_text((run / "run.log").read_text().replace("comparator_noise_mv", "other"))
-    with pytest.raises(measure.MeasureError, match="comparator_noise_mv"):
+    (run / "run.log").write_text((run / "run.log").read_text().replace(f"{name} =", "other ="))
+    with pytest.raises(measure.MeasureError, match=name):
+        post.figures("jitter")
+
+
+def test_jitter_fails_when_the_comparator_loop_stayed_closed(run):
+    write_jitter(run, (-1.0e6,), gain="0.0046")
+    with pytest.raises(measure.MeasureError, match="not open"):
+        post.figures("jitter")
+
+
+def test_jitter_counts_the_analyses_of_a_loop(run):
+    write_jitter(run, (-1.0e6,), analyses=6)
+    with pytest.raises(measure.MeasureError, match="7"):
         post.figures("jitter")
 
 
