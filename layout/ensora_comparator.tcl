@@ -2,9 +2,9 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensora_comparator.tcl
 
 # Capacitors in um
-set input_side 16
-set step_width 4.4
-set step_length 1.1
+set input_side 22
+set step_width 3.04
+set step_length 3.04
 
 # Devices in row order: generator, width, length, gate, left, right. The two stages are copies, so each
 # pair of their devices sits side by side in the same orientation, between dummies, so that the second

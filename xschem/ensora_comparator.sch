@@ -14,14 +14,14 @@ C {iopin.sym} -400 -180 0 0 {name=p7 lab=pre}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=vssa}
 T {Input and offset storage} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CI model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=lcit lab=gate}
 C {lab_pin.sym} 0 -90 0 1 {name=lcib lab=in}
-T {input capacitor, 16 x 16 um (0.53 pF): its kT/C on the gate is under 0.1 mV at 85 C; top plate on the gate, which has no other load to speak of} 60 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CX model=cap_mim_m3_1 W=4.4 L=1.1 MF=1 spiceprefix=X}
+T {input capacitor, 22 x 22 um (1 pF): the noise frozen on the gate when zeroing ends falls with it, 0.26 mV at fast with 0.53 pF; top plate on the gate} 60 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CX model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 1 {name=lcxt lab=gate}
 C {lab_pin.sym} 400 -90 0 1 {name=lcxb lab=en}
-T {threshold step, 4.4 x 1.1 um, the least area whose top-plate contact the rules allow: en rises by VDDA once T is on SNS, so the trip moves from the zeroed Vc to about VDDA/2 in proportion to VDDA} 460 -130 0 0 0.2 0.2 {}
+T {threshold step, 3.04 x 3.04 um, in proportion to the input capacitor and square, as the top-plate contact rules want: en rises by VDDA once T is on SNS, so the trip moves from the zeroed Vc to about VDDA/2 in proportion to VDDA} 460 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MZ W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=lmzd lab=gate}
 C {lab_pin.sym} 820 -90 0 1 {name=lmzs lab=first}
