@@ -20,13 +20,13 @@ set devices {
     {pfet_01v8_lvt 0.42 0.35 first second source2}
     {pfet_01v8_lvt 0.42 0.35 vdda vdda vdda}
     {nfet_01v8_lvt 0.42 0.15 zero gate first}
-    {nfet_01v8 0.42 0.15 pre first vssa}
+    {nfet_01v8 2 0.15 pre first vssa}
     {pfet_01v8 0.42 0.15 en second vdda}
     {pfet_01v8 0.84 0.25 second out vdda}
     {nfet_01v8 0.42 0.15 second out vssa}
     {nfet_01v8 0.42 0.15 vbn foot1 vssa}
     {nfet_01v8 0.42 0.15 en foot2 vssa}
-    {pfet_01v8 0.42 0.15 vbn source1 vdda}
+    {nfet_01v8 0.42 0.15 pre source1 first}
     {pfet_01v8 2 1 vdda vdda vdda}
     {pfet_01v8 2 1 vbp source1 vdda}
     {pfet_01v8 2 1 vbp source2 vdda}

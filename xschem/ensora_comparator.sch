@@ -53,18 +53,18 @@ C {lab_pin.sym} 20 510 0 1 {name=lmn1s lab=vssa}
 C {lab_pin.sym} -20 480 0 0 {name=lmn1g lab=vbn}
 C {lab_pin.sym} 20 480 0 1 {name=lmn1b lab=vssa}
 T {foot switch, on while the bias runs} 60 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MN7 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=lmn7d lab=first}
 C {lab_pin.sym} 420 390 0 1 {name=lmn7s lab=vssa}
 C {lab_pin.sym} 380 360 0 0 {name=lmn7g lab=pre}
 C {lab_pin.sym} 420 360 0 1 {name=lmn7b lab=vssa}
-T {holds the stage and its gate at VSSA in power-down, so that T falling to VSSA cannot drive the gate below it} 460 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 90 0 1 {name=lmp8d lab=vdda}
-C {lab_pin.sym} 420 150 0 1 {name=lmp8s lab=source1}
-C {lab_pin.sym} 380 120 0 0 {name=lmp8g lab=vbn}
-C {lab_pin.sym} 420 120 0 1 {name=lmp8b lab=vdda}
-T {holds source1 at VDDA in power-down: vbp falls fast at wake and would otherwise pull the isolated node below VSSA} 460 110 0 0 0.2 0.2 {}
+T {holds the stage and its gate at VSSA in power-down, wide enough to hold the gate as the preset clears T at fast} 460 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 90 0 1 {name=lmn8d lab=source1}
+C {lab_pin.sym} 420 150 0 1 {name=lmn8s lab=first}
+C {lab_pin.sym} 380 120 0 0 {name=lmn8g lab=pre}
+C {lab_pin.sym} 420 120 0 1 {name=lmn8b lab=vssa}
+T {ties source1 to the held stage output in power-down and through the first ns of wake, while vbp falls fast and would otherwise pull the isolated node below VSSA} 460 110 0 0 0.2 0.2 {}
 T {Second stage, run by en} 1200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MP3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=lmp3d lab=vdda}

@@ -36,8 +36,8 @@ C {iopin.sym} -400 260 0 0 {name=p44 lab=settle_b}
 C {iopin.sym} -400 280 0 0 {name=p45 lab=settle_b_b}
 C {iopin.sym} -400 300 0 0 {name=p24 lab=vdda}
 C {iopin.sym} -400 320 0 0 {name=p25 lab=vssa}
-T {Latch: qa high while half A stacks. A comparator can end only its own half, so ca and cb are gated by their own STACK phases. osc stays low until the latch is released.} 0 -450 0 0 0.25 0.25 {}
-T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag (x1..x4). Rising act: SHARE and C1 ground open, STACK closes at x1, SNS at x2. Falling act: SNS and STACK open, C1 ground closes at x1, CHARGE from x2 to x3, SHARE from x4, the wide settling switch from x5, 40 ns later. The comparator is zeroed from x1 until act rises.} 0 -420 0 0 0.25 0.25 {}
+T {Latch: qa high while half A stacks. A comparator can end only its own half, and only once the other half is ready (x6 low), so ca and cb are gated by their own STACK phases and the other half's x6. osc stays low until the latch is released.} 0 -450 0 0 0.25 0.25 {}
+T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag (x1..x4). Rising act: SHARE and C1 ground open, STACK closes at x1, SNS at x2. Falling act: SNS and STACK open, C1 ground closes at x1, CHARGE from x2 to x3, SHARE from x4, the wide settling switch and the comparator's zeroing from x5, 40 ns later, until act rises. The half is ready at x6, another 40 ns on.} 0 -420 0 0 0.25 0.25 {}
 C {ensora_inverter.sym} 0 -300 0 0 {name=xri}
 C {lab_pin.sym} -60 -300 0 0 {name=lxria lab=rst}
 C {lab_pin.sym} 60 -300 0 1 {name=lxriy lab=rstb}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 200 -360 0 1 {name=lxwip lab=vdda}
 C {lab_pin.sym} 200 -240 0 1 {name=lxwin lab=vssa}
 C {ensora_nand.sym} 400 -300 0 0 {name=xrg}
 C {lab_pin.sym} 340 -320 0 0 {name=lxrga lab=ca}
-C {lab_pin.sym} 340 -280 0 0 {name=lxrgb lab=stk_a}
+C {lab_pin.sym} 340 -280 0 0 {name=lxrgb lab=ea}
 C {lab_pin.sym} 460 -300 0 1 {name=lxrgy lab=rn}
 C {lab_pin.sym} 400 -360 0 1 {name=lxrgp lab=vdda}
 C {lab_pin.sym} 400 -240 0 1 {name=lxrgn lab=vssa}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 600 -360 0 1 {name=lxri2p lab=vdda}
 C {lab_pin.sym} 600 -240 0 1 {name=lxri2n lab=vssa}
 C {ensora_nand.sym} 800 -300 0 0 {name=xsg}
 C {lab_pin.sym} 740 -320 0 0 {name=lxsga lab=cb}
-C {lab_pin.sym} 740 -280 0 0 {name=lxsgb lab=stk_b}
+C {lab_pin.sym} 740 -280 0 0 {name=lxsgb lab=eb}
 C {lab_pin.sym} 860 -300 0 1 {name=lxsgy lab=sbn}
 C {lab_pin.sym} 800 -360 0 1 {name=lxsgp lab=vdda}
 C {lab_pin.sym} 800 -240 0 1 {name=lxsgn lab=vssa}
 C {ensora_nand.sym} 1000 -300 0 0 {name=xsr}
-C {lab_pin.sym} 940 -320 0 0 {name=lxsra lab=rstb}
-C {lab_pin.sym} 940 -280 0 0 {name=lxsrb lab=sbn}
+C {lab_pin.sym} 940 -320 0 0 {name=lxsra lab=sbn}
+C {lab_pin.sym} 940 -280 0 0 {name=lxsrb lab=rstb}
 C {lab_pin.sym} 1060 -300 0 1 {name=lxsry lab=s}
 C {lab_pin.sym} 1000 -360 0 1 {name=lxsrp lab=vdda}
 C {lab_pin.sym} 1000 -240 0 1 {name=lxsrn lab=vssa}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 1400 1160 0 1 {name=lxr2bn lab=vssa}
 T {Zeroing and settling, half A} 1600 480 0 0 0.25 0.25 {}
 C {ensora_nor.sym} 1600 600 0 0 {name=xza}
 C {lab_pin.sym} 1540 580 0 0 {name=lxzaa lab=acta}
-C {lab_pin.sym} 1540 620 0 0 {name=lxzab lab=x1a}
+C {lab_pin.sym} 1540 620 0 0 {name=lxzab lab=x5a}
 C {lab_pin.sym} 1660 600 0 1 {name=lxzay lab=zero_a}
 C {lab_pin.sym} 1600 540 0 1 {name=lxzap lab=vdda}
 C {lab_pin.sym} 1600 660 0 1 {name=lxzan lab=vssa}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2400 660 0 1 {name=lxt2an lab=vssa}
 T {Zeroing and settling, half B} 1600 1180 0 0 0.25 0.25 {}
 C {ensora_nor.sym} 1600 1300 0 0 {name=xzb}
 C {lab_pin.sym} 1540 1280 0 0 {name=lxzba lab=actb}
-C {lab_pin.sym} 1540 1320 0 0 {name=lxzbb lab=x1b}
+C {lab_pin.sym} 1540 1320 0 0 {name=lxzbb lab=x5b}
 C {lab_pin.sym} 1660 1300 0 1 {name=lxzby lab=zero_b}
 C {lab_pin.sym} 1600 1240 0 1 {name=lxzbp lab=vdda}
 C {lab_pin.sym} 1600 1360 0 1 {name=lxzbn lab=vssa}
@@ -406,3 +406,26 @@ C {lab_pin.sym} 2340 1300 0 0 {name=lxt2ba lab=settle_b_b}
 C {lab_pin.sym} 2460 1300 0 1 {name=lxt2by lab=settle_b}
 C {lab_pin.sym} 2400 1240 0 1 {name=lxt2bp lab=vdda}
 C {lab_pin.sym} 2400 1360 0 1 {name=lxt2bn lab=vssa}
+T {Readiness of the other half} 1600 -520 0 0 0.25 0.25 {}
+C {ensora_nor.sym} 1800 -400 0 0 {name=xra2}
+C {lab_pin.sym} 1740 -420 0 0 {name=lxra2a lab=stk_a_b}
+C {lab_pin.sym} 1740 -380 0 0 {name=lxra2b lab=x6b}
+C {lab_pin.sym} 1860 -400 0 1 {name=lxra2y lab=ea}
+C {lab_pin.sym} 1800 -460 0 1 {name=lxra2p lab=vdda}
+C {lab_pin.sym} 1800 -340 0 1 {name=lxra2n lab=vssa}
+C {ensora_nor.sym} 2000 -400 0 0 {name=xsb2}
+C {lab_pin.sym} 1940 -420 0 0 {name=lxsb2a lab=stk_b_b}
+C {lab_pin.sym} 1940 -380 0 0 {name=lxsb2b lab=x6a}
+C {lab_pin.sym} 2060 -400 0 1 {name=lxsb2y lab=eb}
+C {lab_pin.sym} 2000 -460 0 1 {name=lxsb2p lab=vdda}
+C {lab_pin.sym} 2000 -340 0 1 {name=lxsb2n lab=vssa}
+C {ensora_delay.sym} 2600 600 0 0 {name=xd6a}
+C {lab_pin.sym} 2540 600 0 0 {name=lxd6aa lab=x5a}
+C {lab_pin.sym} 2660 600 0 1 {name=lxd6ay lab=x6a}
+C {lab_pin.sym} 2600 540 0 1 {name=lxd6ap lab=vdda}
+C {lab_pin.sym} 2600 660 0 1 {name=lxd6an lab=vssa}
+C {ensora_delay.sym} 2600 1300 0 0 {name=xd6b}
+C {lab_pin.sym} 2540 1300 0 0 {name=lxd6ba lab=x5b}
+C {lab_pin.sym} 2660 1300 0 1 {name=lxd6by lab=x6b}
+C {lab_pin.sym} 2600 1240 0 1 {name=lxd6bp lab=vdda}
+C {lab_pin.sym} 2600 1360 0 1 {name=lxd6bn lab=vssa}

@@ -34,23 +34,40 @@ slope. Within the rails that is all the boost can give, and the datasheet says s
 
 The CHARGE switch is a 30 um PMOS of 0.25 um length, since it blocks VDDA from a grounded plate in
 power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C. The SHARE gate is kept small
-(about 2 kOhm), which limits the sharing current and keeps C1's bottom plate near VSSA. The STACK and
-sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS.
+(0.5 um NMOS, 1 um PMOS), which limits the sharing current while C1 is still at VDDA and keeps C1's
+bottom plate near VSSA. Near mid-rail at 1.62 V that gate is weak, and it left T millivolts above Vc at
+the end of a short half. Since the comparators are zeroed on T at that moment, a wide lvt settling gate
+(4 um NMOS, 8 um PMOS) joins T to C2's top plate 40 ns after SHARE starts, once little charge is left to
+move. The STACK and sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS, both lvt,
+because standard devices near mid-rail at 1.62 V and the slow corner add a series resistance that moves
+with the supply.
 
 ## Comparators and replica bias
 
-A comparator is five identical current-starved inverter units: three with their gates on the T node, one
-diode-connected as their load (a first stage with a gain of about 3), and a second stage of one unit,
-then a plain inverter. The starving PMOS of every unit takes vbp from the replica bias, whose amplifier
-holds a fifth unit, with its input on a VDDA/2 divider, at its own trip point. Every unit therefore trips
-at VDDA/2 to within about a millivolt, and the threshold follows the supply as the restacked start does.
+Each comparator is zeroed during its idle half against its own T node, and so its threshold does not
+rest on matching. A 1 pF MIM capacitor joins T to the gate of a current-starved inverter, the first
+stage. While the other half stacks, an lvt NMOS switch ties that gate to the stage output, so the gate
+settles at the stage's own trip point while T sits at Vc under SHARE. The switch opens as the half's own
+STACK begins, and from then on the gate returns to its trip point exactly when T returns to Vc, whatever
+the stage's offset. A small MIM capacitor from the gate to en, the phase that joins T to the sensor,
+steps the gate up by VDDA times its share of the gate's capacitance once T is on the sensor. This moves
+the trip to Vc - VDDA Cx/Cin, about 0.53 VDDA, in proportion to the supply. The second stage is a copy
+of the first, so that it trips where the first rests when zeroed, and then a plain inverter drives the
+latch gate.
 
-Each comparator's foot switches and output enable follow its own half's STACK phase, so only one
-comparator draws current at a time. This paid for shorter input NMOS (1.6 um) and a third input unit, which cut the
-comparator delay and its change with supply and lowered its noise; the supply row was missed with 3 um
-devices and two input units (see the failure notes).
-The input PMOS are 1 um wide because at slow and -20 C a narrower one, with its gate at VDDA/2, takes over
-from the starving source as the limit of the unit current, and the replica loop loses its gain.
+| Hazard | What the circuit does |
+|---|---|
+| the gate rides above VDDA at the restack peak | the zero switch is an NMOS alone, with its gate at VSSA then |
+| releasing at the crossing would add to the loop delay | the switch opens as the half's own STACK begins, one gate after act rises and two before STACK closes |
+| the second stage sees a mid-rail input while zeroing | its foot switch and the pull-up on its output follow en, so it draws nothing while idle |
+| noise is frozen on the gate | the input capacitor is 1 pF, and the jitter bench adds the sampled noise |
+| T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and a PMOS on the bias enable holds the node above the input PMOS at VDDA |
+
+The first stage runs during both halves, so the comparators draw about what the first cut's did, where
+each ran only while its half stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 /
+0.35 um lvt PMOS), so that the starved stage output carries little capacitance and the loop delay moves
+little with the supply. The replica bias is unchanged and sets the starving current. It no longer sets
+the threshold, so its divider output vref only serves the replica loop.
 
 The replica loop is compensated by a Miller capacitor of about 0.6 pF with a nulling resistor of about
 90 kOhm. The amplifier's current is set by a 0.73 MOhm resistor and switched by a short NMOS below it.
@@ -61,21 +78,25 @@ amplifier tail go to VDDA, so that nothing conducts and no junction is forward b
 
 A NOR latch holds qa high while half A stacks. Comparator outputs are gated by their own STACK phase
 before the latch, so a comparator can end only its own half. Each half's active signal runs through a
-chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3) and one more lag (x4). The switch drives
-follow from it with break-before-make at every step:
+chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3), one more lag (x4) and a second 40 ns
+delay (x5). The switch drives follow from it with break-before-make at every step:
 
 | Active rises | Active falls |
 |---|---|
-| SHARE and the C1 bottom switch open at once | SNS and STACK open at once |
-| STACK closes at x1 | C1 bottom closes at x1 |
-| SNS closes at x2 | CHARGE runs from x2 to x3 |
-| | SHARE closes at x4 |
+| the comparator's zero switch opens at once | SNS and STACK open at once |
+| SHARE, the settling gate and the C1 bottom switch open | C1 bottom closes, and zeroing starts, at x1 |
+| STACK closes at x1 | CHARGE runs from x2 to x3 |
+| SNS closes at x2, with the threshold step | SHARE closes at x4, the settling gate at x5 |
+
+osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
 ## Enable
 
 When EN rises the preset falls at once, a 40 ns wake pulse makes both halves active, so that each runs
-through one CHARGE and one SHARE, and the latch stays held (rst) for about 1 us while the bias settles.
-It is then released into "A stacks". The first period is short because the sensor node starts at 0 V;
+through one CHARGE and one SHARE, and the latch stays held (rst), 0.7 to 0.9 us after EN. At slow the
+bias has not quite settled then (1.33 us in the bias bench), which the zeroing absorbs: each comparator is
+zeroed on its own T just before its half, with whatever bias it has. The latch is then released into
+"A stacks". The first period is short because the sensor node starts at 0 V;
 from the second period on the halves are steady. When EN falls, rst rises at once, so both halves go
 through the normal end of a half (a CHARGE pulse in progress finishes, then SHARE), and about 160 ns later
 the preset clears C2's top plate through the SHARE switch, which brings every plate and SNS to VSSA.
