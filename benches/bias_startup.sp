@@ -1,8 +1,10 @@
 replica bias start-up from en, loaded by two comparators
 
 xbias en vbp vbp vbn vref vdda 0 ensora_replica_bias
-xcharging charging out_charging vbp vbn en vdda 0 ensora_comparator
-xsharing sharing out_sharing vbp vbn en vdda 0 ensora_comparator
+* One comparator stacks with its T node high, the other is zeroed on its T node at Vc while idle
+xcharging charging out_charging vbp vbn idle en idle vdda 0 ensora_comparator
+xsharing sharing out_sharing vbp vbn en idle idle vdda 0 ensora_comparator
+vidle idle 0 0
 
 vdda vdda 0 {vdd}
 .nodeset v(vbp)={0.3*vdd} v(vref)={vdd/2}

@@ -80,3 +80,69 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Not built yet: the model must draw its threshold noise from the .noise spectrum, with the part below
        the window rate shared between crossings.
      - model, pending.
+   * - R1. Under mismatch the supply figure reached 4.04 %/V at fast: the comparators tripped 15 to
+       20 mV from VDDA/2, and a fixed offset moves the crossing by a time that does not scale with the
+       period.
+     - high
+     - Each comparator is auto-zeroed on its own T node during its idle half (design notes, comparators),
+       so its threshold no longer rests on matching. The scheme zeroes against T at Vc with a ratiometric
+       step rather than against vref, because switching the input capacitor onto the high-impedance vref
+       divider would draw a charge every period and shift vref with the period and the loop delay. The
+       scheme has not yet had its own review by a reviewer with no part in it.
+     - rows ``supply_mismatch`` (slow, fast), ``wake_mismatch`` and ``drift_mismatch`` (tt), five
+       samples each; the review is pending.
+   * - R2. The supply figure was read before the period settled, inside the simulator's scatter.
+     - medium
+     - Supply and drift start from the operating cycle and run at reltol 1e-4; two runs with a change
+       outside the oscillator's path agree within 0.001 %/V.
+     - supply and drift benches; the repeatability runs in the design notes.
+   * - R3. Break-before-make rests on one lag stage, which a drawn layout's skew can turn into overlap.
+     - high
+     - Not done. SHARE now ends with the half's own activity as before, and the overlap of every pair that
+       must not conduct together is not yet measured on an extracted core.
+     - pending.
+   * - R4. The order of the halves read 0 at tt and fast while the circuit ran A, B, A, B.
+     - medium
+     - The order is taken from the last moment before the release at which neither half stacks.
+     - rows ``halves_alternate`` and ``set_reset_overlap`` at every corner.
+   * - R5. A broken run could print a passing figure.
+     - high
+     - Every figure must be finite, edges are found once with hysteresis and a minimum width, records must
+       reach their deck's stop time, and supply and temperature are read from what ran.
+     - the post tests (``tests/test_post.py``), with the slips listed in the failure note on broken runs.
+   * - R6. osc pulsed for about 30 ns during the wake pulse and was counted as an edge.
+     - low
+     - osc is the latch output gated by the release.
+     - wake and conversion benches, which count true periods; ``first_counted_edge`` of the conversion
+       bench.
+   * - A1. The stored offset leaks at the restack peak through a PMOS in the zero switch.
+     - high
+     - The zero switch is an lvt NMOS alone, and its gate is at VSSA whenever the gate node rides high.
+     - drift and drift_mismatch rows; no separate hold bench was run.
+   * - A2. A fixed break-before-make delay at every crossing adds to the loop delay.
+     - high
+     - The zero switch opens one gate after the half's own activity rises, two gates before STACK closes,
+       so nothing is added at the crossing. SHARE does not yet end on a timer.
+     - supply and supply_mismatch rows.
+   * - A3. The sign-off run with the mismatch rows no longer fits CI.
+     - high
+     - Supply and drift start from the operating cycle; the main sign-off run took 7 min 48 s on
+       8 cores. No run on two cores has been timed.
+     - bench times printed in CI; the two-core run is pending.
+   * - A4. During zeroing the first stage rests at mid-rail and the next stage draws class-A current.
+     - medium
+     - The second stage's foot switch and the pull-up on its output follow en, so it draws nothing while
+       its half is idle.
+     - active_current row; the planted fault ``comparator_foot_always_on`` turns this off.
+   * - A5. Zeroing freezes noise on the gate.
+     - medium
+     - The jitter bench adds the noise sampled on the zeroed gate (above 100 kHz, since zeroing every
+       period cancels slower noise) to the open-loop decision noise; the input capacitor was raised to
+       1 pF for it.
+     - jitter row at every corner.
+   * - The zeroing loop is slewed by the starved first stage, and at 50 kOhm and slow it did not settle
+       within a short idle half, so halves shortened and ran away.
+     - high
+     - Zeroing starts only at x5, once SHARE has settled, so the loop corrects a few tens of mV, and a half
+       ends only once the other half is ready (x6).
+     - linearity row at slow (50 kOhm).

@@ -46,8 +46,8 @@ with the supply.
 
 Each comparator is zeroed during its idle half against its own T node, and so its threshold does not
 rest on matching. A 1 pF MIM capacitor joins T to the gate of a current-starved inverter, the first
-stage. While the other half stacks, an lvt NMOS switch ties that gate to the stage output, so the gate
-settles at the stage's own trip point while T sits at Vc under SHARE. The switch opens as the half's own
+stage. Once SHARE has settled in the idle half, an lvt NMOS switch ties that gate to the stage output, so
+the gate settles at the stage's own trip point while T sits at Vc. The switch opens as the half's own
 STACK begins, and from then on the gate returns to its trip point exactly when T returns to Vc, whatever
 the stage's offset. A small MIM capacitor from the gate to en, the phase that joins T to the sensor,
 steps the gate up by VDDA times its share of the gate's capacitance once T is on the sensor. This moves
@@ -61,7 +61,7 @@ latch gate.
 | releasing at the crossing would add to the loop delay | the switch opens as the half's own STACK begins, one gate after act rises and two before STACK closes |
 | the second stage sees a mid-rail input while zeroing | its foot switch and the pull-up on its output follow en, so it draws nothing while idle |
 | noise is frozen on the gate | the input capacitor is 1 pF, and the jitter bench adds the sampled noise |
-| T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and a PMOS on the bias enable holds the node above the input PMOS at VDDA |
+| T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and ties the node above the input PMOS to them, so vbp's fall at wake cannot pull it below VSSA |
 
 The first stage runs during both halves, so the comparators draw about what the first cut's did, where
 each ran only while its half stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 /
@@ -78,15 +78,23 @@ amplifier tail go to VDDA, so that nothing conducts and no junction is forward b
 
 A NOR latch holds qa high while half A stacks. Comparator outputs are gated by their own STACK phase
 before the latch, so a comparator can end only its own half. Each half's active signal runs through a
-chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3), one more lag (x4) and a second 40 ns
-delay (x5). The switch drives follow from it with break-before-make at every step:
+chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3), one more lag (x4) and two more 40 ns
+delays (x5, x6). The switch drives follow from it with break-before-make at every step:
 
 | Active rises | Active falls |
 |---|---|
 | the comparator's zero switch opens at once | SNS and STACK open at once |
-| SHARE, the settling gate and the C1 bottom switch open | C1 bottom closes, and zeroing starts, at x1 |
+| SHARE, the settling gate and the C1 bottom switch open | C1 bottom closes at x1 |
 | STACK closes at x1 | CHARGE runs from x2 to x3 |
-| SNS closes at x2, with the threshold step | SHARE closes at x4, the settling gate at x5 |
+| SNS closes at x2, with the threshold step | SHARE closes at x4 |
+| | the settling gate closes and zeroing starts at x5 |
+| | the half is ready at x6 |
+
+A comparator's decision reaches the latch only while the other half is ready (its x6 low). The zeroing
+loop is slewed by the starved first stage, so it must start from a settled T and have time to finish.
+At 50 kOhm and slow a half without this gate could end before the other comparator had zeroed, which
+then tripped early and shortened the next idle half in turn. In steady operation the gate never waits,
+since x6 comes about 240 ns after a half ends at slow and the shortest steady half there is about 280 ns.
 
 osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
@@ -160,14 +168,36 @@ metal 3 overlap term (0.084 fF/um2) inside each unit, about 48 fF a unit, which 
 model although that model is fitted between the same two plates and likely holds it already. Together with the wider T node, they lower the frequency at
 100 kOhm from 0.982 MHz on the schematic to 0.924 MHz on the extraction at the typical corner.
 
+## Comparator layout
+
+The comparator is drawn by `layout/ensora_comparator.tcl`, which shares its drawing steps with the boost
+network's script. Its devices stand in one row, each in its own guard ring, and the two copies of the
+stage stand side by side in the same orientation between lvt dummies, with the two starving sources
+between dummies of their own. The input capacitor and the threshold step lie west of the row. Sources
+and drains leave on metal 2 lanes to metal 3 buses below the row, gates rise to buses above it, and a
+metal 4 strap joins a net's two buses just east of its last connection. Each bus is only as long as its
+connections need, and the gate's buses lie between the input and the rails, since coupling from en
+would add to the threshold step. The block signs off on its own (`signoff run
+signoff/ensora_comparator.toml`): DRC clean, LVS matched, and its headroom row met on the extraction.
+
+The drawn comparator is not yet in the whole-circuit benches. Its extraction puts 15 to 20 fF on each
+starved stage output, several times the schematic's, and in the core that made the comparator three to
+four times slower and the supply figure -4.1 %/V at slow. Those nodes need short local wiring rather
+than buses. Until then the main configuration simulates the comparator's schematic beside the extracted
+boost network.
+
 ## Measurements
 
 The benches write waveforms with ngspice's `wrdata`, and `ensora/post.py` turns them into figures with
 the functions of `ensora/measure.py`: edges with hysteresis, periods, slopes from a local fit, current
 averages over whole periods, the line fit for linearity, and the node excursion beyond the rails. The
-jitter figure adds the comparator's noise from `.noise` (at the second stage's output, where the
-comparator decides, over the gain to it) to kT/C of the sensor node and of the sampled pair, and divides
-by the threshold slope of a core transient.
+jitter figure is an estimate from `.noise`. It adds three noises in power: the comparator's open-loop
+noise at its second stage over its gain at 1 MHz, the noise frozen on the zeroed gate, both above
+100 kHz since zeroing every period cancels slower noise, and kT/C of the sensor node and of the sampled
+pair. It divides their sum by the slope of T fitted over the 20 ns that end 10 ns before each half ends.
+For the open-loop run the zero switch's gate is stepped a few tenths of a volt above the zeroed level,
+where the switch holds the operating point through weak inversion, and the post fails on a gain that
+shows the loop still closed.
 
 Every bench finds the edges of osc with one function, at half supply with 10% of the supply as
 hysteresis, and drops any pulse narrower than 50 ns, so a wake pulse on osc is never taken for a period.
