@@ -174,52 +174,21 @@ foreach switch $switches {
     set y [expr {$switch_bottom - $cell_bottom}]
     place $cell $x $y
 
-    # Source and drain: m2 over each strip, jogged out to lanes of their own below the device
-    set jog [expr {$y + $cell_bottom - 0.6}]
-    foreach net [list $left $right] side {-1 1} {
-        if {$side < 0} {
-            lassign [found $cell m1 $cell_left -0.005 -0.005 0.005] strip_left
-            set strip [expr {$strip_left + 0.115}]
-        } else {
-            lassign [found $cell m1 0.005 -0.005 $cell_right 0.005] - - strip_right
-            set strip [expr {$strip_right - 0.115}]
-        }
-        lassign [found $cell m1 [expr {$strip - 0.005}] [expr {$cell_bottom + 0.5}] [expr {$strip + 0.005}] $cell_top] - strip_bottom - strip_top
-        set strip [expr {$x + $strip}]
-        set lane [expr {$x + $side * 0.9}]
-        rect m1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
-        rect m2 [expr {$strip - 0.13}] [expr {$jog - 0.13}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
-        rect via1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom + 0.05}] [expr {$strip + 0.13}] [expr {$y + $strip_top - 0.05}]
-        rect m2 [expr {min($strip, $lane) - 0.13}] [expr {$jog - 0.13}] [expr {max($strip, $lane) + 0.13}] [expr {$jog + 0.13}]
+    set pins [device_pins $cell $x $y $width]
+
+    # Lanes down to the buses, the guard ring's to its supply
+    set supply [expr {[string match pfet* $device] ? "vdda" : "vssa"}]
+    foreach net [list $left $right $supply] lane [list {*}[dict get $pins lanes] [dict get $pins ring_lane]] top [list [dict get $pins jog] [dict get $pins jog] [dict get $pins ring]] {
         set bus [dict get $bus_y $net]
-        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$jog + 0.13}]
+        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$net eq $supply && $lane == [dict get $pins ring_lane] ? $top : $top + 0.13}]
         land $lane $bus [dict get $bus_layers $net]
     }
 
-    # Guard ring to its supply through a lane on the left
-    lassign [found $cell m1 $cell_left $cell_bottom $cell_right [expr {$cell_bottom + 0.45}]] ring_left ring_bottom - ring_top
-    set ring [expr {$y + ($ring_bottom + $ring_top) / 2.0}]
-    set lane [expr {$x - 2.0}]
-    rect m1 [expr {$lane - 0.16}] [expr {$y + $ring_bottom}] [expr {$x + $ring_left + 0.1}] [expr {$y + $ring_top}]
-    via1 $lane $ring
-    set supply [expr {[string match pfet* $device] ? "vdda" : "vssa"}]
-    set bus [dict get $bus_y $supply]
-    rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $ring
-    land $lane $bus [dict get $bus_layers $supply]
-
-    # Gate: from the upper poly contact up to its pin
-    lassign [found $cell m1 -0.5 [expr {$width / 2.0 + 0.05}] 0.5 $cell_top] pad_left pad_bottom pad_right
-    set pad [expr {$x + ($pad_left + $pad_right) / 2.0}]
-    set base [expr {$y + $pad_bottom}]
-    rect m1 [expr {$pad - 0.16}] $base [expr {$pad + 0.16}] [expr {$base + 0.45}]
-    rect m2 [expr {$pad - 0.16}] [expr {$base + 0.03}] [expr {$pad + 0.16}] $switch_top
-    rect via1 [expr {$pad - 0.13}] [expr {$base + 0.06}] [expr {$pad + 0.13}] [expr {$base + 0.32}]
+    # Gate up to its pin
+    set pad [dict get $pins pad]
+    rect m2 [expr {$pad - 0.16}] [expr {[dict get $pins base] + 0.03}] [expr {$pad + 0.16}] $switch_top
     box values [expr {$pad - 0.16}] [expr {$switch_top - 0.5}] [expr {$pad + 0.16}] $switch_top
     label $gate c m2
-
-    # The lower poly contact's metal is below the least area on its own
-    lassign [found $cell m1 -0.5 [expr {$ring_top + 0.01}] 0.5 [expr {-$width / 2.0 - 0.05}]] pad_left pad_bottom pad_right pad_top
-    rect m1 [expr {$x + $pad_left}] [expr {$y + $pad_bottom - 0.1}] [expr {$x + $pad_right}] [expr {$y + $pad_top}]
     incr index
 }
 set switch_right [expr {$switch_left + $index * $switch_pitch}]

@@ -24,40 +24,46 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 ## Results
 
-Every figure below comes from the last whole sign-off run (`signoff run signoff/ensora.toml`), made
-before the boost network was drawn, on schematic netlists with junction areas and estimated wire loads.
-Every row that is built is met. The rows marked "not built" (the model, the controller's logic bench and
-the flow) stand in `signoff/pending`, as do the comparator layout, the extracted core and the planted
-faults. The boost network's layout and its row are under Layout below. The
-stretch rows, which gate nothing, are missed. The table was typed out by `doc/results_table.py` from that
-run's `values.csv`.
+Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone
+of this commit. Its netlists are the extraction of the drawn boost network and the schematics of the
+comparators, replica bias, phase logic and enable, with junction areas and estimated wire loads. The
+sign-off tool labels such rows "schematic" because not every block is extracted. The drawn comparator is
+signed off on its own (under Layout), but the whole circuit does not yet simulate its extraction, which
+is too slow in the core, and that stands in `signoff/pending`. Every row that is built is met. The rows
+marked "not built" (the model, the controller's logic bench and the flow) stand in `signoff/pending`,
+with the margins still short of their aims, the review of the auto-zero scheme, break-before-make on the
+extracted core and the runs before the corners close. The stretch rows, which gate nothing, are missed.
+The table was typed out by `doc/results_table.py` from that run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.981 | - | - | MHz | schematic |
-| function | max 1 | 0.5233 | 0.1684 | 0.8494 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9469 to 0.9962 | - | - | MHz | schematic |
-| wake | max 1 | 0.03512 | 0.03645 | 0.1355 | % | schematic |
-| linearity | max 1 | 0.1002 | 0.09895 | 0.1211 | % | schematic |
-| supply | max 2 | 1.657 | 1.349 | 1.855 | %/V | schematic |
-| drift | max 150 | 47.62 | 51.86 | 12.46 | ppm/C | schematic |
-| jitter | max 0.05 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
-| active_current | max 60 | 58.03 | - | - | uA | schematic |
-| powerdown_current | max 500 | - | - | 9.056 | nA | schematic |
-| headroom | max 0.3 | 0.2708 | 0.2575 | 0.284 | V | schematic |
-| bias_stability | min 45 | 107.1 | 96.28 | 111.1 | deg | schematic |
-| bias_startup | max 1.5 | 0.6995 | 1.329 | 0.4237 | us | schematic |
+| function_typical | min 0.9 max 1.1 | 0.9859 | - | - | MHz | schematic |
+| function | max 1 | 0.1684 | 0.4315 | 0.4953 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9851 to 0.989 | - | - | MHz | schematic |
+| wake | max 1 | 0.002196 | 1.43e-05 | 0.002955 | % | schematic |
+| linearity | max 1 | 0.1682 | 0.4067 | 0.09972 | % | schematic |
+| supply | max 2 | 1.408 | 1.768 | 1.387 | %/V | schematic |
+| wake_mismatch | max 1 | 7.148e-05 to 0.001404 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 1.546 to 1.884 | 1.221 to 1.463 | %/V | schematic |
+| drift_mismatch | max 150 | 11.84 to 14.52 | - | - | ppm/C | schematic |
+| drift | max 150 | 13.89 | 13.44 | 68.45 | ppm/C | schematic |
+| jitter | max 0.05 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
+| active_current | max 60 | 55.37 | - | - | uA | schematic |
+| powerdown_current | max 500 | - | - | 9.317 | nA | schematic |
+| headroom | max 0.3 | 0.282 | 0.2415 | 0.2679 | V | schematic |
+| bias_stability | min 45 | 108.5 | 97.88 | 112.4 | deg | schematic |
+| bias_startup | max 1.5 | 0.64 | 1.232 | 0.3942 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |
 | logic_bench | max 0 | not run | - | - | count | not built |
 | logic_reset | max 0 | not run | - | - | count | not built |
 | flow_violations | max 0 | not run | - | - | count | not built |
 | flow_setup_slack | min 0 | not run | - | - | ns | not built |
 | flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.03724 | 0.03574 | 0.04488 | % | schematic |
-| energy_stretch (stretch) | max 40 | 106.3 | - | - | pJ | schematic |
+| jitter_stretch (stretch) | max 0.02 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
+| energy_stretch (stretch) | max 40 | 101.2 | - | - | pJ | schematic |
 
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
-moves with the MIM density from 0.87 MHz (slow) to 1.10 MHz (fast), just outside 0.9 to 1.1 MHz at both
+moves with the MIM density from 0.88 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at both
 extremes, but no row binds it outside the typical corner. The Ensora datasheet lists further figures.
 
 ## How it works
@@ -66,24 +72,30 @@ Each half of the boost network holds two MIM capacitors, C1 (12 units) above C2 
 crossing the half runs a 40 ns CHARGE (C1 to VDDA, C2 cleared), then SHARE (C1 and C2 in parallel at
 (1 - x) VDDA with x = 10/22), and when its turn comes it restacks them in series, which lifts its T node
 to 2 (1 - x) VDDA = 1.09 VDDA, and only then joins T to the sensor. The sensor discharges the stack
-until its comparator trips at VDDA/2, and the other half takes over. Because SHARE sets the same voltage
-every cycle, no period remembers the one before, and the third period after EN is already steady.
+until its comparator trips, and the other half takes over. Because SHARE sets the same voltage every
+cycle, no period remembers the one before, and the third period after EN is already steady.
 
-The comparators are current-starved inverters whose trip point is servoed to a VDDA/2 divider by the
-replica bias, so the threshold and the restacked start are both ratiometric to VDDA. Each comparator runs
-only while its own half stacks. The design is explained block by block in the Ensora design notes,
-and the review of the plan in the design review; both are under `doc/`.
+Each comparator is a current-starved inverter behind a 1 pF input capacitor. While the other half
+stacks and its own T node rests at Vc, the comparator is auto-zeroed against that node, and a small
+capacitor stepped by VDDA then moves its trip to about 0.53 VDDA. The threshold is therefore ratiometric
+to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.2 to 1.9 %/V,
+where the first cut reached 4 %/V. The replica bias sets the comparators' starving current. The design
+is explained block by block in the Ensora design notes, and the review of the plan in the design review;
+both are under `doc/`.
 
 ## Layout
 
-The boost network is drawn: a common-centroid array of its 44 MIM units in a ring of dummies, with the
-switches beside it, 79,610 um2 in all. Its own configuration, `signoff/ensora_boost.toml`, holds DRC, LVS
-and the boost_headroom row on its extraction, and the main configuration simulates that extraction in
-every whole-circuit bench. The comparator is not drawn yet. The design notes describe the layout.
+The boost network and the comparator are drawn, each by one short Magic script under `layout/`. The boost
+network is a common-centroid array of its 44 MIM units in a ring of dummies, with the switches beside it.
+The comparator's two stages stand side by side between dummies, beside its input capacitor. Each has its
+own configuration (`signoff/ensora_boost.toml`, `signoff/ensora_comparator.toml`), which holds DRC, LVS
+and its headroom row on its extraction, driven by the rest of the core. The main configuration simulates
+the boost network's extraction in every whole-circuit bench, and the comparator's schematic.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1732 | 0.1829 | 0.2219 | V | extracted boost network |
+| boost_headroom | max 0.3 | 0.1753 | 0.1688 | 0.2389 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.1738 | 0.1755 | 0.1657 | V | extracted comparator, `signoff/ensora_comparator.toml` |
 
 ## Ports
 
@@ -113,7 +125,8 @@ On a fresh machine, from the project's root:
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list. It also needs ngspice 45 (with XSPICE and the Icarus shim for d_cosim), xschem, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and matplotlib.
+Verilog, Magic (which draws the layouts), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
+pytest and matplotlib.
 `.ci/run` installs the Python packages and checks for the tools.
 
 ## Layout of the project
@@ -121,10 +134,11 @@ Verilog, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytes
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable) and the logic gates inside them; every device pin carries a net label instead of a drawn wire |
-| `spice/` | `ensora_core.spice` over the leaf cells; the controller's d_cosim wrapper |
+| `spice/` | `ensora_core.spice` over the leaf cells; the boost network's estimated loads; the controller's d_cosim wrapper |
+| `layout/` | the Magic scripts that draw the boost network and the comparator, and their shared steps |
 | `rtl/` | `ensora_ctrl.sv` |
-| `benches/` | one ngspice deck per row; `comparator.sp` is a block bench run by hand |
+| `benches/` | one ngspice deck per row, and the drawn blocks' benches (`boost.sp`, `comparator.sp`) |
 | `ensora/` | waveform reading and measurements (periods, slopes, jitter, currents) |
-| `tests/` | pytest on synthetic waveforms, the controller's Icarus bench, the d_cosim test |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest on synthetic waveforms, the controller's Icarus bench, the d_cosim test, and the planted faults' patches under `tests/faults/` |
+| `signoff/` | the main configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, design failures |

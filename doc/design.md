@@ -122,7 +122,7 @@ through ngspice's d_cosim.
 
 The boost network is drawn by one Magic script, `layout/ensora_boost.tcl`, from the kit's MIM and
 transistor generators, and `make build` writes its GDS under `build/layout`. Its device sizes and unit
-counts are variables at the top of the script. The block is 437 x 182 um, 79,610 um2.
+counts are variables at the top of the script. The block is 83,252 um2.
 
 ![Boost network layout: MIM array with its dummy ring, buses below, switches to the east](ensora_boost_layout.png)
 
@@ -145,7 +145,7 @@ Top plates (metal 4) reach metal 5 tracks that run down each column, one track f
 column. Bottom plates (metal 3) reach metal 2 tracks below the array through a tab at each unit's lower
 edge, since the rules keep via2 out from under the MIM. Both sets of tracks end on buses below the
 array, metal 4 for the top plates and metal 3 for the bottom plates, with VSSA on both. Dummy units have
-both plates on VSSA. The 18 switches are single-finger devices, each in its own guard ring, in a row east
+both plates on VSSA. The 22 switches are single-finger devices, each in its own guard ring, in a row east
 of the array. Their sources and drains leave on metal 2 lanes that end on the same buses, and each gate
 rises to a labelled metal 2 pin above the row.
 
@@ -165,8 +165,9 @@ not part of the block, so its 50 fF estimate moved into the core netlist, where 
 
 The C2 top plate's load and the load between the plates of C1 come mostly from Magic's metal 4 over
 metal 3 overlap term (0.084 fF/um2) inside each unit, about 48 fF a unit, which adds to the kit's MIM
-model although that model is fitted between the same two plates and likely holds it already. Together with the wider T node, they lower the frequency at
-100 kOhm from 0.982 MHz on the schematic to 0.924 MHz on the extraction at the typical corner.
+model although that model is fitted between the same two plates and likely holds it already. Together with the wider T node, they lowered the frequency at
+100 kOhm by about 6 % at the typical corner when the network was first drawn, and the comparators'
+threshold step was sized afterwards with the extraction in place.
 
 ## Comparator layout
 
