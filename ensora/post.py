@@ -374,19 +374,19 @@ def jitter():
     ends = measure.require(ends[(ends > chosen[0]) & (ends < chosen[-1])], 2, "ends of half A while running")
     slope = measure.shallowest(measure.slopes_before(time, data["v(xcore.ta)"], ends - DECISION_LEAD, SLOPE_WINDOW))
     noises = {}
-    for name in ("comparator_noise_mv", "sampled_noise_mv"):
-        noises[name] = printed(name) * 1e-3
+    for name in ("comparator", "sampled"):
+        noises[name] = printed(f"{name}_noise_mv") * 1e-3
         if noises[name] <= 0:
-            raise measure.MeasureError(f"{name} is {noises[name] * 1e3:g} mV, and a noise is positive")
+            raise measure.MeasureError(f"{name}_noise_mv is {noises[name] * 1e3:g} mV, and a noise is positive")
     gain = printed("decision_gain")
     if gain < MINIMUM_DECISION_GAIN:
         raise measure.MeasureError(f"the comparator's gain to its decision is {gain:g}, so its loop was not open for .noise")
     thermal = np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (SERIES_PAIR_FARADS + SENSOR_FARADS))
-    total = np.sqrt(noises["comparator_noise_mv"] ** 2 + noises["sampled_noise_mv"] ** 2 + thermal ** 2)
+    total = np.sqrt(noises["comparator"] ** 2 + noises["sampled"] ** 2 + thermal ** 2)
     return {
         "threshold_slope_v_per_us": slope * 1e-6,
-        "comparator_noise_mv": noises["comparator_noise_mv"] * 1e3,
-        "sampled_noise_mv": noises["sampled_noise_mv"] * 1e3,
+        "comparator_noise_mv": noises["comparator"] * 1e3,
+        "sampled_noise_mv": noises["sampled"] * 1e3,
         "total_noise_mv": total * 1e3,
         "period_jitter_pct": measure.period_jitter_pct(total, slope, period),
     }

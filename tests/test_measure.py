@@ -256,3 +256,17 @@ def test_code_error():
 def test_finite_rejects(value):
     with pytest.raises(measure.MeasureError):
         measure.finite("figure", value)
+
+
+def test_slopes_before_fits_the_window_that_ends_at_each_moment():
+    time = np.linspace(0, 1e-6, 2001)
+    # Falling at 1 V/us before 0.5 us and at 3 V/us after, so a window on the wrong side gives 3
+    value = np.where(time < 0.5e-6, 1.0 - 1e6 * time, 0.5 - 3e6 * (time - 0.5e-6))
+    found = measure.slopes_before(time, value, [0.3e-6, 0.45e-6], 20e-9)
+    assert found == pytest.approx([-1e6, -1e6], rel=1e-6)
+
+
+def test_slopes_before_fails_with_too_few_points():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError, match="fewer than 3 points"):
+        measure.slopes_before(time, time, [0.5e-6], 20e-9)
