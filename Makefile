@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist layout picture rtl build run test pytest signoff clean
+.PHONY: all netlist layout picture rtl build run test pytest signoff crossings clean
 all: build
 
 include rtl/rtl.mk
@@ -56,6 +56,11 @@ signoff: build
 	done; exit $$status
 
 test: pytest signoff
+
+# Run once before the corners close, outside CI; its table in doc/crossings.md is typed from the printout
+crossings: build
+	signoff sim signoff/crossings/ensora.toml wake linearity headroom --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings \
+	  --corner slow_cold_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
 
 clean:
 	rm -rf $(BUILD)
