@@ -65,7 +65,7 @@ The table was typed out by `doc/results_table.py` from that run's `values.csv`.
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
 moves with the MIM density from 0.88 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at both
 extremes, but no row binds it outside the typical corner. The Ensora datasheet lists further figures, and
-the corner crossings, run once outside CI by `make crossings`, are in `doc/crossings.md`: linearity and
+the corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under `doc/`: linearity and
 headroom are missed at two of them and stand in `signoff/pending`.
 
 ## How it works
