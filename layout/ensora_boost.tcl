@@ -178,9 +178,10 @@ foreach switch $switches {
 
     # Lanes down to the buses, the guard ring's to its supply
     set supply [expr {[string match pfet* $device] ? "vdda" : "vssa"}]
-    foreach net [list $left $right $supply] lane [list {*}[dict get $pins lanes] [dict get $pins ring_lane]] top [list [dict get $pins jog] [dict get $pins jog] [dict get $pins ring]] {
+    foreach net [list $left $right $supply] end [dict get $pins ends] {
+        lassign $end lane top
         set bus [dict get $bus_y $net]
-        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] [expr {$net eq $supply && $lane == [dict get $pins ring_lane] ? $top : $top + 0.13}]
+        rect m2 [expr {$lane - 0.13}] $bus [expr {$lane + 0.13}] $top
         land $lane $bus [dict get $bus_layers $net]
     }
 

@@ -63,11 +63,12 @@ proc land {x y layers} {
 
 # A placed single-finger device's own wiring: its source and drain strips jogged out to m2 lanes below it,
 # its guard ring to a lane on its left, its gate's upper poly contact up to via1, and metal on the lower
-# poly contact, which is below the least area on its own. The caller runs the lanes to its buses.
+# poly contact, which is below the least area on its own. It returns where each lane (source, drain,
+# ring) starts, as x and top, and where the gate's m2 starts; the caller runs them to its buses.
 proc device_pins {cell x y width} {
     lassign [bounds $cell] cell_left cell_bottom cell_right cell_top
     set jog [expr {$y + $cell_bottom - 0.6}]
-    set lanes {}
+    set ends {}
     foreach side {-1 1} {
         if {$side < 0} {
             lassign [found $cell m1 $cell_left -0.005 -0.005 0.005] strip_left
@@ -83,7 +84,7 @@ proc device_pins {cell x y width} {
         rect m2 [expr {$strip - 0.13}] [expr {$jog - 0.13}] [expr {$strip + 0.13}] [expr {$y + $strip_top}]
         rect via1 [expr {$strip - 0.13}] [expr {$y + $strip_bottom + 0.05}] [expr {$strip + 0.13}] [expr {$y + $strip_top - 0.05}]
         rect m2 [expr {min($strip, $lane) - 0.13}] [expr {$jog - 0.13}] [expr {max($strip, $lane) + 0.13}] [expr {$jog + 0.13}]
-        lappend lanes $lane
+        lappend ends [list $lane [expr {$jog + 0.13}]]
     }
 
     lassign [found $cell m1 $cell_left $cell_bottom $cell_right [expr {$cell_bottom + 0.45}]] ring_left ring_bottom - ring_top
@@ -100,5 +101,6 @@ proc device_pins {cell x y width} {
 
     lassign [found $cell m1 -0.5 [expr {$ring_top + 0.01}] 0.5 [expr {-$width / 2.0 - 0.05}]] pad_left pad_bottom pad_right pad_top
     rect m1 [expr {$x + $pad_left}] [expr {$y + $pad_bottom - 0.1}] [expr {$x + $pad_right}] [expr {$y + $pad_top}]
-    return [dict create lanes $lanes jog $jog ring_lane $ring_lane ring $ring pad $pad base $base]
+    lappend ends [list $ring_lane $ring]
+    return [dict create ends $ends pad $pad base $base]
 }
