@@ -6,3 +6,6 @@
 .ic v(sns)={0.75*supply_volts} v(xcore.ta)={0.75*supply_volts}
 .ic v(xcore.xboost.ba)={0.36*supply_volts} v(xcore.xboost.ma)={0.36*supply_volts}
 .ic v(xcore.tb)={0.545*supply_volts} v(xcore.xboost.mb)={0.545*supply_volts} v(xcore.xboost.bb)=0
+* Comparator A's input gate holds the zeroed level plus T's rise since; left to the operating point it
+* would rest near VSSA and end half A at once.
+.ic v(xcore.xcomparator_a.gate)={0.6355*supply_volts}

@@ -98,9 +98,12 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - supply and drift benches; the repeatability runs in the design notes.
    * - R3. Break-before-make rests on one lag stage, which a drawn layout's skew can turn into overlap.
      - high
-     - Not done. SHARE now ends with the half's own activity as before, and the overlap of every pair that
-       must not conduct together is not yet measured on an extracted core.
-     - pending.
+     - SHARE and the settling gate end on a timer at x6, and a decision reaches the latch only once the
+       other half's SHARE gate has opened. At the crossing the new half's STACK waits for its own C1 bottom
+       switch's gate and its SNS switch for the other half's SNS gate. Away from the crossing the C1 bottom
+       switch and SHARE close a break of 1 to 3 ns after the gates they follow have moved.
+     - rows ``overlap_gnd_stack``, ``overlap_sns_gnd``, ``overlap_share_stack``, ``overlap_charge_share``
+       and ``overlap_sns_sns`` from the wake bench at every corner, on the drawn boost network.
    * - R4. The order of the halves read 0 at tt and fast while the circuit ran A, B, A, B.
      - medium
      - The order is taken from the last moment before the release at which neither half stacks.
@@ -121,8 +124,9 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - drift and drift_mismatch rows; no separate hold bench was run.
    * - A2. A fixed break-before-make delay at every crossing adds to the loop delay.
      - high
-     - The zero switch opens one gate after the half's own activity rises, two gates before STACK closes,
-       so nothing is added at the crossing. SHARE does not yet end on a timer.
+     - The zero switch opens one gate after the half's own activity rises, before STACK closes, so
+       nothing is added at the crossing. SHARE ends on a timer, and the closes at the crossing wait for
+       the gates they follow rather than for a fixed delay.
      - supply and supply_mismatch rows.
    * - A3. The sign-off run with the mismatch rows no longer fits CI.
      - high

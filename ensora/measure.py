@@ -285,6 +285,28 @@ def overlap_time(time, first, second, level):
     return total
 
 
+def switch_drive(volts, nmos=None, pmos=None):
+    """How far a switch's gates turn it on, as a fraction of the supply: its NMOS gate, or VDDA less its PMOS gate."""
+    if nmos is None and pmos is None:
+        raise MeasureError("a switch needs an NMOS or a PMOS gate")
+    parts = []
+    if nmos is not None:
+        parts.append(np.asarray(nmos, float) / volts)
+    if pmos is not None:
+        parts.append(1 - np.asarray(pmos, float) / volts)
+    return np.maximum.reduce(parts)
+
+
+def separation(time, first, second, level):
+    """Smallest time between an interval in which one signal is above level and one in which the other is.
+
+    Negative where the two overlap, by the depth of the deepest overlap."""
+    first_on, second_on = _intervals_above(time, first, level), _intervals_above(time, second, level)
+    if not first_on or not second_on:
+        raise MeasureError("a signal is never above the level")
+    return min(max(start_b - stop_a, start_a - stop_b) for start_a, stop_a in first_on for start_b, stop_b in second_on)
+
+
 def excursion(columns, high, low=0.0):
     """Largest distance of any voltage beyond the rails, and the column where it occurs."""
     worst, where = -np.inf, ""

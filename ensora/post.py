@@ -173,6 +173,52 @@ def osc_rises(data, volts, after, needed):
     return measure.require(found[found > after], needed, f"rising edges of osc after {after * 1e6:.4g} us")
 
 
+# Each switch of a half by its gate nets, NMOS then PMOS, and the pairs that must never conduct together
+SWITCHES = {
+    "gnd": ("gnd_{h}", None),
+    "stack": ("stk_{h}", "stk_{h}_b"),
+    "share": ("shr_{h}", "shr_{h}_b"),
+    "settle": ("settle_{h}", "settle_{h}_b"),
+    "sns": ("con_{h}", "con_{h}_b"),
+    "charge": (None, "chg_{h}_b"),
+    "clear": ("clr_{h}", None),
+}
+EXCLUSIVE = {
+    "gnd_stack": [("gnd", "stack")],
+    "sns_gnd": [("sns", "gnd")],
+    "share_stack": [("share", "stack"), ("settle", "stack")],
+    "charge_share": [("charge", "share"), ("charge", "settle"), ("clear", "share"), ("clear", "settle")],
+}
+# A switch counts as on from a tenth of the supply of gate drive, below any threshold of the kit.
+SWITCH_ON = 0.1
+
+
+def switch_columns():
+    return [f"v(xcore.{net.format(h=half)})" for half in "ab" for gates in SWITCHES.values() for net in gates if net]
+
+
+def switch_overlaps(data, volts, start):
+    """Overlap of every pair of switches that must not conduct together, after start, and the smallest break.
+
+    The wake bench starts it at the release: before it both halves run their wake pulse with every plate
+    at VSSA, and power-down clears T through SHARE and the clear switch together on purpose."""
+    run = data["time"] > start
+    time = data["time"][run]
+
+    def drive(name, half):
+        nmos, pmos = (data[f"v(xcore.{net.format(h=half)})"][run] if net else None for net in SWITCHES[name])
+        return measure.switch_drive(volts, nmos, pmos)
+
+    pairs = {kind: [(drive(first, half), drive(second, half)) for first, second in names for half in "ab"]
+             for kind, names in EXCLUSIVE.items()}
+    pairs["sns_sns"] = [(drive("sns", "a"), drive("sns", "b"))]
+    figures = {f"overlap_{kind}_ns": 1e9 * max(measure.overlap_time(time, *pair, SWITCH_ON) for pair in found)
+               for kind, found in pairs.items()}
+    figures["smallest_break_ns"] = 1e9 * min(measure.separation(time, *pair, SWITCH_ON)
+                                             for found in pairs.values() for pair in found)
+    return figures
+
+
 def woken(name, columns=(), skip=1, count=3):
     """Mean period over count periods, skipping skip periods from the first true rising edge after the release.
 
@@ -188,7 +234,7 @@ def woken(name, columns=(), skip=1, count=3):
 def wake():
     check_log()
     check_temperature(corner("TEMP"))
-    data = record("wake.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"])
+    data = record("wake.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(xcore.xphase.r)", "v(xcore.xphase.s)", *switch_columns()])
     volts = supply(data, corner("VDD"))
     time, level, hysteresis = data["time"], volts / 2, 0.1 * volts
     (rise,), _ = enable(data, volts, 1, 0)
@@ -216,6 +262,7 @@ def wake():
         "steady_period_us": steady * 1e6,
         "first_halves_alternate": measure.alternates(order),
         "set_reset_overlap_ns": overlap * 1e9,
+        **switch_overlaps(data, volts, released),
     }
 
 

@@ -270,3 +270,25 @@ def test_slopes_before_fails_with_too_few_points():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError, match="fewer than 3 points"):
         measure.slopes_before(time, time, [0.5e-6], 20e-9)
+
+
+def test_switch_drive_takes_the_stronger_gate():
+    nmos, pmos = np.array([0.0, 0.9, 0.0, 1.8]), np.array([1.8, 1.8, 0.36, 0.0])
+    assert measure.switch_drive(1.8, nmos, pmos) == pytest.approx([0.0, 0.5, 0.8, 1.0])
+    assert measure.switch_drive(1.8, nmos=nmos) == pytest.approx([0.0, 0.5, 0.0, 1.0])
+    assert measure.switch_drive(1.8, pmos=pmos) == pytest.approx([0.0, 0.0, 0.8, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.switch_drive(1.8)
+
+
+def test_separation_is_the_smallest_gap_or_the_deepest_overlap():
+    time = np.linspace(0, 10, 10001)
+    first = square(time, [1.0, 6.0], 2.0, 1.0)
+    gaps = square(time, [3.5, 8.2], 1.0, 1.0)
+    assert measure.separation(time, first, gaps, 0.5) == pytest.approx(0.2, abs=2e-3)
+    assert measure.separation(time, gaps, first, 0.5) == pytest.approx(0.2, abs=2e-3)
+    overlaps = square(time, [2.7, 7.6], 1.0, 1.0)
+    assert measure.separation(time, first, overlaps, 0.5) == pytest.approx(-0.4, abs=2e-3)
+    assert measure.separation(time, overlaps, first, 0.5) == pytest.approx(-0.4, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.separation(time, first, np.zeros_like(time), 0.5)

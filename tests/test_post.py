@@ -50,7 +50,8 @@ def run(tmp_path, monkeypatch):
     return tmp_path
 
 
-def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, glitch=None, doubled_half=False):
+def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, glitch=None, doubled_half=False,
+                  shift_a=None, shift_b=None):
     """A wake as the core runs it: a 45 ns wake pulse on both halves, the latch held until RELEASE, then A, B, A, B."""
     time = grid(stop)
     rises = RELEASE + first_half + second_half + np.concatenate([[0], np.cumsum(spans)])
@@ -71,12 +72,56 @@ def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, gl
         "v(en)": high(time, [(0.2e-6, stop + 1)]),
         "v(supply)": np.full_like(time, VOLTS),
         "v(xcore.rst)": high(time, [(0, RELEASE)]),
-        "v(xcore.stk_a)": high(time, a),
-        "v(xcore.stk_b)": high(time, b),
+        **switch_columns(time, a, b, shift_a, shift_b),
         "v(xcore.xphase.r)": high(time, [(0.2027e-6, 0.2472e-6)]),
         "v(xcore.xphase.s)": high(time, [(0, RELEASE)]),
     }
     return columns, rises
+
+
+def on_grid(moment):
+    """The next sample at or after a moment."""
+    return np.ceil(moment / STEP - 1e-6) * STEP
+
+
+def switches(time, stacks, shift=None):
+    """Every switch gate of a half from its STACK intervals, each close 3 to 10 ns after the opening it follows.
+
+    At a tenth of the supply the 2 ns ramps widen each interval by 0.8 ns at both ends, so the smallest break
+    is 3 - 1.6 = 1.4 ns, between the C1 bottom switch and STACK and between SNS and the C1 bottom switch."""
+    nanosecond = 1e-9
+    shift = shift or {}
+    # Edges on the sample grid, so that interpolation between samples finds the ramps' crossings exactly
+    stacks = [(on_grid(start), on_grid(stop)) for start, stop in stacks]
+    ends = [stop for _, stop in stacks]
+    idle = [(stop + 3 * nanosecond, start - 3 * nanosecond) for (_, stop), (start, _) in zip(stacks, stacks[1:])]
+    windows = {
+        "stk": stacks,
+        "con": [(start + 4 * nanosecond, stop) for start, stop in stacks],
+        "gnd": [(0, stacks[0][0] - 3 * nanosecond)] + idle + [(ends[-1] + 3 * nanosecond, time[-1] + 1)],
+        "shr": [(end + 60 * nanosecond, end + 160 * nanosecond) for end in ends],
+        "settle": [(end + 110 * nanosecond, end + 160 * nanosecond) for end in ends],
+        "chg": [(end + 10 * nanosecond, end + 50 * nanosecond) for end in ends],
+        "clr": [(end + 10 * nanosecond, end + 50 * nanosecond) for end in ends],
+    }
+    for name, (index, moved) in shift.items():
+        windows[name] = list(windows[name])
+        windows[name][index] = moved
+    on = {name: high(time, intervals) for name, intervals in windows.items()}
+    return {
+        "gnd": on["gnd"], "stk": on["stk"], "stk_b": VOLTS - on["stk"], "shr": on["shr"], "shr_b": VOLTS - on["shr"],
+        "settle": on["settle"], "settle_b": VOLTS - on["settle"], "con": on["con"], "con_b": VOLTS - on["con"],
+        "chg_b": VOLTS - on["chg"], "clr": on["clr"],
+    }
+
+
+def switch_columns(time, a, b, shift_a=None, shift_b=None):
+    columns = {}
+    for half, stacks, shift in (("a", a, shift_a), ("b", b, shift_b)):
+        for name, value in switches(time, stacks, shift).items():
+            net = name.replace("_b", f"_{half}_b") if name.endswith("_b") else f"{name}_{half}"
+            columns[f"v(xcore.{net})"] = value
+    return columns
 
 
 def write_wake(folder, stop=13e-6, **options):
@@ -117,6 +162,41 @@ def test_wake_measures_set_and_reset_overlap(run):
     assert post.figures("wake")["set_reset_overlap_ns"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_wake_switches_break_before_make(run):
+    write_wake(run)
+    found = post.figures("wake")
+    assert {name: value for name, value in found.items() if name.startswith("overlap_")} == {
+        "overlap_gnd_stack_ns": 0, "overlap_sns_gnd_ns": 0, "overlap_share_stack_ns": 0,
+        "overlap_charge_share_ns": 0, "overlap_sns_sns_ns": 0}
+    assert found["smallest_break_ns"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_wake_takes_the_worst_switch_overlap_of_either_half(run):
+    _, rises = woken_columns(13e-6)
+    rises, falls = on_grid(rises), on_grid(rises + np.append(SPANS, SPANS[-1])[:len(rises)] / 2)
+    # SHARE reopened before a STACK of A (which starts at a rise of osc) and of B (at a fall), 5 or 2 ns into it
+    deep = {"a": (rises[3] - 100e-9, rises[3] + 5e-9), "b": (falls[5] - 100e-9, falls[5] + 5e-9)}
+    shallow = {"a": (rises[3] - 100e-9, rises[3] + 2e-9), "b": (falls[5] - 100e-9, falls[5] + 2e-9)}
+    for first, second in ((deep, shallow), (shallow, deep)):
+        columns, _ = woken_columns(13e-6, shift_a={"shr": (4, first["a"])}, shift_b={"shr": (6, second["b"])})
+        write_record(run, "wake.dat", columns)
+        write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+        found = post.figures("wake")
+        assert found["overlap_share_stack_ns"] == pytest.approx(6.6, abs=0.02)
+        assert found["overlap_gnd_stack_ns"] == 0
+        assert found["smallest_break_ns"] == pytest.approx(-6.6, abs=0.02)
+
+
+def test_wake_measures_the_overlap_of_the_two_ts_on_sns(run):
+    columns, rises = woken_columns(13e-6)
+    time = columns["time"]
+    columns["v(xcore.con_b)"] = np.maximum(columns["v(xcore.con_b)"], high(time, [(on_grid(rises[4]) - 1e-9, on_grid(rises[4]) + 6e-9)]))
+    columns["v(xcore.con_b_b)"] = VOLTS - columns["v(xcore.con_b)"]
+    write_record(run, "wake.dat", columns)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+    assert post.figures("wake")["overlap_sns_sns_ns"] == pytest.approx(3.6, abs=0.02)
+
+
 def test_wake_fails_when_osc_stays_in_the_threshold_band(run):
     columns, _ = woken_columns(13e-6)
     columns["v(osc)"] = VOLTS / 2 + 0.05 * np.sin(2 * np.pi * columns["time"] / 1e-6)
@@ -131,6 +211,7 @@ def test_wake_fails_when_osc_stays_in_the_threshold_band(run):
     (lambda columns: columns.update({"v(supply)": np.full_like(columns["time"], 1.98)}), "supply"),
     (lambda columns: columns.update({"v(xcore.rst)": np.full_like(columns["time"], VOLTS)}), "rst fell 0"),
     (lambda columns: columns.pop("v(xcore.stk_b)"), "stk_b"),
+    (lambda columns: columns.pop("v(xcore.settle_a_b)"), "settle_a_b"),
 ])
 def test_wake_fails_on_a_broken_record(run, damage, message):
     columns, _ = woken_columns(13e-6)

@@ -79,22 +79,45 @@ amplifier tail go to VDDA, so that nothing conducts and no junction is forward b
 A NOR latch holds qa high while half A stacks. Comparator outputs are gated by their own STACK phase
 before the latch, so a comparator can end only its own half. Each half's active signal runs through a
 chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3), one more lag (x4) and two more 40 ns
-delays (x5, x6). The switch drives follow from it with break-before-make at every step:
+delays (x5, x6). Every switch that closes after another opens waits for that switch's own gate to move,
+and the closes away from the crossing wait a further break of 1 to 3 ns:
 
-| Active rises | Active falls |
+| Active rises (the crossing) | Active falls (the crossing) |
 |---|---|
-| the comparator's zero switch opens at once | SNS and STACK open at once |
-| SHARE, the settling gate and the C1 bottom switch open | C1 bottom closes at x1 |
-| STACK closes at x1 | CHARGE runs from x2 to x3 |
-| SNS closes at x2, with the threshold step | SHARE closes at x4 |
+| the comparator's zero switch and the C1 bottom switch open at once | SNS and STACK open at once |
+| STACK closes at x1, once the C1 bottom switch's gate has fallen | C1 bottom closes a break after the STACK and SNS gates have fallen |
+| T joins SNS at x2, once the other half's SNS gate has fallen | CHARGE runs from C1 bottom's close to x3 |
+| | SHARE closes at x4, a break after the CHARGE gate has risen |
 | | the settling gate closes and zeroing starts at x5 |
-| | the half is ready at x6 |
+| | SHARE and the settling gate open at x6 |
 
-A comparator's decision reaches the latch only while the other half is ready (its x6 low). The zeroing
-loop is slewed by the starved first stage, so it must start from a settled T and have time to finish.
-At 50 kOhm and slow a half without this gate could end before the other comparator had zeroed, which
-then tripped early and shortened the next idle half in turn. In steady operation the gate never waits,
-since x6 comes about 240 ns after a half ends at slow and the shortest steady half there is about 280 ns.
+SHARE ends on a timer, 130 ns after the crossing at tt and about 240 ns at slow, and a comparator's
+decision reaches the latch only once the other half's SHARE gate has opened. STACK therefore never
+meets SHARE at a crossing, and the only breaks there are the old T leaving SNS and the new half's C1
+bottom switch, both sensed at the gates. The settling gate opens two gates before SHARE from the same
+timer. After x6 T floats on C1, whose bottom stays grounded until the crossing, so the zeroing
+continues on a T held by 12.9 pF against the comparator's 1 pF. No fixed delay is added at the crossing:
+STACK and SNS close at x1 and x2 as before, behind one more gate each. The switch gates are sensed where
+they leave the phase cell, and the wake bench measures every pair that must not conduct together on the
+drawn boost network (rows ``overlap_*``), from the release on. Before the release both halves run their
+wake pulse with every plate at VSSA, and power-down clears T through SHARE and the clear switch together
+on purpose.
+
+| Corner | Smallest break, ns | Run |
+|---|---|---|
+| tt | 0.22 | wake, `signoff sim --samples 0`, extracted boost network, schematic comparator |
+| slow | 0.36 | the same |
+| fast | 0.15 | the same |
+
+The same gate keeps the zeroing in time. The zeroing loop is slewed by the starved first stage, so it
+must start from a settled T and have time to finish. At 50 kOhm and slow a half without this gate could
+end before the other comparator had zeroed, which then tripped early and shortened the next idle half
+in turn. In steady operation the gate never waits, since the shortest steady half at slow is about
+280 ns.
+
+The smallest break is at the crossing, between the C1 bottom switch opening and STACK closing. A
+sensing gate sees the switch gate pass its own threshold, so a slower or longer gate line delays the
+close with it.
 
 osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
