@@ -13,7 +13,7 @@ all: build
 
 include rtl/rtl.mk
 
-netlist: $(NETLISTS) $(BUILD)/netlist/ensora_boost_estimated.spice
+netlist: $(NETLISTS) $(BUILD)/netlist/ensora_boost_estimated.spice $(BUILD)/netlist/ensora_comparator_observer.spice
 layout: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
 rtl: $(BUILD)/rtl/ensora_ctrl.vvp
 build: netlist layout rtl
@@ -31,6 +31,13 @@ $(BUILD)/netlist/ensora_boost_estimated.spice: $(BUILD)/netlist/ensora_boost.spi
 	sed '/^\.ends/i xestimates ta tb ba bb ma mb vssa ensora_boost_estimates' $< > $@
 	cat spice/ensora_boost_estimates.spice >> $@
 	test $$(grep -c '^xestimates ' $@) = 1
+
+# A comparator copy for the auto-zero benches, which drive its zero switch's gate, source and body
+# themselves and reach its gate and first-stage output. Every other device is the schematic's own.
+$(BUILD)/netlist/ensora_comparator_observer.spice: $(BUILD)/netlist/ensora_comparator.spice
+	sed '/^\.end$$/d; s/^\.subckt ensora_comparator in out vbp vbn zero en pre vdda vssa$$/& gate first switch_gate switch_source switch_body/; s/^\(\.subckt ensora_comparator\) /\1_observer /; s/^XMZ gate zero first vssa /XMZ gate switch_gate switch_source switch_body /' $< > $@
+	test $$(grep -c '^\.subckt ensora_comparator_observer in out vbp vbn zero en pre vdda vssa gate first switch_gate switch_source switch_body$$' $@) = 1
+	test $$(grep -c '^XMZ gate switch_gate switch_source switch_body ' $@) = 1
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p $(@D)

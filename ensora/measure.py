@@ -80,6 +80,17 @@ def require(found, needed, what):
     return found
 
 
+def sample(time, value, moments):
+    """The record's values at moments inside it, interpolated."""
+    time, value = _record(time, value)
+    moments = np.atleast_1d(np.asarray(moments, float))
+    if moments.size == 0 or not np.all(np.isfinite(moments)):
+        raise MeasureError("the moments to sample at are missing or not finite")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasureError(f"moments {moments.min():g} to {moments.max():g} s lie outside the record {time[0]:g} to {time[-1]:g} s")
+    return np.interp(moments, time, value)
+
+
 def mean_period(rises, skip, count):
     """Mean of count whole periods between rising edges, after skipping the first skip periods."""
     chosen = require(rises, skip + count + 1, "rising edges")[skip:skip + count + 1]

@@ -270,3 +270,15 @@ def test_slopes_before_fails_with_too_few_points():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError, match="fewer than 3 points"):
         measure.slopes_before(time, time, [0.5e-6], 20e-9)
+
+
+def test_sample_interpolates_inside_the_record():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 0.0])
+    assert measure.sample(time, value, [0.25, 1.5]) == pytest.approx([0.5, 1.0])
+
+
+@pytest.mark.parametrize("moments", [[2.5], [-0.1], [], [np.nan]])
+def test_sample_fails_outside_the_record_or_without_moments(moments):
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0, 2.0]), np.array([0.0, 2.0, 0.0]), moments)
