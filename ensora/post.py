@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform
+from . import measure, waveform, zeroing
 
 REFERENCE_HZ = 32e6
 # The conversion bench sets window 2
@@ -334,7 +334,8 @@ def headroom():
     """Every node voltage, written by wrdata allv under bare node names."""
     check_log()
     check_temperature(corner("TEMP"))
-    data = record("headroom.dat", ["en", "osc", "supply"])
+    gates = [f"xcore.xcomparator_{name}.gate" for name in COMPARATORS]
+    data = record("headroom.dat", ["en", "osc", "supply", *gates])
     volts = supply(data, corner("VDD"), "supply")
     rises, falls = enable(data, volts, 4, 3, "en")
     if abs(rises[0] - HEADROOM_START) > 10e-9:
@@ -345,7 +346,90 @@ def headroom():
     nodes = {f"v({name})": values for name, values in data.items() if name != "time"}
     worst, where = measure.excursion(nodes, volts)
     print(f"largest excursion at {where}", file=sys.stderr)
-    return {"excursion_v": worst, "nodes_checked": len(nodes)}
+    gate_worst, _ = measure.excursion({f"v({name})": data[name] for name in gates}, volts)
+    return {"excursion_v": worst, "nodes_checked": len(nodes), "gate_excursion_v": gate_worst}
+
+
+# A hold ends this long before its half does, ahead of the comparator's decision.
+HOLD_LEAD = 10e-9
+# While both zero, the observer's gate must equal the core's within this, or it is not the same circuit.
+OBSERVER_TOLERANCE = 0.05e-3
+OBSERVER_LEAD = 5e-9
+# The switch charge is measured from this long before the zero switch's gate passes half supply.
+STEP_LEAD = 1e-9
+COMPARATORS = ("a", "b")
+
+
+def hold():
+    """Charge lost from each comparator's gate over its last whole stacked half, against an observer that cannot leak."""
+    check_log()
+    check_temperature(corner("TEMP"))
+    columns = ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)"]
+    for name in COMPARATORS:
+        columns += [f"v(xcore.zero_{name})", f"v(xcore.con_{name})", f"v(xcore.xcomparator_{name}.gate)", f"v(observer_gate_{name})"]
+    data = record("hold.dat", columns)
+    volts = supply(data, corner("VDD"))
+    time = data["time"]
+    (rise,), _ = enable(data, volts, 1, 0)
+    released = release(data, volts, rise)
+
+    figures = {}
+    for name in COMPARATORS:
+        real, observer = data[f"v(xcore.xcomparator_{name}.gate)"], data[f"v(observer_gate_{name})"]
+        # Half A that starts with the release, while SNS is still low from power-down, is left out.
+        found = zeroing.holds(time, data[f"v(xcore.zero_{name})"], data[f"v(xcore.con_{name})"], volts, released + SHORTEST_PULSE)
+        halfway, opened, ended = measure.require(found, 1, f"whole stacked halves of comparator {name.upper()} after the first")[-1]
+        (apart,) = measure.sample(time, real - observer, [halfway - OBSERVER_LEAD])
+        if abs(apart) > OBSERVER_TOLERANCE:
+            raise measure.MeasureError(f"observer {name.upper()}'s gate is {apart * 1e3:.3g} mV from the core's while both zero")
+        loss = zeroing.hold_loss(time, real, observer, opened, ended - HOLD_LEAD)
+        print(f"comparator {name.upper()} held from {opened * 1e6:.4g} to {ended * 1e6:.4g} us", file=sys.stderr)
+        figures[f"loss_{name}_mv"] = loss * 1e3
+        figures[f"half_{name}_us"] = (ended - opened) * 1e6
+    figures["loss_mv"] = max(abs(figures[f"loss_{name}_mv"]) for name in COMPARATORS)
+    return figures
+
+
+def autozero():
+    """Each comparator's zeroing at wake against the release, and the step on its gate as its zero switch opens."""
+    check_log()
+    check_temperature(corner("TEMP"))
+    columns = ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)"]
+    for name in COMPARATORS:
+        columns += [f"v(xcore.zero_{name})", f"v(xcore.con_{name})", f"v(xcore.t{name})", f"v(xcore.xcomparator_{name}.gate)"]
+    data = record("autozero.dat", columns)
+    volts = supply(data, corner("VDD"))
+    time = data["time"]
+    (rise,), _ = enable(data, volts, 1, 0)
+    released = release(data, volts, rise)
+    figures = {"release_ns": (released - rise) * 1e9}
+
+    steady = []
+    for name in COMPARATORS:
+        zero, con = data[f"v(xcore.zero_{name})"], data[f"v(xcore.con_{name})"]
+
+        # Zeroing before the first decision
+        decisions = measure.edges(time, con, volts / 2, "fall", 0.1 * volts)
+        decision = measure.require(decisions[decisions > released], 1, f"decisions of comparator {name.upper()} after the release")[0]
+        close, opened = zeroing.zeroing_before(time, zero, volts, rise, decision)
+        figures[f"zero_{name}_close_ns"] = (close - rise) * 1e9
+        figures[f"zero_{name}_open_ns"] = (opened - rise) * 1e9
+        figures[f"first_decision_{name}_ns"] = (decision - rise) * 1e9
+        figures[f"zeroed_{name}_ns"] = (opened - close) * 1e9
+
+        # Switch charge at the first opening that follows a steady zeroing
+        close, _ = measure.require(zeroing.closed_intervals(time, zero, volts, decision), 1, f"zeroings of comparator {name.upper()} after its first decision")[0]
+        halfway, off = measure.require(zeroing.openings(time, zero, volts, close), 1, f"openings of comparator {name.upper()} after a steady zeroing")[0]
+        steady.append(halfway - close)
+        started = measure.edges(time, con, zeroing.STARTED_SHARE * volts, "rise", 0.05 * volts)
+        started = measure.require(started[started > off], 1, f"threshold steps of comparator {name.upper()} after its opening")[0]
+        step, coupling = zeroing.switch_step(time, data[f"v(xcore.xcomparator_{name}.gate)"], data[f"v(xcore.t{name})"],
+                                             halfway - STEP_LEAD, off, started)
+        figures[f"switch_step_{name}_mv"] = step * 1e3
+        figures[f"coupling_{name}"] = coupling
+    figures["steady_zeroed_ns"] = min(steady) * 1e9
+    figures["switch_step_difference_mv"] = abs(figures["switch_step_a_mv"] - figures["switch_step_b_mv"])
+    return figures
 
 
 def printed(name):
@@ -393,7 +477,8 @@ def jitter():
 
 
 BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "supply": supply_sweep, "drift": drift,
-           "active": active, "powerdown": powerdown, "headroom": headroom, "jitter": jitter}
+           "active": active, "powerdown": powerdown, "headroom": headroom, "jitter": jitter,
+           "hold": hold, "autozero": autozero}
 
 
 def figures(bench):

@@ -362,8 +362,9 @@ def test_powerdown_fails_when_en_rises(run):
         post.figures("powerdown")
 
 
-def headroom_columns(stop=20e-6, falls=(5.2e-6, 10.6e-6, 16.1e-6), restart=2e-6):
+def headroom_columns(stop=20e-6, falls=(5.2e-6, 10.6e-6, 16.1e-6), restart=2e-6, gate_dips=(0.15, 0.12)):
     time = grid(stop)
+    dip = np.exp(-((time - 6e-6) / 50e-9) ** 2)
     starts = [0.2e-6] + [fall + restart for fall in falls]
     stops = list(falls) + [stop + 1]
     return {
@@ -374,6 +375,8 @@ def headroom_columns(stop=20e-6, falls=(5.2e-6, 10.6e-6, 16.1e-6), restart=2e-6)
         "vdda": np.full_like(time, VOLTS - 1e-4),
         "xcore.ta": VOLTS / 2 + (VOLTS / 2 + 0.27) * np.cos(2 * np.pi * time / 0.5e-6),
         "sns": -0.12 * np.ones_like(time),
+        "xcore.xcomparator_a.gate": 0.7 - (0.7 + gate_dips[0]) * dip,
+        "xcore.xcomparator_b.gate": 0.7 - (0.7 + gate_dips[1]) * dip,
     }
 
 
@@ -386,8 +389,22 @@ def test_headroom_excursion(run, capsys):
     write_headroom(run, headroom_columns())
     found = post.figures("headroom")
     assert found["excursion_v"] == pytest.approx(0.27, abs=1e-3)
-    assert found["nodes_checked"] == 6
+    assert found["nodes_checked"] == 8
     assert "xcore.ta" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("gate_dips", [(0.15, 0.12), (0.12, 0.15)])
+def test_headroom_gate_excursion_takes_the_worse_comparator(run, gate_dips):
+    write_headroom(run, headroom_columns(gate_dips=gate_dips))
+    assert post.figures("headroom")["gate_excursion_v"] == pytest.approx(0.15, abs=1e-4)
+
+
+def test_headroom_fails_without_a_comparator_gate(run):
+    columns = headroom_columns()
+    columns.pop("xcore.xcomparator_b.gate")
+    write_headroom(run, columns)
+    with pytest.raises(waveform.WaveformError, match="xcomparator_b.gate"):
+        post.figures("headroom")
 
 
 def test_headroom_fails_on_a_record_cut_after_its_first_row(run):
@@ -518,3 +535,219 @@ def test_spice_numbers():
     assert post.spice_number("3ms") == pytest.approx(3e-3)
     with pytest.raises(measure.MeasureError):
         post.spice_number("$&stop")
+
+
+def pwl(time, points):
+    moments, levels = zip(*sorted(points))
+    return np.interp(time, moments, levels)
+
+
+# Halves after the release as (comparator, start, end), and each comparator's zero switch closing this long
+# after its own half ends. The switch's gate falls over 1 ns centred on the half's start.
+HOLD_HALVES = [("a", 0.8e-6, 1.2e-6), ("b", 1.2e-6, 2.1e-6), ("a", 2.1e-6, 3.0e-6), ("b", 3.0e-6, 3.9e-6),
+               ("a", 3.9e-6, 4.8e-6), ("b", 4.8e-6, 5.7e-6)]
+ZEROING_DELAY = 0.3e-6
+
+
+def zeroing_columns(time, halves, delays, steps=None, losses=None, volts=VOLTS):
+    """Zero switch, T-to-SNS phase, T and gate of each comparator: both zeroed from 0.25 us after EN at 0.1 us, each
+    opened as its half starts, and closed again a set delay after the half ends.
+
+    steps gives each opening's switch charge and losses each hold's leakage, by (comparator, start)."""
+    columns = {}
+    for name in ("a", "b"):
+        zero = [(0, volts), (0.1015e-6, volts), (0.1025e-6, 0), (0.2495e-6, 0), (0.2505e-6, volts)]
+        con, node, share, leak = [(0, 0)], [(0, 0.974)], [(0, 0)], [(0, 0)]
+        for owner, start, end in halves:
+            if owner != name:
+                continue
+            closed = end + delays[name]
+            zero += [(start - 0.5e-9, volts), (start + 0.5e-9, 0), (closed - 0.5e-9, 0), (closed + 0.5e-9, volts)]
+            con += [(start + 2.5e-9, 0), (start + 3.5e-9, volts), (end - 0.5e-9, volts), (end + 0.5e-9, 0)]
+            # T moves by 0.2 mV while the switch opens, restacks 0.8 V higher, then falls to the threshold.
+            node += [(start - 0.5e-9, 0.974), (start + 0.4e-9, 0.9742), (start + 1e-9, 0.9742), (start + 2e-9, 1.7742),
+                     (end, 0.95), (end + 10e-9, 0.974)]
+            step = (steps or {}).get((name, start), 0.0)
+            share += [(start - 0.5e-9, 0), (start + 0.4e-9, step), (closed - 0.5e-9, step), (closed + 0.5e-9, 0)]
+            loss = (losses or {}).get((name, start), 0.0)
+            leak += [(start + 1e-9, 0), (end - 20e-9, loss), (closed - 0.5e-9, loss), (closed + 0.5e-9, 0)]
+        node_values = pwl(time, node + [(time[-1] + 1, 0.974)])
+        columns[f"v(xcore.zero_{name})"] = pwl(time, zero + [(time[-1] + 1, zero[-1][1])])
+        columns[f"v(xcore.con_{name})"] = pwl(time, con + [(time[-1] + 1, con[-1][1])])
+        columns[f"v(xcore.t{name})"] = node_values
+        observer = 0.739 + 0.98 * (node_values - 0.974) + pwl(time, share + [(time[-1] + 1, share[-1][1])])
+        columns[f"v(observer_gate_{name})"] = observer
+        columns[f"v(xcore.xcomparator_{name}.gate)"] = observer - pwl(time, leak + [(time[-1] + 1, leak[-1][1])])
+    return columns
+
+
+def zeroing_time(stop, halves):
+    """A 1 ns grid with every corner of the waveforms' edges, so that interpolation between samples is exact."""
+    moments = [0.1015e-6, 0.1025e-6, 0.2495e-6, 0.2505e-6]
+    for _, start, end in halves:
+        moments += list(start + np.arange(-0.5e-9, 4e-9, 0.05e-9)) + list(end + np.arange(-21e-9, 11e-9, 0.5e-9))
+        moments += list(end + np.arange(0.1e-6, 0.5e-6, 0.01e-6) - 0.5e-9) + list(end + np.arange(0.1e-6, 0.5e-6, 0.01e-6) + 0.5e-9)
+    moments = np.array(moments)
+    return np.unique(np.round(np.concatenate([grid(stop), moments[moments < stop]]) * 1e15) / 1e15)
+
+
+def hold_columns(losses, stop=5.2e-6, apart=0.0):
+    """A run at 200 kOhm: EN rises at 0.1 us and the latch is released at 0.8 us."""
+    time = zeroing_time(stop, HOLD_HALVES)
+    columns = {"time": time, "v(osc)": np.zeros_like(time), "v(en)": high(time, [(0.1e-6, stop + 1)]),
+               "v(supply)": np.full_like(time, VOLTS), "v(xcore.rst)": high(time, [(0, 0.8e-6 - 1e-9)])}
+    columns.update(zeroing_columns(time, HOLD_HALVES, {"a": ZEROING_DELAY, "b": ZEROING_DELAY}, losses=losses))
+    columns["v(observer_gate_b)"] = columns["v(observer_gate_b)"] + apart
+    return columns
+
+
+def write_hold(folder, losses, stop=5.2e-6, **options):
+    write_record(folder, "hold.dat", hold_columns(losses, stop, **options))
+    write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata hold.dat v(osc)"], [27])
+
+
+# Earlier halves leak 0.9 mV, so a figure taken from the wrong half shows.
+EARLY_LOSSES = {("a", 0.8e-6): 0.9e-3, ("b", 1.2e-6): 0.9e-3, ("a", 2.1e-6): 0.9e-3}
+
+
+@pytest.mark.parametrize("loss_a, loss_b", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3), (0.3e-3, -0.4e-3)])
+def test_hold_takes_the_last_whole_half_of_each_and_the_worse(run, loss_a, loss_b):
+    write_hold(run, {**EARLY_LOSSES, ("a", 3.9e-6): loss_a, ("b", 3.0e-6): loss_b})
+    found = post.figures("hold")
+    assert found["loss_a_mv"] == pytest.approx(loss_a * 1e3, abs=1e-6)
+    assert found["loss_b_mv"] == pytest.approx(loss_b * 1e3, abs=1e-6)
+    assert found["loss_mv"] == pytest.approx(max(abs(loss_a), abs(loss_b)) * 1e3, abs=1e-6)
+    assert found["half_a_us"] == pytest.approx(0.9 - 0.00045, abs=1e-6)
+    assert found["half_b_us"] == pytest.approx(0.9 - 0.00045, abs=1e-6)
+
+
+def test_hold_leaves_out_the_half_that_starts_with_the_release(run):
+    write_hold(run, EARLY_LOSSES, stop=2.5e-6)
+    with pytest.raises(measure.MeasureError, match="0 whole stacked halves of comparator A"):
+        post.figures("hold")
+
+
+def test_hold_takes_the_first_half_of_b(run):
+    write_hold(run, {("a", 0.8e-6): 0.9e-3, ("b", 1.2e-6): 0.2e-3, ("a", 2.1e-6): 0.1e-3}, stop=3.5e-6)
+    found = post.figures("hold")
+    assert found["loss_a_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert found["loss_b_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_hold_fails_when_the_observer_does_not_zero_with_the_core(run):
+    write_hold(run, EARLY_LOSSES, apart=0.2e-3)
+    with pytest.raises(measure.MeasureError, match="observer B"):
+        post.figures("hold")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda columns: columns.pop("v(observer_gate_a)"), "observer_gate_a"),
+    (lambda columns: columns.update({"v(supply)": np.full_like(columns["time"], 1.98)}), "supply"),
+    (lambda columns: columns.update({"v(xcore.rst)": np.full_like(columns["time"], VOLTS)}), "rst fell 0"),
+])
+def test_hold_fails_on_a_broken_record(run, damage, message):
+    columns = hold_columns(EARLY_LOSSES)
+    damage(columns)
+    write_record(run, "hold.dat", columns)
+    write_run(run, ["tran 1n 5.2u", "wrdata hold.dat v(osc)"], [27])
+    with pytest.raises((measure.MeasureError, waveform.WaveformError), match=message):
+        post.figures("hold")
+
+
+def test_hold_fails_on_a_record_cut_short(run):
+    write_hold(run, EARLY_LOSSES)
+    write_run(run, ["tran 1n 6u", "wrdata hold.dat v(osc)"], [27])
+    with pytest.raises(measure.MeasureError, match="before the deck's stop time"):
+        post.figures("hold")
+
+
+def test_hold_fails_at_another_temperature(run):
+    write_hold(run, EARLY_LOSSES)
+    write_run(run, ["tran 1n 5.2u", "wrdata hold.dat v(osc)"], [85])
+    with pytest.raises(measure.MeasureError, match="85 C"):
+        post.figures("hold")
+
+
+# Halves after a release at 0.86 us at 100 kOhm
+WAKE_HALVES = [("a", 0.86e-6, 1.23e-6), ("b", 1.23e-6, 1.74e-6), ("a", 1.74e-6, 2.25e-6), ("b", 2.25e-6, 2.76e-6),
+               ("a", 2.76e-6, 3.27e-6), ("b", 3.27e-6, 3.78e-6), ("a", 3.78e-6, 4.29e-6), ("b", 4.29e-6, 4.80e-6)]
+# The openings at wake carry another charge, so a step taken from the wrong opening shows.
+WAKE_STEPS = {("a", 0.86e-6): -0.9e-3, ("b", 1.23e-6): -0.9e-3, ("a", 2.76e-6): -0.7e-3, ("b", 3.27e-6): -0.7e-3}
+
+
+def autozero_columns(steps, delays, stop=4.5e-6):
+    time = zeroing_time(stop, WAKE_HALVES)
+    columns = {"time": time, "v(osc)": np.zeros_like(time), "v(en)": high(time, [(0.1e-6, stop + 1)]),
+               "v(supply)": np.full_like(time, VOLTS), "v(xcore.rst)": high(time, [(0, 0.86e-6 - 1e-9)])}
+    columns.update(zeroing_columns(time, WAKE_HALVES, delays, steps=steps))
+    return columns
+
+
+def write_autozero(folder, steps, delays, stop=4.5e-6):
+    write_record(folder, "autozero.dat", autozero_columns(steps, delays, stop))
+    write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata autozero.dat v(osc)"], [27])
+
+
+def test_autozero_times_the_zeroing_at_wake(run):
+    write_autozero(run, WAKE_STEPS, {"a": 0.1e-6, "b": 0.12e-6})
+    found = post.figures("autozero")
+    assert found["release_ns"] == pytest.approx(759, abs=0.01)
+    assert found["zero_a_close_ns"] == pytest.approx(150, abs=0.01)
+    assert found["zero_b_close_ns"] == pytest.approx(150, abs=0.01)
+    assert found["zero_a_open_ns"] == pytest.approx(760, abs=0.01)
+    assert found["zero_b_open_ns"] == pytest.approx(1130, abs=0.01)
+    assert found["first_decision_a_ns"] == pytest.approx(1130, abs=0.01)
+    assert found["first_decision_b_ns"] == pytest.approx(1640, abs=0.01)
+    assert found["zeroed_a_ns"] == pytest.approx(610, abs=0.01)
+    assert found["zeroed_b_ns"] == pytest.approx(980, abs=0.01)
+
+
+@pytest.mark.parametrize("delay_a, delay_b", [(0.1e-6, 0.12e-6), (0.12e-6, 0.1e-6)])
+def test_autozero_takes_the_shorter_steady_zeroing(run, delay_a, delay_b):
+    write_autozero(run, WAKE_STEPS, {"a": delay_a, "b": delay_b})
+    assert post.figures("autozero")["steady_zeroed_ns"] == pytest.approx(510 - 120, abs=0.01)
+
+
+@pytest.mark.parametrize("step_a, step_b", [(-0.25e-3, -0.4e-3), (-0.4e-3, -0.25e-3), (0.1e-3, -0.2e-3)])
+def test_autozero_switch_steps_and_their_difference(run, step_a, step_b):
+    write_autozero(run, {**WAKE_STEPS, ("a", 1.74e-6): step_a, ("b", 2.25e-6): step_b}, {"a": 0.1e-6, "b": 0.1e-6})
+    found = post.figures("autozero")
+    assert found["switch_step_a_mv"] == pytest.approx(step_a * 1e3, abs=1e-6)
+    assert found["switch_step_b_mv"] == pytest.approx(step_b * 1e3, abs=1e-6)
+    assert found["switch_step_difference_mv"] == pytest.approx(abs(step_a - step_b) * 1e3, abs=1e-6)
+    assert found["coupling_a"] == pytest.approx(0.98, rel=1e-6)
+    assert found["coupling_b"] == pytest.approx(0.98, rel=1e-6)
+
+
+def test_autozero_fails_when_a_comparator_is_never_zeroed_before_its_decision(run):
+    columns = autozero_columns(WAKE_STEPS, {"a": 0.1e-6, "b": 0.1e-6})
+    zero = columns["v(xcore.zero_b)"]
+    zero[(columns["time"] > 0.2e-6) & (columns["time"] < 1.3e-6)] = 0
+    write_record(run, "autozero.dat", columns)
+    write_run(run, ["tran 1n 4.5u", "wrdata autozero.dat v(osc)"], [27])
+    with pytest.raises(measure.MeasureError, match="never closed and opened"):
+        post.figures("autozero")
+
+
+def test_autozero_fails_without_a_steady_opening_of_each(run):
+    write_autozero(run, WAKE_STEPS, {"a": 0.1e-6, "b": 0.1e-6}, stop=2.2e-6)
+    with pytest.raises(measure.MeasureError, match="comparator B"):
+        post.figures("autozero")
+
+
+def test_autozero_fails_on_a_garbled_record(run):
+    write_autozero(run, WAKE_STEPS, {"a": 0.1e-6, "b": 0.1e-6})
+    text = (run / "autozero.dat").read_text().splitlines()
+    text[900] = text[900].replace("e", "q", 1)
+    (run / "autozero.dat").write_text("\n".join(text))
+    with pytest.raises(waveform.WaveformError):
+        post.figures("autozero")
+
+
+def test_autozero_fails_without_a_gate_record(run):
+    columns = autozero_columns(WAKE_STEPS, {"a": 0.1e-6, "b": 0.1e-6})
+    columns.pop("v(xcore.xcomparator_b.gate)")
+    write_record(run, "autozero.dat", columns)
+    write_run(run, ["tran 1n 4.5u", "wrdata autozero.dat v(osc)"], [27])
+    with pytest.raises(waveform.WaveformError, match="xcomparator_b.gate"):
+        post.figures("autozero")
