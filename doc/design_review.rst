@@ -118,7 +118,9 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - A1. The stored offset leaks at the restack peak through a PMOS in the zero switch.
      - high
      - The zero switch is an lvt NMOS alone, and its gate is at VSSA whenever the gate node rides high.
-     - drift and drift_mismatch rows; no separate hold bench was run.
+     - row ``offset_hold`` from the hold bench (``benches/hold.sp``), which measures the charge lost from
+       each gate over a stacked half at 200 kOhm against an observer that cannot leak, at the fast corner
+       (85 C); drift and drift_mismatch rows.
    * - A2. A fixed break-before-make delay at every crossing adds to the loop delay.
      - high
      - The zero switch opens one gate after the half's own activity rises, two gates before STACK closes,
@@ -139,7 +141,9 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The jitter bench adds the noise sampled on the zeroed gate (above 100 kHz, since zeroing every
        period cancels slower noise) to the open-loop decision noise; the input capacitor was raised to
        1 pF for it.
-     - jitter row at every corner.
+     - jitter row at every corner. The switch charge and the wake before either comparator is zeroed,
+       which the review checked beside this case, are shown by the auto-zero bench
+       (``benches/autozero.sp``): row ``switch_step_match`` at every corner, and the zeroing times at wake.
    * - The zeroing loop is slewed by the starved first stage, and at 50 kOhm and slow it did not settle
        within a short idle half, so halves shortened and ran away.
      - high

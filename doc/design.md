@@ -69,6 +69,45 @@ each ran only while its half stacked. Its input devices are small (0.42 / 0.15 u
 little with the supply. The replica bias is unchanged and sets the starving current. It no longer sets
 the threshold, so its divider output vref only serves the replica loop.
 
+The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
+observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
+behavioural sources. Once the observer's zero switch is off, its source follows the observer's gate, so
+no current can leave that gate. Both gates see T and en through the same capacitors, and so the real
+gate's fall against the observer's over the last whole stacked half is the charge lost through the switch.
+The drain junction stays on the gate in both, since the kit's saturation currents put its leakage under
+1 uV a half. The auto-zero bench wakes the core at 100 kOhm and times each comparator's zeroing against the
+release of the latch. It also takes the step on each gate as the switch opens, from 1 ns before the
+switch's gate passes half supply to the moment it reaches 5% of the supply, less what T coupled onto the
+gate meanwhile. The headroom bench saves every node, so it has always judged the two gates, and its post
+now prints their excursion as well. The gates go furthest below VSSA, 0.16 to 0.34 us after EN falls, as
+the power-down sequence clears T, and at the restack peak they stay below VDDA.
+
+The figures below come from `signoff sim signoff/ensora.toml BENCH --corner CORNER --samples 0` on this
+commit, one bench and corner at a time. Like the whole sign-off run, these runs simulate the comparator's
+schematic beside the extracted boost network.
+
+| Figure | Bench | tt | slow | fast | Row |
+|---|---|---|---|---|---|
+| Gate voltage lost over a stacked half at 200 kOhm, worse comparator | hold | 0.0003 mV | 0.0002 mV | 0.0129 mV | offset_hold, at most 1 mV at fast |
+| Step on the gate as the zero switch opens, A and B | autozero | -0.235, -0.232 mV | -0.111, -0.114 mV | -0.490, -0.492 mV | |
+| Difference between the two steps | autozero | 0.0027 mV | 0.0033 mV | 0.0019 mV | switch_step_match, at most 0.1 mV |
+| Excursion of the two gates beyond the rails | headroom | 0.153 V | 0.133 V | 0.166 V | headroom, every node, at most 0.3 V |
+| Both zero switches first close, after EN | autozero | 150 ns | 237 ns | 116 ns | |
+| Latch released, after EN | autozero | 758 ns | 923 ns | 692 ns | |
+| A's zero switch opens, after EN | autozero | 759 ns | 924 ns | 693 ns | |
+| B's zero switch opens at A's first decision, after EN | autozero | 1130 ns | 1363 ns | 1005 ns | |
+| Zeroed before the first decision, A and B | autozero | 609, 980 ns | 687, 1126 ns | 577, 889 ns | |
+| Zeroed in a steady idle half, shorter comparator | autozero | 404 ns | 404 ns | 375 ns | |
+
+The loss is largest at fast, as expected, and at 0.013 mV it would cost about 0.001 %/V of the supply
+figure. At the colder corners the switch hardly leaks, so their 0.0002 to 0.0003 mV bound the method's own
+error. The step is 0.1 to 0.5 mV and the same in both comparators within 0.004 mV. At wake both zero
+switches close once the wake pulse has taken each half through CHARGE and SHARE, and each stays closed
+until its own half begins, so neither comparator decides unzeroed, and each is zeroed longer before its
+first decision than in a steady idle half. At slow, though, A's switch opens 0.92 us after EN while the
+replica bias settles 1.23 us after EN (the bias_startup row), so A's first half runs on a zero taken while
+the bias still moved. The wake row is met at slow all the same.
+
 The replica loop is compensated by a Miller capacitor of about 0.6 pF with a nulling resistor of about
 90 kOhm. The amplifier's current is set by a 0.73 MOhm resistor and switched by a short NMOS below it.
 In power-down vbp is pulled to VDDA slowly through a PMOS 4 um long, and vref, the replica output and the
@@ -217,6 +256,11 @@ bench intends. Initial conditions on a node that no longer exists fail the run a
 | wake | power-down, EN at 0.2 us | reltol 1e-4 | 5th period on, against the 3rd |
 | supply, drift | the operating cycle, EN held high | reltol 1e-4 | 2nd to 5th, settled within 1e-4 |
 | linearity, active, jitter | power-down, EN at 0.1 us | default | 2nd to 4th |
+
+The hold and auto-zero benches start from power-down with EN at 0.1 us and run at reltol 1e-4. They
+average no periods. The hold bench takes the last whole stacked half of each comparator, leaving out the
+half that starts with the release, and the auto-zero bench takes each comparator's first opening after a
+steady zeroing.
 
 At the default reltol of 1e-3 the integrator steps over the comparator's decision, so single periods
 scatter by about 1 ns and read about 2 ns short. At 1e-4 they repeat within 0.03 ns, for about a third
