@@ -101,7 +101,8 @@ schematic beside the extracted boost network.
 
 The loss is largest at fast, as expected, and at 0.013 mV it would cost about 0.001 %/V of the supply
 figure. At the colder corners the switch hardly leaks, so their 0.0002 to 0.0003 mV bound the method's own
-error. The step is 0.1 to 0.5 mV and the same in both comparators within 0.004 mV. At wake both zero
+error. A copy of the hold deck with 10 GOhm from gate A to VSSA, run once at fast, raised A's figure by
+0.103 mV and left B's alone, and the resistor's current over that half gives 0.10 mV on about 0.9 pF. The step is 0.1 to 0.5 mV and the same in both comparators within 0.004 mV. At wake both zero
 switches close once the wake pulse has taken each half through CHARGE and SHARE, and each stays closed
 until its own half begins, so neither comparator decides unzeroed, and each is zeroed longer before its
 first decision than in a steady idle half. At slow, though, A's switch opens 0.92 us after EN while the
