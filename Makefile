@@ -33,7 +33,7 @@ $(BUILD)/netlist/ensora_boost_estimated.spice: $(BUILD)/netlist/ensora_boost.spi
 	test $$(grep -c '^xestimates ' $@) = 1
 
 # A comparator copy for the hold bench, which drives its zero switch's gate, source and body
-# themselves and reach its gate and first-stage output. Every other device is the schematic's own.
+# itself and reaches its gate and first-stage output. Every other device is the schematic's own.
 $(BUILD)/netlist/ensora_comparator_observer.spice: $(BUILD)/netlist/ensora_comparator.spice
 	sed '/^\.end$$/d; s/^\.subckt ensora_comparator in out vbp vbn zero en pre vdda vssa$$/& gate first switch_gate switch_source switch_body/; s/^\(\.subckt ensora_comparator\) /\1_observer /; s/^XMZ gate zero first vssa /XMZ gate switch_gate switch_source switch_body /' $< > $@
 	test $$(grep -c '^\.subckt ensora_comparator_observer in out vbp vbn zero en pre vdda vssa gate first switch_gate switch_source switch_body$$' $@) = 1
