@@ -292,3 +292,14 @@ def test_separation_is_the_smallest_gap_or_the_deepest_overlap():
     assert measure.separation(time, overlaps, first, 0.5) == pytest.approx(-0.4, abs=2e-3)
     with pytest.raises(measure.MeasureError):
         measure.separation(time, first, np.zeros_like(time), 0.5)
+
+def test_sample_interpolates_inside_the_record():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 0.0])
+    assert measure.sample(time, value, [0.25, 1.5]) == pytest.approx([0.5, 1.0])
+
+
+@pytest.mark.parametrize("moments", [[2.5], [-0.1], [], [np.nan]])
+def test_sample_fails_outside_the_record_or_without_moments(moments):
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0, 2.0]), np.array([0.0, 2.0, 0.0]), moments)
