@@ -40,9 +40,10 @@ proc generate {cell device parameters} {
     units {*}$saved
 }
 
-proc place {cell x y} {
+# Orientation as Magic's getcell takes it: v mirrors top to bottom, h left to right
+proc place {cell x y {orientation ""}} {
     box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
+    getcell $cell {*}$orientation child 0 0 parent $x $y
 }
 
 proc via1 {x y} {
