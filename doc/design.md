@@ -172,20 +172,73 @@ threshold step was sized afterwards with the extraction in place.
 ## Comparator layout
 
 The comparator is drawn by `layout/ensora_comparator.tcl`, which shares its drawing steps with the boost
-network's script. Its devices stand in one row, each in its own guard ring, and the two copies of the
-stage stand side by side in the same orientation between lvt dummies, with the two starving sources
-between dummies of their own. The input capacitor and the threshold step lie west of the row. Sources
-and drains leave on metal 2 lanes to metal 3 buses below the row, gates rise to buses above it, and a
-metal 4 strap joins a net's two buses just east of its last connection. Each bus is only as long as its
-connections need, and the gate's buses lie between the input and the rails, since coupling from en
-would add to the threshold step. The block signs off on its own (`signoff run
-signoff/ensora_comparator.toml`): DRC clean, LVS matched, and its headroom row met on the extraction.
+network's script. Its devices stand in four rows, each device in its own guard ring, with the PMOS in
+rows A and B and the NMOS in rows C and D. Rows B and D are mirrored, so that A and B share one VDDA rail
+over their rings' metal bars and C and D one VSSA rail. Each stage is a column from its starving source
+in A down to its foot in D. The two stages stand side by side in the same orientation between lvt
+dummies, and the two starving sources stand between dummies of their own. Every device has its gate
+contact only on the side away from its bar. The block is 1,295 um2, where the first layout, which ran
+every net on buses above and below one row of devices, took 5,906 um2.
 
-The drawn comparator is not yet in the whole-circuit benches. Its extraction puts 15 to 20 fF on each
-starved stage output, several times the schematic's, and in the core that made the comparator three to
-four times slower and the supply figure -4.1 %/V at slow. Those nodes need short local wiring rather
-than buses. Until then the main configuration simulates the comparator's schematic beside the extracted
-boost network.
+![Comparator layout: input capacitor to the west, threshold step below the gate's metal 4, four device rows to the east](ensora_comparator_layout.png)
+
+The small nodes stay in the gap between rows B and C. Each stage's output drops on metal 1 from its PMOS
+to its NMOS, beside the wire that joins their gates, and runs straight on to the next stage's gates. The
+zero switch and the source tie stand west of the first stage's dummy in row C and the preset switch below
+that dummy in row D, and first reaches all three on one metal 2 track along the gap. source1 and the gate
+have tracks of their own there. The gate leaves the devices at the west end of its track through a via
+stack, from which metal 4 reaches the top plates of the input capacitor and the threshold step. Both
+capacitors are mirrored so that their top plates face the devices. The threshold step's bottom plate
+meets the en bus on metal 3 away from the gate's wiring, so that en reaches the gate through that
+capacitor and 0.3 fF of wiring besides. The other gates leave on metal 2 for short buses below row D.
+
+The table gives each small node's capacitance. The device loads are the node capacitance of the
+schematic at the zeroed point (an AC run at tt, 1.8 V and 27 C with every other node held). The wiring is
+the capacitance that Magic extracts on the net, and the whole node is the same AC run on the extraction.
+
+| Node | Devices, schematic | Wiring, first layout | Wiring | Whole node, first layout | Whole node |
+|---|---|---|---|---|---|
+| first | 3.1 fF | 26.0 fF | 4.9 fF | 29.3 fF | 8.3 fF |
+| second | 2.5 fF | 14.1 fF | 2.9 fF | 16.6 fF | 5.3 fF |
+| gate | 1003 fF | 62.6 fF | 50.4 fF | 1065 fF | 1053 fF |
+| source1 | 1.5 fF | 14.0 fF | 2.9 fF | 15.5 fF | 4.4 fF |
+| foot1 | 0.9 fF | 11.0 fF | 0.8 fF | 12.0 fF | 1.8 fF |
+| source2 | 1.2 fF | 11.8 fF | 1.1 fF | 13.0 fF | 2.3 fF |
+| foot2 | 0.9 fF | 11.2 fF | 0.8 fF | 12.2 fF | 1.8 fF |
+
+Of the gate's wiring, 43 fF lies between the input capacitor's own plates, from Magic's metal 4 over
+metal 3 term inside the kit's MIM cell, as in the boost network. About 1.8 fF of first's wiring and
+1.0 fF of second's lie inside the generated devices themselves, in their strips, gate pads and guard
+rings, as an extraction of the cells alone shows.
+
+In the core, with the extracted boost network and extracted comparator, the drawn comparator meets every
+row it was run on except the supply row at slow. The figures come from `signoff sim` of one bench at one
+corner without mismatch samples, with the comparator's layout key added to the main configuration for
+the run. The schematic's figures are those of the last main sign-off run.
+
+| Row | Corner | Schematic comparator | Drawn comparator | Limit |
+|---|---|---|---|---|
+| supply | slow | 1.77 %/V | 2.45 %/V | 2 %/V |
+| supply | fast | 1.39 %/V | 1.93 %/V | 2 %/V |
+| wake | tt | 0.0022 % | 0.0005 % | 1 % |
+| function_typical | tt | 0.986 MHz | 0.979 MHz | 0.9 to 1.1 MHz |
+| linearity | slow | 0.41 % | 0.32 % | 1 % |
+| jitter | fast | 0.048 % | 0.037 % | 0.05 % |
+
+The supply row at slow turns on first's load. With first's wiring taken out of the extracted netlist the
+figure reads 1.89 %/V, and with the wiring of first and second both taken out it reads 1.79 %/V, so the
+rest of the extraction costs almost nothing. Scaled down to 1.6 fF on first and 1.0 fF on second, what
+the generated devices carry with no wire at all, the wiring still gives about 2.02 %/V. The schematic's
+1.77 %/V leaves too little room for any drawn first stage, so the main configuration still simulates the
+comparator's schematic beside the extracted boost network. The jitter falls because the heavier first node
+narrows the bandwidth of the comparator's noise and of the noise that zeroing freezes on the gate.
+
+The block's own configuration (`signoff run signoff/ensora_comparator.toml`) finds DRC clean and LVS
+matched, but its headroom row reads 0.30 V at tt and 0.76 V at fast, on foot2. That is the integrator,
+not the circuit. At the bench's default reltol of 1e-3 the steps around en's fall are about 0.5 ns long,
+and the 1.8 fF foot node, isolated once en is low, is left at up to 2.7 V. With reltol 1e-4, as the wake,
+supply and drift benches use, a copy of the bench gives 0.14, 0.15 and 0.14 V at tt, slow and fast, worst
+on the T nodes, and foot2 peaks at 1.50 V at fast. The first layout's 12 fF on foot2 hid this.
 
 ## Measurements
 
