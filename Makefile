@@ -45,8 +45,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	grep -q '^$* bounds: ' $(@D)/$*.log
 
 # The committed picture in the design notes, drawn again by hand after a layout change
-picture: $(BUILD)/layout/ensora_boost.gds
-	klayout -zz -r doc/layout_picture.py -rd gds=$< -rd png=doc/ensora_boost_layout.png
+picture: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
+	klayout -zz -r doc/layout_picture.py -rd gds=$(BUILD)/layout/ensora_boost.gds -rd png=doc/ensora_boost_layout.png
+	klayout -zz -r doc/layout_picture.py -rd gds=$(BUILD)/layout/ensora_comparator.gds -rd png=doc/ensora_comparator_layout.png
 
 run: build
 	signoff sim $(MAIN_CONFIG) conversion --corner tt

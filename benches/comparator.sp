@@ -13,6 +13,10 @@ ven en_source 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 ren en_source en 1k
 cen en 0 20f
 
+* The starving feet are a few fF once drawn and float while their stage is off. At the default reltol
+* of 1e-3 the integrator left one at 2.7 V, so the bench runs at 1e-4 as the wake bench does.
+.option reltol=1e-4
+
 * Each run lasts the wake and about four periods, and writes every node.
 .control
 set num_threads=1

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, and again for three
-cases raised later. Each row gives the failing case that was shown, its severity, what was done, and
+cases raised later. The auto-zero scheme, which changed the plan, had its own review from the
+specification and the changed plan alone (rows Z1 to Z8). That review worked its cases on stand-in
+circuits of its own (an ideal current bias and a copied second stage), so its figures are estimates,
+and each row below says what the built circuit gives in its own run. Each row gives the failing case that was shown, its severity, what was done, and
 the bench or run that covers it. Parts not built yet are listed in ``signoff/pending``.
 
 .. list-table::
@@ -154,3 +157,63 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Zeroing starts only at x5, once SHARE has settled, so the loop corrects a few tens of mV, and a half
        ends only once the other half is ready (x6).
      - linearity row at slow (50 kOhm).
+   * - Z1. The noise frozen on the zeroed gate comes from the starving devices, not kT/C on Cin: 1.03 mV
+       above 100 kHz at tt and 2.36 mV weighted at ff, 85 C, 1.98 V on the stand-in bias, against a
+       0.35 mV budget.
+     - high
+     - Measured on the built comparator with its own replica bias: the jitter bench's .noise of the
+       zeroed loop gives 0.26 mV above 100 kHz at fast, and the whole estimate 0.047 %. The stand-in
+       biased vbp from an ideal source through a diode, where the built loop filters vbp with its Miller
+       capacitor. The bench adds the frozen and the open-loop noise in power instead of weighting one
+       spectrum by 4 sin^2(pi f dt). That matches the weight's mean of 2 above 1/dt, overstates it
+       between 100 kHz and 1/dt, and leaves out the part below 100 kHz, where the weight is under 0.1.
+     - jitter row at every corner.
+   * - Z2. Two starved stages are slow, their delay moves with supply, temperature and mismatch: 7.7 to
+       19 ns per crossing and 6.6 %/V on the stand-in.
+     - high
+     - Not seen in the built circuit, whose whole-circuit supply figure is 1.2 to 1.5 %/V and drift
+       13 to 69 ppm/C, with five mismatch samples at slow and fast.
+     - supply, supply_mismatch, drift and drift_mismatch rows.
+   * - Z3. The ready timer stretches the shortest half: at ss with low capacitors and 50 kOhm the trip
+       comes at 203 ns against a 240 ns timer, for 4.25 % nonlinearity.
+     - high
+     - Seen in the built circuit as 1.32 % at that crossing. Chain delays of about 20 ns instead of 40 ns
+       cured it (0.07 % there, 0.04 % at ss, 1.62 V, -20 C) but left SHARE and the settling gate too
+       little time at 1.62 V, and the supply figure at slow went to 4.7 %/V. With 40 ns of CHARGE and
+       23 ns for SHARE and the zeroing it was still 2.1 %/V. The delays stay at 40 ns, and the crossing
+       stays a listed miss until the SHARE gates settle faster.
+     - linearity row at every corner; ``make crossings``; ``crossing_linearity`` in pending.
+   * - Z4. A shorted sensor gives valid codes, because the held decision makes its period twice the
+       ready time, 8 to 16 reference cycles.
+     - high
+     - Confirmed, and a first run showed a worse fault: halves of about 40 ns, because a half counted as
+       ready while its SHARE had not yet started. Readiness now needs the timer run out and SHARE's gate
+       open again. The shorted period is then twice the ready time, above the controller's 8 cycles, and
+       at slow it reaches the shortest legal period, so no cycle count separates them. The fix, a flag
+       when the stacking comparator has already decided as the other half becomes ready, needs a port
+       to the controller and is not built.
+     - row ``short_sensor_period`` (1 Ohm and 10 kOhm, at most 7 cycles) at every corner, a listed miss.
+   * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,
+       about 2.45 V at 3 sigma.
+     - medium
+     - Not seen on the built comparator without mismatch: its gate peaks 0.13 to 0.17 V beyond the
+       rails. The headroom bench does not run mismatch samples.
+     - headroom row (gate excursion printed); listed as ``gate_headroom_mismatch`` in pending.
+   * - Z6. EN falling can push the gate below VSSA by up to 0.4 V if the preset closes the zero switch
+       before T is discharged.
+     - medium
+     - In the built circuit the gate goes at most 0.17 V below VSSA, 0.16 to 0.34 us after EN falls in
+       the headroom bench's three falls, within the 0.3 V rule, so the order was left as it is.
+     - headroom row, with EN falling in CHARGE, SHARE and STACK.
+   * - Z7. The threshold step is VDDA Cx/Cin, about 0.021 VDDA, so the trip is 0.525 VDDA, not 0.53.
+     - low
+     - The step was sized in the core with the extraction of the boost network in place, and the
+       frequency at tt is 0.99 MHz. The design notes give the step as measured.
+     - function_typical row.
+   * - Z8. The lone NMOS zero switch is weak at ss, -20 C, 1.62 V: 1.9 MOhm at 0.9 V, so the zeroing
+       error depends on the half length.
+     - low
+     - The built stage trips near 0.46 VDDA at slow, where the switch is on, and the linearity at the
+       slow crossing is 0.07 %.
+     - linearity row; ``make crossings``.
+

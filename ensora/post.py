@@ -308,6 +308,17 @@ def linearity():
     return figures
 
 
+def short():
+    check_log()
+    check_temperature(corner("TEMP"))
+    figures = {}
+    for kilohms in (0, 10):
+        period, _, _, _ = woken(f"short_{kilohms}k.dat", count=2)
+        figures[f"period_{kilohms}k_ns"] = period * 1e9
+    figures["longest_period_cycles"] = max(figures.values()) * 1e-9 * REFERENCE_HZ
+    return figures
+
+
 def settled(name, intended_volts, intended_temperature, skip, count):
     """Period of a run that starts from the operating cycle with EN held high, its supply and temperature checked."""
     data = record(name, ["v(osc)", "v(en)", "v(supply)"])
@@ -523,7 +534,7 @@ def jitter():
     }
 
 
-BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "supply": supply_sweep, "drift": drift,
+BENCHES = {"wake": wake, "conversion": conversion, "linearity": linearity, "short": short, "supply": supply_sweep, "drift": drift,
            "active": active, "powerdown": powerdown, "headroom": headroom, "jitter": jitter,
            "hold": hold, "autozero": autozero}
 

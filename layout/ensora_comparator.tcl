@@ -2,19 +2,19 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensora_comparator.tcl
 
 # Capacitors in um
-set input_side 22
-set step_width 3.04
-set step_length 3.04
+set input_side 27
+set step_width 3.72
+set step_length 3.72
 
 # Devices: name as in the schematic, generator, width, length, gate, left, right, row, column. Rows A and
 # B hold the PMOS and rows C and D the NMOS. Columns 1 and 2 are the two stages, each from its starving
 # source in A down to its foot in D, in the same orientation and between dummies, so that the second
 # stage trips where the first rests when zeroed. The stage outputs run in the gap between B and C.
 set devices {
-    {dummy_a0 pfet_01v8 2 1 vdda vdda vdda A 0}
-    {mp1 pfet_01v8 2 1 vbp source1 vdda A 1}
-    {mp3 pfet_01v8 2 1 vbp source2 vdda A 2}
-    {dummy_a3 pfet_01v8 2 1 vdda vdda vdda A 3}
+    {dummy_a0 pfet_01v8 1.8 1 vdda vdda vdda A 0}
+    {mp1 pfet_01v8 1.8 1 vbp source1 vdda A 1}
+    {mp3 pfet_01v8 1.8 1 vbp source2 vdda A 2}
+    {dummy_a3 pfet_01v8 1.8 1 vdda vdda vdda A 3}
     {dummy_b0 pfet_01v8_lvt 0.42 0.35 vdda vdda vdda B 0}
     {mp2 pfet_01v8_lvt 0.42 0.35 gate source1 first B 1}
     {mp4 pfet_01v8_lvt 0.42 0.35 first source2 second B 2}

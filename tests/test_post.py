@@ -591,6 +591,31 @@ def test_linearity_of_a_bent_line(run):
     assert found["nonlinearity_pct"] == pytest.approx(measure.nonlinearity_pct([50e3, 100e3, 200e3], periods), rel=1e-6)
 
 
+def write_short(folder, periods):
+    commands = []
+    for kilohms, period in zip((0, 10), periods):
+        stop = RELEASE + 1e-6 + 8 * period
+        columns, _ = woken_columns(stop, spans=np.full(10, period))
+        write_record(folder, f"short_{kilohms}k.dat", {name: columns[name] for name in ("time", "v(osc)", "v(en)", "v(supply)", "v(xcore.rst)")})
+        commands += ["reset", f"tran 1n {stop * 1e9:.0f}n", f"wrdata short_{kilohms}k.dat v(osc)"]
+    write_run(folder, commands, [27] * 2)
+
+
+@pytest.mark.parametrize("periods", [(0.18e-6, 0.21e-6), (0.21e-6, 0.18e-6)])
+def test_short_takes_the_longer_period_in_reference_cycles(run, periods):
+    write_short(run, periods)
+    found = post.figures("short")
+    assert [found["period_0k_ns"], found["period_10k_ns"]] == pytest.approx(np.array(periods) * 1e9, rel=1e-6)
+    assert found["longest_period_cycles"] == pytest.approx(0.21e-6 * 32e6, rel=1e-6)
+
+
+def test_short_fails_without_its_second_record(run):
+    write_short(run, (0.18e-6, 0.21e-6))
+    (run / "short_10k.dat").unlink()
+    with pytest.raises((measure.MeasureError, waveform.WaveformError, OSError)):
+        post.figures("short")
+
+
 def test_main_reports_a_failure_on_stderr(run, capsys, monkeypatch):
     assert post.main(["wake"]) == 1
     assert "post wake:" in capsys.readouterr().err

@@ -14,14 +14,14 @@ C {iopin.sym} -400 -180 0 0 {name=p7 lab=pre}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=vssa}
 T {Input and offset storage} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CI model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=lcit lab=gate}
 C {lab_pin.sym} 0 -90 0 1 {name=lcib lab=in}
-T {input capacitor, 22 x 22 um (1 pF): the noise frozen on the gate when zeroing ends falls with it, 0.26 mV at fast with 0.53 pF; top plate on the gate} 60 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CX model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
+T {input capacitor, 27 x 27 um (1.5 pF): the noise frozen on the gate when zeroing ends falls with it, 0.22 mV at fast against 0.26 mV with 1 pF; top plate on the gate} 60 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CX model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 1 {name=lcxt lab=gate}
 C {lab_pin.sym} 400 -90 0 1 {name=lcxb lab=en}
-T {threshold step, 3.04 x 3.04 um, in proportion to the input capacitor and square, as the top-plate contact rules want: en rises by VDDA once T is on SNS, so the trip moves from the zeroed Vc to about VDDA/2 in proportion to VDDA} 460 -130 0 0 0.2 0.2 {}
+T {threshold step, 3.72 x 3.72 um, in proportion to the input capacitor and square, as the top-plate contact rules want: en rises by VDDA once T is on SNS, so the trip moves from the zeroed Vc to about VDDA/2 in proportion to VDDA} 460 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MZ W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=lmzd lab=gate}
 C {lab_pin.sym} 820 -90 0 1 {name=lmzs lab=first}
@@ -29,12 +29,12 @@ C {lab_pin.sym} 780 -120 0 0 {name=lmzg lab=zero}
 C {lab_pin.sym} 820 -120 0 1 {name=lmzb lab=vssa}
 T {auto-zero switch, lvt NMOS alone: it stays off while the restack lifts the gate above VDDA, and at slow it still closes the loop within 100 ns} 860 -130 0 0 0.2 0.2 {}
 T {First stage, zeroed} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1 W=1.8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=lmp1d lab=vdda}
 C {lab_pin.sym} 20 150 0 1 {name=lmp1s lab=source1}
 C {lab_pin.sym} -20 120 0 0 {name=lmp1g lab=vbp}
 C {lab_pin.sym} 20 120 0 1 {name=lmp1b lab=vdda}
-T {starving source, W 2 L 1, as in the replica: long for output resistance, wide enough to stay saturated at slow} 60 110 0 0 0.2 0.2 {}
+T {starving source, W 1.8 L 1, 0.9 of the replica's current: long for output resistance, wide enough to stay saturated at slow} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=lmp2d lab=source1}
 C {lab_pin.sym} 20 270 0 1 {name=lmp2s lab=first}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 380 120 0 0 {name=lmn8g lab=pre}
 C {lab_pin.sym} 420 120 0 1 {name=lmn8b lab=vssa}
 T {ties source1 to the held stage output in power-down and through the first ns of wake, while vbp falls fast and would otherwise pull the isolated node below VSSA} 460 110 0 0 0.2 0.2 {}
 T {Second stage, run by en} 1200 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MP3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MP3 W=1.8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=lmp3d lab=vdda}
 C {lab_pin.sym} 1220 150 0 1 {name=lmp3s lab=source2}
 C {lab_pin.sym} 1180 120 0 0 {name=lmp3g lab=vbp}

@@ -36,7 +36,7 @@ C {iopin.sym} -400 260 0 0 {name=p44 lab=settle_b}
 C {iopin.sym} -400 280 0 0 {name=p45 lab=settle_b_b}
 C {iopin.sym} -400 300 0 0 {name=p24 lab=vdda}
 C {iopin.sym} -400 320 0 0 {name=p25 lab=vssa}
-T {Latch: qa high while half A stacks. A comparator can end only its own half, and only once the other half is ready, its SHARE gate open, so ca and cb are gated by their own STACK phases and the other half's SHARE gate. osc stays low until the latch is released.} 0 -450 0 0 0.25 0.25 {}
+T {Latch: qa high while half A stacks. A comparator can end only its own half, and only once the other half is ready, its timer run out and its SHARE gate open again, so ca and cb are gated by their own STACK phases and the other half's readiness. osc stays low until the latch is released.} 0 -450 0 0 0.25 0.25 {}
 T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag, 40 ns delay, 40 ns delay (x1..x6). Rising act: the C1 ground opens, STACK closes at x1 once that ground's gate has fallen, T joins SNS at x2 once the other half's SNS gate has fallen. Falling act: SNS and STACK open, the C1 ground closes a break after their gates have fallen, CHARGE runs from then to x3, SHARE from x4 a break after the CHARGE gate has risen, the settling gate and zeroing from x5. SHARE and the settling gate open at x6 on a timer, well before the shortest half.} 0 -420 0 0 0.25 0.25 {}
 C {ensora_inverter.sym} 0 -300 0 0 {name=xri}
 C {lab_pin.sym} -60 -300 0 0 {name=lxria lab=rst}
@@ -377,13 +377,13 @@ C {lab_pin.sym} 2400 1360 0 1 {name=lxt2bn lab=vssa}
 T {Readiness of the other half} 1600 -520 0 0 0.25 0.25 {}
 C {ensora_nor.sym} 1800 -400 0 0 {name=xra2}
 C {lab_pin.sym} 1740 -420 0 0 {name=lxra2a lab=stk_a_b}
-C {lab_pin.sym} 1740 -380 0 0 {name=lxra2b lab=pib}
+C {lab_pin.sym} 1740 -380 0 0 {name=lxra2b lab=busyb}
 C {lab_pin.sym} 1860 -400 0 1 {name=lxra2y lab=ea}
 C {lab_pin.sym} 1800 -460 0 1 {name=lxra2p lab=vdda}
 C {lab_pin.sym} 1800 -340 0 1 {name=lxra2n lab=vssa}
 C {ensora_nor.sym} 2000 -400 0 0 {name=xsb2}
 C {lab_pin.sym} 1940 -420 0 0 {name=lxsb2a lab=stk_b_b}
-C {lab_pin.sym} 1940 -380 0 0 {name=lxsb2b lab=pia}
+C {lab_pin.sym} 1940 -380 0 0 {name=lxsb2b lab=busya}
 C {lab_pin.sym} 2060 -400 0 1 {name=lxsb2y lab=eb}
 C {lab_pin.sym} 2000 -460 0 1 {name=lxsb2p lab=vdda}
 C {lab_pin.sym} 2000 -340 0 1 {name=lxsb2n lab=vssa}
@@ -450,6 +450,17 @@ C {lab_pin.sym} 1540 1600 0 0 {name=lxpiaa lab=shr_a_b}
 C {lab_pin.sym} 1660 1600 0 1 {name=lxpiay lab=pia}
 C {lab_pin.sym} 1600 1540 0 1 {name=lxpiap lab=vdda}
 C {lab_pin.sym} 1600 1660 0 1 {name=lxpian lab=vssa}
+C {ensora_nor.sym} 1800 1600 0 0 {name=xreadya}
+C {lab_pin.sym} 1740 1580 0 0 {name=lxreadyaa lab=x6a}
+C {lab_pin.sym} 1740 1620 0 0 {name=lxreadyab lab=pia}
+C {lab_pin.sym} 1860 1600 0 1 {name=lxreadyay lab=readya}
+C {lab_pin.sym} 1800 1540 0 1 {name=lxreadyap lab=vdda}
+C {lab_pin.sym} 1800 1660 0 1 {name=lxreadyan lab=vssa}
+C {ensora_inverter.sym} 2000 1600 0 0 {name=xbusya}
+C {lab_pin.sym} 1940 1600 0 0 {name=lxbusyaa lab=readya}
+C {lab_pin.sym} 2060 1600 0 1 {name=lxbusyay lab=busya}
+C {lab_pin.sym} 2000 1540 0 1 {name=lxbusyap lab=vdda}
+C {lab_pin.sym} 2000 1660 0 1 {name=lxbusyan lab=vssa}
 C {ensora_inverter.sym} 0 2300 0 0 {name=xonb}
 C {lab_pin.sym} -60 2300 0 0 {name=lxonba lab=e1b}
 C {lab_pin.sym} 60 2300 0 1 {name=lxonby lab=onb}
@@ -502,6 +513,17 @@ C {lab_pin.sym} 1540 2300 0 0 {name=lxpiba lab=shr_b_b}
 C {lab_pin.sym} 1660 2300 0 1 {name=lxpiby lab=pib}
 C {lab_pin.sym} 1600 2240 0 1 {name=lxpibp lab=vdda}
 C {lab_pin.sym} 1600 2360 0 1 {name=lxpibn lab=vssa}
+C {ensora_nor.sym} 1800 2300 0 0 {name=xreadyb}
+C {lab_pin.sym} 1740 2280 0 0 {name=lxreadyba lab=x6b}
+C {lab_pin.sym} 1740 2320 0 0 {name=lxreadybb lab=pib}
+C {lab_pin.sym} 1860 2300 0 1 {name=lxreadyby lab=readyb}
+C {lab_pin.sym} 1800 2240 0 1 {name=lxreadybp lab=vdda}
+C {lab_pin.sym} 1800 2360 0 1 {name=lxreadybn lab=vssa}
+C {ensora_inverter.sym} 2000 2300 0 0 {name=xbusyb}
+C {lab_pin.sym} 1940 2300 0 0 {name=lxbusyba lab=readyb}
+C {lab_pin.sym} 2060 2300 0 1 {name=lxbusyby lab=busyb}
+C {lab_pin.sym} 2000 2240 0 1 {name=lxbusybp lab=vdda}
+C {lab_pin.sym} 2000 2360 0 1 {name=lxbusybn lab=vssa}
 C {ensora_break.sym} 0 1800 0 0 {name=xgda}
 C {lab_pin.sym} -60 1800 0 0 {name=lxgdaa lab=gsa}
 C {lab_pin.sym} 60 1800 0 1 {name=lxgday lab=gda}

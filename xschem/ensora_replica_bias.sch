@@ -41,12 +41,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l18 lab=divider_top}
 C {lab_pin.sym} -20 400 0 0 {name=l19 lab=enable_b}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vdda}
 T {divider switch, W 4 to match the drop of MN3; L 0.5 keeps its leakage at fast and 85 C under 10 nA} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=R1 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=R1 L=1120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l21 lab=divider_top}
 C {lab_pin.sym} 0 590 0 1 {name=l22 lab=vref}
 C {lab_pin.sym} -20 560 0 0 {name=l23 lab=vssa}
-T {res_high_po 0.35 um, about 0.5 MOhm each: about 1.7 uA in the divider at tt} 30 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R2 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {res_high_po 0.35 um, about 1 MOhm each: about 0.85 uA in the divider at tt, since vref now serves only the replica loop} 30 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R2 L=1120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 690 0 1 {name=l24 lab=vref}
 C {lab_pin.sym} 0 750 0 1 {name=l25 lab=divider_bottom}
 C {lab_pin.sym} -20 720 0 0 {name=l26 lab=vssa}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 20 910 0 1 {name=l28 lab=vssa}
 C {lab_pin.sym} -20 880 0 0 {name=l29 lab=en}
 C {lab_pin.sym} 20 880 0 1 {name=l30 lab=vssa}
 T {divider switch, matched on-resistance to MP3} 60 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 720 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 720 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 690 0 1 {name=l31 lab=vref}
 C {lab_pin.sym} 300 750 0 1 {name=l32 lab=vssa}
-T {about 0.3 pF: divider noise to kT/C, settles in 0.6 us} 330 710 0 0 0.2 0.2 {}
+T {about 0.15 pF: divider noise to kT/C, settles in 0.6 us with the divider} 330 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 720 0 0 {name=MP4 W=0.42 L=0.15}
 C {lab_pin.sym} 520 690 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 520 750 0 1 {name=l34 lab=vref}

@@ -19,3 +19,9 @@ extracted boost network and comparator, `signoff sim`). With the wiring of first
 to what the devices carry on their own it still read about 2.02 %/V, so no routing of these devices
 meets the row. The main configuration keeps simulating the comparator's schematic, and the circuit
 needs more room on the supply row at slow before its drawn comparator can stand in.
+
+Once SHARE ended on a timer the schematic's figure at slow fell to 1.22 %/V, but the same drawn
+comparator still read 2.05 %/V there, with the period now rising with the supply (supply bench, slow,
+extracted boost network and comparator). The extraction does not only slow the stage. It turns the
+sign of the supply figure, so the drawn comparator waits on a change of the stage itself rather than
+of its wiring.

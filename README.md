@@ -77,7 +77,7 @@ to 2 (1 - x) VDDA = 1.09 VDDA, and only then joins T to the sensor. The sensor d
 until its comparator trips, and the other half takes over. Because SHARE sets the same voltage every
 cycle, no period remembers the one before, and the third period after EN is already steady.
 
-Each comparator is a current-starved inverter behind a 1 pF input capacitor. While the other half
+Each comparator is a current-starved inverter behind a 1.5 pF input capacitor. While the other half
 stacks and its own T node rests at Vc, the comparator is auto-zeroed against that node, and a small
 capacitor stepped by VDDA then moves its trip to about 0.53 VDDA. The threshold is therefore ratiometric
 to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.2 to 1.9 %/V,

@@ -90,5 +90,5 @@ the sensor node and of the sampled boost pair, and divides by the slope of T bef
 | Block | Area | Source |
 |---|---|---|
 | ensora_boost | 83,252 um2 | drawn, `signoff run signoff/ensora_boost.toml` |
-| ensora_comparator (two in the core) | 5,906 um2 each | drawn, `signoff run signoff/ensora_comparator.toml` |
+| ensora_comparator (two in the core) | 1,740 um2 each | drawn, `signoff run signoff/ensora_comparator.toml` |
 | replica bias, phase logic, enable, controller | not drawn | |

@@ -45,7 +45,7 @@ with the supply.
 ## Comparators and replica bias
 
 Each comparator is zeroed during its idle half against its own T node, and so its threshold does not
-rest on matching. A 1 pF MIM capacitor joins T to the gate of a current-starved inverter, the first
+rest on matching. A 1.5 pF MIM capacitor joins T to the gate of a current-starved inverter, the first
 stage. Once SHARE has settled in the idle half, an lvt NMOS switch ties that gate to the stage output, so
 the gate settles at the stage's own trip point while T sits at Vc. The switch opens as the half's own
 STACK begins, and from then on the gate returns to its trip point exactly when T returns to Vc, whatever
@@ -60,14 +60,16 @@ latch gate.
 | the gate rides above VDDA at the restack peak | the zero switch is an NMOS alone, with its gate at VSSA then |
 | releasing at the crossing would add to the loop delay | the switch opens as the half's own STACK begins, one gate after act rises and two before STACK closes |
 | the second stage sees a mid-rail input while zeroing | its foot switch and the pull-up on its output follow en, so it draws nothing while idle |
-| noise is frozen on the gate | the input capacitor is 1 pF, and the jitter bench adds the sampled noise |
+| noise is frozen on the gate | the input capacitor is 1.5 pF, and the jitter bench adds the sampled noise |
 | T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and ties the node above the input PMOS to them, so vbp's fall at wake cannot pull it below VSSA |
 
 The first stage runs during both halves, so the comparators draw about what the first cut's did, where
 each ran only while its half stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 /
 0.35 um lvt PMOS), so that the starved stage output carries little capacitance and the loop delay moves
-little with the supply. The replica bias is unchanged and sets the starving current. It no longer sets
-the threshold, so its divider output vref only serves the replica loop.
+little with the supply. The replica bias sets the starving current, and each stage draws 0.9 of the replica's, its head
+being 1.8 um wide against the replica's 2 um. It no longer sets
+the threshold, so its divider output vref only serves the replica loop, and the divider runs at half
+the first cut's current (two 1 MOhm resistors, 0.85 uA at tt) with half its filter capacitor.
 
 The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
 observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
@@ -132,11 +134,12 @@ and the closes away from the crossing wait a further break of 1 to 3 ns:
 | | SHARE and the settling gate open at x6 |
 
 SHARE ends on a timer, 130 ns after the crossing at tt and about 240 ns at slow, and a comparator's
-decision reaches the latch only once the other half's SHARE gate has opened. STACK therefore never
+decision reaches the latch only once the other half is ready: its timer has run out (x6 low) and its
+SHARE gate has opened again. Both are needed, since SHARE's gate is also open before SHARE starts. STACK therefore never
 meets SHARE at a crossing, and the only breaks there are the old T leaving SNS and the new half's C1
 bottom switch, both sensed at the gates. The settling gate opens two gates before SHARE from the same
 timer. After x6 T floats on C1, whose bottom stays grounded until the crossing, so the zeroing
-continues on a T held by 12.9 pF against the comparator's 1 pF. No fixed delay is added at the crossing:
+continues on a T held by 12.9 pF against the comparator's 1.5 pF. No fixed delay is added at the crossing:
 STACK and SNS close at x1 and x2 as before, behind one more gate each. The switch gates are sensed where
 they leave the phase cell, and the wake bench measures every pair that must not conduct together on the
 drawn boost network (rows ``overlap_*``), from the release on. Before the release both halves run their
@@ -240,7 +243,8 @@ rows A and B and the NMOS in rows C and D. Rows B and D are mirrored, so that A 
 over their rings' metal bars and C and D one VSSA rail. Each stage is a column from its starving source
 in A down to its foot in D. The two stages stand side by side in the same orientation between lvt
 dummies, and the two starving sources stand between dummies of their own. Every device has its gate
-contact only on the side away from its bar. The block is 1,295 um2, where the first layout, which ran
+contact only on the side away from its bar. The block is 1,740 um2 with its 1.5 pF input capacitor
+(1,295 um2 with the 1 pF it first had), where the first layout, which ran
 every net on buses above and below one row of devices, took 5,906 um2.
 
 ![Comparator layout: input capacitor to the west, threshold step below the gate's metal 4, four device rows to the east](ensora_comparator_layout.png)
