@@ -162,7 +162,8 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        0.35 mV budget.
      - high
      - Measured on the built comparator with its own replica bias: the jitter bench's .noise of the
-       zeroed loop gives 0.26 mV above 100 kHz at fast, and the whole estimate 0.047 %. The stand-in
+       zeroed loop gave 0.26 mV above 100 kHz at fast with a 1 pF input, and 0.22 mV once the input was
+       raised to 1.5 pF, for a whole estimate of 0.043 %. The stand-in
        biased vbp from an ideal source through a diode, where the built loop filters vbp with its Miller
        capacitor. The bench adds the frozen and the open-loop noise in power instead of weighting one
        spectrum by 4 sin^2(pi f dt). That matches the weight's mean of 2 above 1/dt, overstates it

@@ -1,11 +1,14 @@
-Break cells leaked in power-down
-================================
+Break cells leak in power-down
+==============================
 
 The sign-off run of the timed SHARE showed a power-down current of 218 nA at fast, against 9.3 nA
 before (powerdown bench, fast, 1.98 V, 85 C). Each half's two break cells have their inputs high in
-power-down, so the PMOS that resets their slow node is off, and at 1 um wide and 0.15 um long it leaked
+power-down, so the PMOS that resets their slow node is off, and at 1 um wide and 0.15 um long it leaks
 57 nA at that corner (an operating point with each block on its own supply source, and the devices'
-drain currents). The four cells drew 226 nA of it.
+drain currents). The four cells draw 226 nA of it.
 
-Fix: that PMOS is 0.5 um long. Power-down is 9.5 nA at fast, and the smallest break at fast is
-unchanged at 0.15 ns (wake bench).
+A 0.5 um long PMOS brought power-down back to 9.5 nA, but as the input fell it no longer caught the slow
+node, which the weak pull-down's channel charge then pushed 0.31 to 0.32 V below VSSA at tt and fast
+(headroom bench, 1 um and 0.42 um wide). The 0.15 um device was kept. Power-down is within its 500 nA
+limit at 218 nA, and a break cell with a larger capacitor on its slow node, which would allow a weak
+reset, is not yet drawn.
