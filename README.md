@@ -24,49 +24,69 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone
-of this commit. Its netlists are the extraction of the drawn boost network and the schematics of the
-comparators, replica bias, phase logic and enable, with junction areas and estimated wire loads. The
-sign-off tool labels such rows "schematic" because not every block is extracted. The drawn comparator is
-signed off on its own (under Layout), but the whole circuit does not yet simulate its extraction, which
-is too slow in the core, and that stands in `signoff/pending`. Every row that is built is met. The rows
-marked "not built" (the model, the controller's logic bench and the flow) stand in `signoff/pending`,
-with the margins still short of their aims, the review of the auto-zero scheme, break-before-make on the
-extracted core and the runs before the corners close. The stretch rows, which gate nothing, are missed.
-The table was typed out by `doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone,
+timed on two cores, of the commit whose circuit this one carries unchanged (the break cells' reset
+PMOS was tried longer and put back). Its netlists are the extraction of the drawn boost network and the
+schematics of the comparators, replica bias, phase logic and enable, with junction areas and estimated
+wire loads. The sign-off tool labels such rows "schematic" because not every block is extracted. The
+drawn comparator is signed off on its own (under Layout), but the whole circuit does not yet simulate
+its extraction, whose supply figure at slow is 2.05 %/V, and that stands in `signoff/pending`. Every
+built row of the specification is met. The project's row on a shorted sensor is missed and listed, and
+so are the rows not built (the model, the controller's logic bench and the flow), the active current
+short of its 10 % margin, and two corner crossings. The stretch rows, which gate nothing, are missed.
+The tables were typed out by `doc/results_table.py` from that run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.9859 | - | - | MHz | schematic |
-| function | max 1 | 0.1684 | 0.4315 | 0.4953 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9851 to 0.989 | - | - | MHz | schematic |
-| wake | max 1 | 0.002196 | 1.43e-05 | 0.002955 | % | schematic |
-| linearity | max 1 | 0.1682 | 0.4067 | 0.09972 | % | schematic |
-| supply | max 2 | 1.408 | 1.768 | 1.387 | %/V | schematic |
-| wake_mismatch | max 1 | 7.148e-05 to 0.001404 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.546 to 1.884 | 1.221 to 1.463 | %/V | schematic |
-| drift_mismatch | max 150 | 11.84 to 14.52 | - | - | ppm/C | schematic |
-| drift | max 150 | 13.89 | 13.44 | 68.45 | ppm/C | schematic |
-| jitter | max 0.05 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
-| active_current | max 60 | 55.37 | - | - | uA | schematic |
-| powerdown_current | max 500 | - | - | 9.317 | nA | schematic |
-| headroom | max 0.3 | 0.282 | 0.2415 | 0.2679 | V | schematic |
-| bias_stability | min 45 | 108.5 | 97.88 | 112.4 | deg | schematic |
-| bias_startup | max 1.5 | 0.64 | 1.232 | 0.3942 | us | schematic |
+| function_typical | min 0.9 max 1.1 | 0.9844 | - | - | MHz | schematic |
+| function | max 1 | 0.03366 | 0.4302 | 0.7735 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9837 to 0.9874 | - | - | MHz | schematic |
+| wake | max 1 | 0.005164 | 0.002635 | 0.009365 | % | schematic |
+| linearity | max 1 | 0.0274 | 0.6162 | 0.005931 | % | schematic |
+| supply | max 2 | 1.275 | 1.199 | 1.412 | %/V | schematic |
+| wake_mismatch | max 1 | 0.004017 to 0.005544 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 0.9789 to 1.245 | 1.25 to 1.489 | %/V | schematic |
+| drift_mismatch | max 150 | 19.86 to 23.56 | - | - | ppm/C | schematic |
+| drift | max 150 | 21.68 | 43.43 | 70.15 | ppm/C | schematic |
+| jitter | max 0.05 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
+| active_current | max 60 | 54.87 | - | - | uA | schematic |
+| powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
+| headroom | max 0.3 | 0.2257 | 0.244 | 0.2258 | V | schematic |
+| bias_stability | min 45 | 108.1 | 97.59 | 111.7 | deg | schematic |
+| bias_startup | max 1.5 | 0.6671 | 1.239 | 0.4288 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |
 | logic_bench | max 0 | not run | - | - | count | not built |
 | logic_reset | max 0 | not run | - | - | count | not built |
 | flow_violations | max 0 | not run | - | - | count | not built |
 | flow_setup_slack | min 0 | not run | - | - | ns | not built |
 | flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
-| energy_stretch (stretch) | max 40 | 101.2 | - | - | pJ | schematic |
+| jitter_stretch (stretch) | max 0.02 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
+| energy_stretch (stretch) | max 40 | 100.1 | - | - | pJ | schematic |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| halves_alternate | min 1 | 1 | 1 | 1 | flag | schematic |
+| set_reset_overlap | max 0.1 | 0 | 0 | 0 | ns | schematic |
+| overlap_gnd_stack | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_sns_gnd | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
+| short_sensor_period | max 7 | 9.831 | 15.9 | 7.563 | cycles | schematic |
+| offset_hold | max 1 | - | - | 0.009429 | mV | schematic |
+| switch_step_match | max 0.1 | 0.003532 | 8.774e-05 | 0.00387 | mV | schematic |
 
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
 moves with the MIM density from 0.88 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at both
 extremes, but no row binds it outside the typical corner. The Ensora datasheet lists further figures, and
-the corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under `doc/`: linearity and
-headroom are missed at two of them and stand in `signoff/pending`.
+the corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under `doc/`: linearity is
+missed at two of them and headroom at one, and they stand in `signoff/pending`.
+
+That sign-off run took 54.8 minutes on two cores (`.ci/run` pinned to two cores, 3287 s, every
+configuration), against CI's hard limit of 120 minutes on such a machine. On eight cores `.ci/run`
+takes about 23 minutes.
 
 ## How it works
 
@@ -96,8 +116,8 @@ the boost network's extraction in every whole-circuit bench, and the comparator'
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1753 | 0.1688 | 0.2389 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1738 | 0.1755 | 0.1657 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+| boost_headroom | max 0.3 | 0.1736 | 0.1358 | 0.2134 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.1176 | 0.1485 | 0.1402 | V | extracted comparator, `signoff/ensora_comparator.toml` |
 
 ## Ports
 

@@ -23,36 +23,51 @@ The specification's rows, worst value at each corner. Stretch rows gate nothing.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.9859 | - | - | MHz | schematic |
-| function | max 1 | 0.1684 | 0.4315 | 0.4953 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9851 to 0.989 | - | - | MHz | schematic |
-| wake | max 1 | 0.002196 | 1.43e-05 | 0.002955 | % | schematic |
-| linearity | max 1 | 0.1682 | 0.4067 | 0.09972 | % | schematic |
-| supply | max 2 | 1.408 | 1.768 | 1.387 | %/V | schematic |
-| wake_mismatch | max 1 | 7.148e-05 to 0.001404 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.546 to 1.884 | 1.221 to 1.463 | %/V | schematic |
-| drift_mismatch | max 150 | 11.84 to 14.52 | - | - | ppm/C | schematic |
-| drift | max 150 | 13.89 | 13.44 | 68.45 | ppm/C | schematic |
-| jitter | max 0.05 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
-| active_current | max 60 | 55.37 | - | - | uA | schematic |
-| powerdown_current | max 500 | - | - | 9.317 | nA | schematic |
-| headroom | max 0.3 | 0.282 | 0.2415 | 0.2679 | V | schematic |
-| bias_stability | min 45 | 108.5 | 97.88 | 112.4 | deg | schematic |
-| bias_startup | max 1.5 | 0.64 | 1.232 | 0.3942 | us | schematic |
+| function_typical | min 0.9 max 1.1 | 0.9844 | - | - | MHz | schematic |
+| function | max 1 | 0.03366 | 0.4302 | 0.7735 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9837 to 0.9874 | - | - | MHz | schematic |
+| wake | max 1 | 0.005164 | 0.002635 | 0.009365 | % | schematic |
+| linearity | max 1 | 0.0274 | 0.6162 | 0.005931 | % | schematic |
+| supply | max 2 | 1.275 | 1.199 | 1.412 | %/V | schematic |
+| wake_mismatch | max 1 | 0.004017 to 0.005544 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 0.9789 to 1.245 | 1.25 to 1.489 | %/V | schematic |
+| drift_mismatch | max 150 | 19.86 to 23.56 | - | - | ppm/C | schematic |
+| drift | max 150 | 21.68 | 43.43 | 70.15 | ppm/C | schematic |
+| jitter | max 0.05 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
+| active_current | max 60 | 54.87 | - | - | uA | schematic |
+| powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
+| headroom | max 0.3 | 0.2257 | 0.244 | 0.2258 | V | schematic |
+| bias_stability | min 45 | 108.1 | 97.59 | 111.7 | deg | schematic |
+| bias_startup | max 1.5 | 0.6671 | 1.239 | 0.4288 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |
 | logic_bench | max 0 | not run | - | - | count | not built |
 | logic_reset | max 0 | not run | - | - | count | not built |
 | flow_violations | max 0 | not run | - | - | count | not built |
 | flow_setup_slack | min 0 | not run | - | - | ns | not built |
 | flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.04315 | 0.03119 | 0.04776 | % | schematic |
-| energy_stretch (stretch) | max 40 | 101.2 | - | - | pJ | schematic |
+| jitter_stretch (stretch) | max 0.02 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
+| energy_stretch (stretch) | max 40 | 100.1 | - | - | pJ | schematic |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| halves_alternate | min 1 | 1 | 1 | 1 | flag | schematic |
+| set_reset_overlap | max 0.1 | 0 | 0 | 0 | ns | schematic |
+| overlap_gnd_stack | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_sns_gnd | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
+| overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
+| short_sensor_period | max 7 | 9.831 | 15.9 | 7.563 | cycles | schematic |
+| offset_hold | max 1 | - | - | 0.009429 | mV | schematic |
+| switch_step_match | max 0.1 | 0.003532 | 8.774e-05 | 0.00387 | mV | schematic |
 
 Further figures (extracted boost network, schematic comparator):
 
 | Quantity | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Frequency at 100 kOhm | 0.986 MHz | 0.880 MHz | 1.099 MHz | sign-off run, wake bench |
+| Frequency at 100 kOhm | 0.984 MHz | 0.914 MHz | 1.104 MHz | tt from the sign-off run; slow and fast from the wake bench, `signoff sim --samples 0`, same circuit |
 
 ![Period against sensor resistance at the three corners](period_vs_resistance.png)
 
@@ -64,21 +79,23 @@ The drawn blocks' own rows, on their extraction:
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1753 | 0.1688 | 0.2389 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1738 | 0.1755 | 0.1657 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+| boost_headroom | max 0.3 | 0.1736 | 0.1358 | 0.2134 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.1176 | 0.1485 | 0.1402 | V | extracted comparator, `signoff/ensora_comparator.toml` |
 
 ## Misses and open items
 
-No binding row that has been built is missed. The rows of the model, the controller's logic bench and
-reset test, and the stock flow are not built yet, and stand in `signoff/pending`. So do the drawn
-comparator in the whole-circuit benches (its extraction makes the core too slow, -4.1 %/V at slow), the
-review of the auto-zero scheme, break-before-make on the extracted core, the runs at the corner crossings
-and on two cores, and the margins below. The stretch rows are missed: the jitter is above 0.02 % at every
-corner, and the energy per cycle is about 2.5 times the 40 pJ, most of it the boost network's charge.
+No row of the specification that has been built is missed. The rows of the model, the controller's
+logic bench and reset test, and the stock flow are not built yet, and stand in `signoff/pending`. So do
+the drawn comparator in the whole-circuit benches (its extraction gives 2.05 %/V at slow), the
+comparator gate's headroom under mismatch, two corner crossings (linearity at ss, 1.62 V, -20 C and with
+low passives, headroom at ff, 1.98 V, -20 C) and the active current, 54.9 uA against the 54 uA aimed at
+for margin. The project's row on a shorted sensor is missed: its period is twice the other half's ready
+time, 9.8 reference cycles at tt and 15.9 at slow, so the controller's 8-cycle fault does not catch it.
+The stretch rows are missed: the jitter is above 0.02 % at every corner, and the energy per cycle is
+about 2.5 times the 40 pJ, most of it the boost network's charge.
 
-Some built rows are met with less margin than 10 %: the supply figure at slow (1.77 %/V, and up to
-1.88 %/V under mismatch), the jitter at fast (0.048 %), the headroom at tt (0.28 V) and the active
-current (55.4 uA).
+Power-down draws 218 nA at fast, most of it the short PMOS of four break cells in the phase logic, within
+the 500 nA limit.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the bench adds, in power, the comparator's open-loop noise from `.noise`, the noise frozen
