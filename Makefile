@@ -65,10 +65,12 @@ signoff: build
 
 test: pytest signoff
 
-# Run once before the corners close, outside CI; its table in doc/crossings.md is typed from the printout
+# Run once before the corners close, outside CI; its table in doc/crossings.md is typed from the printout,
+# and the headroom under mismatch goes into the design review (Z5)
 crossings: build
 	signoff sim signoff/crossings/ensora.toml wake linearity headroom --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings \
 	  --corner slow_cold_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
+	signoff sim signoff/ensora.toml headroom --corner fast --samples 5 -j $(JOBS) --out $(BUILD)/signoff/headroom_mismatch
 
 clean:
 	rm -rf $(BUILD)

@@ -197,9 +197,10 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,
        about 2.45 V at 3 sigma.
      - medium
-     - Not seen on the built comparator without mismatch: its gate peaks 0.13 to 0.17 V beyond the
-       rails. The headroom bench does not run mismatch samples.
-     - headroom row (gate excursion printed); listed as ``gate_headroom_mismatch`` in pending.
+     - Not seen on the drawn comparator. Five mismatch samples of the headroom bench at fast, with the
+       extracted core, gave 0.224 to 0.234 V beyond the rails over every node and 0.197 to 0.206 V on
+       the gates, which go furthest below VSSA as EN falls, not at the restack peak.
+     - headroom row (gate excursion printed); the mismatch run at fast in ``make crossings``.
    * - Z6. EN falling can push the gate below VSSA by up to 0.4 V if the preset closes the zero switch
        before T is discharged.
      - medium

@@ -11,10 +11,10 @@ set step_length 3.72
 # source in A down to its foot in D, in the same orientation and between dummies, so that the second
 # stage trips where the first rests when zeroed. The stage outputs run in the gap between B and C.
 set devices {
-    {dummy_a0 pfet_01v8 1.8 1 vdda vdda vdda A 0}
-    {mp1 pfet_01v8 1.8 1 vbp source1 vdda A 1}
-    {mp3 pfet_01v8 1.8 1 vbp source2 vdda A 2}
-    {dummy_a3 pfet_01v8 1.8 1 vdda vdda vdda A 3}
+    {dummy_a0 pfet_01v8 2.7 1 vdda vdda vdda A 0}
+    {mp1 pfet_01v8 2.7 1 vbp source1 vdda A 1}
+    {mp3 pfet_01v8 2.7 1 vbp source2 vdda A 2}
+    {dummy_a3 pfet_01v8 2.7 1 vdda vdda vdda A 3}
     {dummy_b0 pfet_01v8_lvt 0.42 0.35 vdda vdda vdda B 0}
     {mp2 pfet_01v8_lvt 0.42 0.35 gate source1 first B 1}
     {mp4 pfet_01v8_lvt 0.42 0.35 first source2 second B 2}
@@ -28,7 +28,7 @@ set devices {
     {mn4 nfet_01v8_lvt 0.42 0.15 first foot2 second C 2}
     {dummy_c3 nfet_01v8_lvt 0.42 0.15 vssa vssa vssa C 3}
     {mn6 nfet_01v8 0.42 0.15 second vssa out C 5}
-    {mn7 nfet_01v8 2 0.15 pre first vssa D 0}
+    {mn7 nfet_01v8 0.5 0.15 pre first vssa D 0}
     {mn1 nfet_01v8 0.42 0.15 vbn foot1 vssa D 1}
     {mn3 nfet_01v8 0.42 0.15 en foot2 vssa D 2}
 }

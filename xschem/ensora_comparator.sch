@@ -29,12 +29,12 @@ C {lab_pin.sym} 780 -120 0 0 {name=lmzg lab=zero}
 C {lab_pin.sym} 820 -120 0 1 {name=lmzb lab=vssa}
 T {auto-zero switch, lvt NMOS alone: it stays off while the restack lifts the gate above VDDA, and at slow it still closes the loop within 100 ns} 860 -130 0 0 0.2 0.2 {}
 T {First stage, zeroed} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1 W=1.8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1 W=2.7 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=lmp1d lab=vdda}
 C {lab_pin.sym} 20 150 0 1 {name=lmp1s lab=source1}
 C {lab_pin.sym} -20 120 0 0 {name=lmp1g lab=vbp}
 C {lab_pin.sym} 20 120 0 1 {name=lmp1b lab=vdda}
-T {starving source, W 1.8 L 1, 0.9 of the replica's current: long for output resistance, wide enough to stay saturated at slow} 60 110 0 0 0.2 0.2 {}
+T {starving source, W 2.7 L 1, 1.35 of the replica's current: the stage's delay, and so its share of the supply figure, falls with its current} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=lmp2d lab=source1}
 C {lab_pin.sym} 20 270 0 1 {name=lmp2s lab=first}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 20 510 0 1 {name=lmn1s lab=vssa}
 C {lab_pin.sym} -20 480 0 0 {name=lmn1g lab=vbn}
 C {lab_pin.sym} 20 480 0 1 {name=lmn1b lab=vssa}
 T {foot switch, on while the bias runs} 60 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MN7 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MN7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=lmn7d lab=first}
 C {lab_pin.sym} 420 390 0 1 {name=lmn7s lab=vssa}
 C {lab_pin.sym} 380 360 0 0 {name=lmn7g lab=pre}
 C {lab_pin.sym} 420 360 0 1 {name=lmn7b lab=vssa}
-T {holds the stage and its gate at VSSA in power-down, wide enough to hold the gate as the preset clears T at fast} 460 350 0 0 0.2 0.2 {}
+T {holds the stage and its gate at VSSA in power-down. Narrow, since every fF on first costs about 0.1 %/V at slow} 460 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=lmn8d lab=source1}
 C {lab_pin.sym} 420 150 0 1 {name=lmn8s lab=first}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 380 120 0 0 {name=lmn8g lab=pre}
 C {lab_pin.sym} 420 120 0 1 {name=lmn8b lab=vssa}
 T {ties source1 to the held stage output in power-down and through the first ns of wake, while vbp falls fast and would otherwise pull the isolated node below VSSA} 460 110 0 0 0.2 0.2 {}
 T {Second stage, run by en} 1200 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MP3 W=1.8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MP3 W=2.7 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=lmp3d lab=vdda}
 C {lab_pin.sym} 1220 150 0 1 {name=lmp3s lab=source2}
 C {lab_pin.sym} 1180 120 0 0 {name=lmp3g lab=vbp}

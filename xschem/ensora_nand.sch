@@ -31,3 +31,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l4t lab=mid}
 C {lab_pin.sym} -20 200 0 0 {name=l4g lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l4s lab=vssa}
 C {lab_pin.sym} 20 200 0 1 {name=l4b lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=M5 W=1 L=1}
+C {lab_pin.sym} 320 120 0 1 {name=l5t lab=vdda}
+C {lab_pin.sym} 280 150 0 0 {name=l5g lab=mid}
+C {lab_pin.sym} 320 180 0 1 {name=l5s lab=vdda}
+C {lab_pin.sym} 320 150 0 1 {name=l5b lab=vdda}
+T {about 9 fF on the stack node, inverted since the node sits near VSSA: the gates falling together as EN falls pushed it 0.38 V below VSSA at ff, 1.98 V, -20 C} 360 140 0 0 0.15 0.15 {}

@@ -20,8 +20,17 @@ to what the devices carry on their own it still read about 2.02 %/V, so no routi
 meets the row. The main configuration keeps simulating the comparator's schematic, and the circuit
 needs more room on the supply row at slow before its drawn comparator can stand in.
 
-Once SHARE ended on a timer the schematic's figure at slow fell to 1.22 %/V, but the same drawn
-comparator still read 2.05 %/V there, with the period now rising with the supply (supply bench, slow,
-extracted boost network and comparator). The extraction does not only slow the stage. It turns the
-sign of the supply figure, so the drawn comparator waits on a change of the stage itself rather than
-of its wiring.
+Once SHARE ended on a timer the schematic's figure at slow fell to 1.22 %/V and the drawn comparator
+read 2.05 %/V there. With the break cells' reset PMOS back at 0.15 um it read 1.91 %/V, with the period
+falling as the supply rises, and five mismatch samples at slow gave 1.80 to 2.08 %/V (supply bench,
+slow, extracted boost network and comparator, `signoff sim`). The drawn stage output adds about 4.8 ns to
+each crossing at 1.62 V and 3.4 ns at 1.98 V, since the starving current that slews it rises with the
+supply.
+
+Two changes cut the stage's share of the figure. The preset's hold device on first went from 2 um to
+0.5 um wide, which took about 1.2 fF off that node and gave 1.77 %/V. The gates then go 0.20 V below VSSA as the
+preset clears T at fast, against 0.17 V with the wide device. The starving sources went from 0.9
+to 1.35 of the replica's current (1.8 to 2.7 um wide), which gave 1.79 %/V alone and 1.69 %/V with the
+narrower hold device, both on the extraction edited by hand. Drawn and extracted with both changes, the
+comparator gives 1.66 %/V at slow and 1.55 to 1.77 %/V over the five mismatch samples, and the main
+configuration now simulates it. The active current at tt rose from 54.9 to 57.0 uA.

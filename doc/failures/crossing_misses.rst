@@ -10,12 +10,17 @@ put back.
 With ss transistors, low passives, 1.62 V and -20 C the nonlinearity was 1.32 %, against 1 %. The
 50 kOhm half is then the shortest against the slowest phase chain, and its period falls below the line.
 
-Neither is mended yet; both are listed as open.
-
 Both were found before SHARE ended on a timer. A first version of that change used chain delays of
 about 20 ns instead of 40 ns, so that the other half was ready sooner. It cured the linearity miss,
 0.07 % at ss with low passives and 0.04 % at ss, 1.62 V, -20 C, but the supply figure at slow went to
 4.7 %/V, because SHARE and the settling gate then had too little time at 1.62 V (the failure of the note
 on SHARE not settling). Keeping 40 ns of CHARGE and giving SHARE and the zeroing 23 ns each still gave
-2.1 %/V. The delays went back to 40 ns, and the linearity crossing waits on SHARE gates that settle
-faster.
+2.1 %/V. The delays went back to 40 ns, and the linearity crossing is still missed.
+
+With the timer the headroom miss moved to the NAND that gates half B's activity with the release, 0.379 V
+below VSSA at the same corner. Its cause is the NAND's stack node, which carries only the junctions and
+overlaps of its two devices. Both gates fall together as EN falls, and their overlap charge pushes the
+node down by most of a volt's share. A PMOS of 1 um by 1 um with its gate on that node, inverted since
+the node sits near VSSA, now adds about 9 fF to every NAND, as the NOR already had on its own stack node.
+The excursion at ff, 1.98 V and -20 C fell to 0.233 V (headroom bench, `signoff sim` at fast_cold_high,
+drawn comparator and boost network).
