@@ -67,10 +67,13 @@ test: pytest signoff
 
 # Run once before the corners close, outside CI; its table in doc/crossings.md is typed from the printout,
 # and the headroom under mismatch goes into the design review (Z5)
+# A miss in the first run must not keep the second from running, so both run and the target fails after.
 crossings: build
+	status=0; \
 	signoff sim signoff/crossings/ensora.toml wake linearity headroom --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings \
-	  --corner slow_cold_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
-	signoff sim signoff/ensora.toml headroom --corner fast --samples 5 -j $(JOBS) --out $(BUILD)/signoff/headroom_mismatch
+	  --corner slow_cold_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high || status=1; \
+	signoff sim signoff/ensora.toml headroom --corner fast --samples 5 -j $(JOBS) --out $(BUILD)/signoff/headroom_mismatch || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -63,13 +63,14 @@ latch gate.
 | noise is frozen on the gate | the input capacitor is 1.5 pF, and the jitter bench adds the sampled noise |
 | T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and ties the node above the input PMOS to them, so vbp's fall at wake cannot pull it below VSSA |
 
-The first stage runs during both halves, so the comparators draw about what the first cut's did, where
-each ran only while its half stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 /
-0.35 um lvt PMOS), so that the starved stage output carries little capacitance and the loop delay moves
-little with the supply. The replica bias sets the starving current, and each stage draws 0.9 of the replica's, its head
-being 1.8 um wide against the replica's 2 um. It no longer sets
-the threshold, so its divider output vref only serves the replica loop, and the divider runs at half
-the first cut's current (two 1 MOhm resistors, 0.85 uA at tt) with half its filter capacitor.
+The first stage runs during both halves, where each comparator of the first cut ran only while its half
+stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 / 0.35 um lvt PMOS), so that the
+starved stage output carries little capacitance and the loop delay moves little with the supply. The
+replica bias sets the starving current, and each stage draws 1.35 of the replica's, its head being
+2.7 um wide against the replica's 2 um, since the drawn stage output needs that current to hold the
+supply row at slow. The replica no longer sets the threshold, so its divider output vref only serves the
+replica loop, and the divider runs at half the first cut's current (two 1 MOhm resistors, 0.85 uA at tt)
+with half its filter capacitor.
 
 The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
 observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
