@@ -32,12 +32,17 @@ $(BUILD)/netlist/ensora_boost_estimated.spice: $(BUILD)/netlist/ensora_boost.spi
 	cat spice/ensora_boost_estimates.spice >> $@
 	test $$(grep -c '^xestimates ' $@) = 1
 
-# A comparator copy for the hold bench, which drives its zero switch's gate, source and body
-# itself and reaches its gate and first-stage output. Every other device is the schematic's own.
-$(BUILD)/netlist/ensora_comparator_observer.spice: $(BUILD)/netlist/ensora_comparator.spice
-	sed '/^\.end$$/d; s/^\.subckt ensora_comparator in out vbp vbn zero en pre vdda vssa$$/& gate first switch_gate switch_source switch_body/; s/^\(\.subckt ensora_comparator\) /\1_observer /; s/^XMZ gate zero first vssa /XMZ gate switch_gate switch_source switch_body /' $< > $@
-	test $$(grep -c '^\.subckt ensora_comparator_observer in out vbp vbn zero en pre vdda vssa gate first switch_gate switch_source switch_body$$' $@) = 1
-	test $$(grep -c '^XMZ gate switch_gate switch_source switch_body ' $@) = 1
+# A comparator copy for the hold bench, which drives its zero switch's gate, source and body itself and
+# reaches its gate and first-stage output. It is made from the drawn comparator's flat extraction, since
+# the core simulates that, and the bench fails unless the copy rests where the core's comparator does.
+$(BUILD)/netlist/ensora_comparator_extracted.spice: $(BUILD)/layout/ensora_comparator.gds layout/extract.tcl
+	mkdir -p $(@D)
+	GDS=$(abspath $<) CELL=ensora_comparator OUT=$(abspath $@) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl > $(BUILD)/netlist/ensora_comparator_extracted.log 2>&1 < /dev/null
+	grep -q '^\.subckt ensora_comparator_flat' $@
+
+$(BUILD)/netlist/ensora_comparator_observer.spice: $(BUILD)/netlist/ensora_comparator_extracted.spice ensora/observer.py
+	$(PYTHON) -m ensora.observer $< $@
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p $(@D)

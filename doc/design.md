@@ -74,7 +74,9 @@ with half its filter capacitor.
 
 The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
 observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
-behavioural sources. Once the observer's zero switch is off, its source follows the observer's gate, so
+behavioural sources. The copy is made from the drawn comparator's flat extraction, with the sign-off's
+extraction settings, and the bench fails unless the copy's gate rests within 0.05 mV of the core's
+while both zero. Once the observer's zero switch is off, its source follows the observer's gate, so
 no current can leave that gate. Both gates see T and en through the same capacitors, and so the real
 gate's fall against the observer's over the last whole stacked half is the charge lost through the switch.
 The drain junction stays on the gate in both, since the kit's saturation currents put its leakage under
