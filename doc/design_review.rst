@@ -172,8 +172,10 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - Z2. Two starved stages are slow, their delay moves with supply, temperature and mismatch: 7.7 to
        19 ns per crossing and 6.6 %/V on the stand-in.
      - high
-     - Not seen in the built circuit, whose whole-circuit supply figure is 1.2 to 1.5 %/V and drift
-       13 to 69 ppm/C, with five mismatch samples at slow and fast.
+     - Seen only in part. With the drawn comparator the whole-circuit supply figure is 1.66 to 1.80 %/V
+       and 1.55 to 1.91 %/V over five mismatch samples at slow and fast, and the drift 12 to 64 ppm/C.
+       The wiring on the first stage's output carries most of it (the notes on the comparator layout
+       and on the supply margin at fast).
      - supply, supply_mismatch, drift and drift_mismatch rows.
    * - Z3. The ready timer stretches the shortest half: at ss with low capacitors and 50 kOhm the trip
        comes at 203 ns against a 240 ns timer, for 4.25 % nonlinearity.
@@ -182,7 +184,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        cured it (0.07 % there, 0.04 % at ss, 1.62 V, -20 C) but left SHARE and the settling gate too
        little time at 1.62 V, and the supply figure at slow went to 4.7 %/V. With 40 ns of CHARGE and
        23 ns for SHARE and the zeroing it was still 2.1 %/V. The delays stay at 40 ns, and the crossing
-       stays a listed miss until the SHARE gates settle faster.
+       stays a listed miss, at 1.70 % with the drawn comparator, until the SHARE gates settle faster.
      - linearity row at every corner; ``make crossings``; ``crossing_linearity`` in pending.
    * - Z4. A shorted sensor gives valid codes, because the held decision makes its period twice the
        ready time, 8 to 16 reference cycles.
@@ -204,18 +206,20 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - Z6. EN falling can push the gate below VSSA by up to 0.4 V if the preset closes the zero switch
        before T is discharged.
      - medium
-     - In the built circuit the gate goes at most 0.17 V below VSSA, 0.16 to 0.34 us after EN falls in
+     - In the built circuit the gate goes at most 0.20 V below VSSA, 0.17 to 0.35 us after EN falls in
        the headroom bench's three falls, within the 0.3 V rule, so the order was left as it is.
      - headroom row, with EN falling in CHARGE, SHARE and STACK.
    * - Z7. The threshold step is VDDA Cx/Cin, about 0.021 VDDA, so the trip is 0.525 VDDA, not 0.53.
      - low
      - The step was sized in the core with the extraction of the boost network in place, and the
-       frequency at tt is 0.99 MHz. The design notes give the step as measured.
+       frequency at tt is 0.98 MHz with the drawn comparator. The design notes give the step as
+       measured.
      - function_typical row.
    * - Z8. The lone NMOS zero switch is weak at ss, -20 C, 1.62 V: 1.9 MOhm at 0.9 V, so the zeroing
        error depends on the half length.
      - low
-     - The built stage trips near 0.46 VDDA at slow, where the switch is on, and the linearity at the
-       slow crossing is 0.07 %.
+     - The built stage trips near 0.46 VDDA at slow, where the switch is on. The linearity at ss,
+       1.62 V, -20 C is 0.78 % (``make crossings``), within the row. How much of it comes from the
+       switch and how much from the ready timer (Z3) has not been separated.
      - linearity row; ``make crossings``.
 

@@ -24,44 +24,42 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone,
-timed on two cores, of the commit whose circuit this one carries unchanged (the break cells' reset
-PMOS was tried longer and put back). Its netlists are the extraction of the drawn boost network and the
-schematics of the comparators, replica bias, phase logic and enable, with junction areas and estimated
-wire loads. The sign-off tool labels such rows "schematic" because not every block is extracted. The
-drawn comparator is signed off on its own (under Layout), but the whole circuit does not yet simulate
-its extraction, whose supply figure at slow is 2.05 %/V, and that stands in `signoff/pending`. Every
-built row of the specification is met. The project's row on a shorted sensor is missed and listed, and
-so are the rows not built (the model, the controller's logic bench and the flow), the active current
-short of its 10 % margin, and two corner crossings. The stretch rows, which gate nothing, are missed.
-The tables were typed out by `doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone
+of commit 2a9fe19, whose circuit this commit carries unchanged, timed on two cores. Its
+netlists are the extractions of the drawn boost network and comparators and the schematics of the
+replica bias, phase logic and enable, with junction areas. The sign-off tool labels such rows
+"schematic" because not every block is extracted. Every built row of the specification is met. The
+project's row on a shorted sensor is missed and listed, and so are the rows not built (the model, the
+controller's logic bench and the flow), two margins short of the 10 % aimed at (active current at tt,
+supply under mismatch at fast) and one corner crossing. The stretch rows, which gate nothing, are
+missed. The tables were typed out by `doc/results_table.py` from that run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.9844 | - | - | MHz | schematic |
-| function | max 1 | 0.03366 | 0.4302 | 0.7735 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9837 to 0.9874 | - | - | MHz | schematic |
-| wake | max 1 | 0.005164 | 0.002635 | 0.009365 | % | schematic |
-| linearity | max 1 | 0.0274 | 0.6162 | 0.005931 | % | schematic |
-| supply | max 2 | 1.275 | 1.199 | 1.412 | %/V | schematic |
-| wake_mismatch | max 1 | 0.004017 to 0.005544 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 0.9789 to 1.245 | 1.25 to 1.489 | %/V | schematic |
-| drift_mismatch | max 150 | 19.86 to 23.56 | - | - | ppm/C | schematic |
-| drift | max 150 | 21.68 | 43.43 | 70.15 | ppm/C | schematic |
-| jitter | max 0.05 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
-| active_current | max 60 | 54.87 | - | - | uA | schematic |
+| function_typical | min 0.9 max 1.1 | 0.9807 | - | - | MHz | schematic |
+| function | max 1 | 0.5222 | 0.4013 | 0.09816 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9794 to 0.9804 | - | - | MHz | schematic |
+| wake | max 1 | 0.003798 | 0.0003826 | 0.008393 | % | schematic |
+| linearity | max 1 | 0.02053 | 0.4421 | 0.02976 | % | schematic |
+| supply | max 2 | 1.698 | 1.656 | 1.803 | %/V | schematic |
+| wake_mismatch | max 1 | 0.003594 to 0.004677 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 1.546 to 1.77 | 1.764 to 1.91 | %/V | schematic |
+| drift_mismatch | max 150 | 9.619 to 16.03 | - | - | ppm/C | schematic |
+| drift | max 150 | 12.46 | 35.62 | 64.18 | ppm/C | schematic |
+| jitter | max 0.05 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
+| active_current | max 60 | 57.01 | - | - | uA | schematic |
 | powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
-| headroom | max 0.3 | 0.2257 | 0.244 | 0.2258 | V | schematic |
-| bias_stability | min 45 | 108.1 | 97.59 | 111.7 | deg | schematic |
-| bias_startup | max 1.5 | 0.6671 | 1.239 | 0.4288 | us | schematic |
+| headroom | max 0.3 | 0.2303 | 0.2428 | 0.2253 | V | schematic |
+| bias_stability | min 45 | 107.5 | 96.98 | 111.1 | deg | schematic |
+| bias_startup | max 1.5 | 0.6896 | 1.28 | 0.4385 | us | schematic |
 | model_agreement | max 1 | not run | not run | not run | % | not built |
 | logic_bench | max 0 | not run | - | - | count | not built |
 | logic_reset | max 0 | not run | - | - | count | not built |
 | flow_violations | max 0 | not run | - | - | count | not built |
 | flow_setup_slack | min 0 | not run | - | - | ns | not built |
 | flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.0407 | 0.03103 | 0.04278 | % | schematic |
-| energy_stretch (stretch) | max 40 | 100.1 | - | - | pJ | schematic |
+| jitter_stretch (stretch) | max 0.02 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
+| energy_stretch (stretch) | max 40 | 104.4 | - | - | pJ | schematic |
 
 The project's own rows, from the same run:
 
@@ -74,19 +72,23 @@ The project's own rows, from the same run:
 | overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
-| short_sensor_period | max 7 | 9.831 | 15.9 | 7.563 | cycles | schematic |
-| offset_hold | max 1 | - | - | 0.009429 | mV | schematic |
-| switch_step_match | max 0.1 | 0.003532 | 8.774e-05 | 0.00387 | mV | schematic |
+| short_sensor_period | max 7 | 9.822 | 15.89 | 7.572 | cycles | schematic |
+| offset_hold | max 1 | - | - | 0.008723 | mV | schematic |
+| switch_step_match | max 0.1 | 0.007005 | 0.00075 | 0.009308 | mV | schematic |
 
 The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
-moves with the MIM density from 0.88 MHz (slow) to 1.10 MHz (fast), outside 0.9 to 1.1 MHz at both
-extremes, but no row binds it outside the typical corner. The Ensora datasheet lists further figures, and
-the corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under `doc/`: linearity is
-missed at two of them and headroom at one, and they stand in `signoff/pending`.
+moves with the MIM density from 0.88 MHz (slow) to 1.09 MHz (fast), outside 0.9 to 1.1 MHz at slow,
+but no row binds it outside the typical corner. The Ensora datasheet lists further figures, and the
+corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under
+`doc/`: linearity is missed at one of them and stands in `signoff/pending`.
 
-That sign-off run took 54.8 minutes on two cores (`.ci/run` pinned to two cores, 3287 s, every
-configuration), against CI's hard limit of 120 minutes on such a machine. On eight cores `.ci/run`
-takes about 23 minutes.
+That sign-off run took 70.0 minutes on two cores (`.ci/run` on a clean clone pinned to two cores, 4200 s,
+every configuration), against CI's hard limit of 120 minutes on such a machine. On eight cores `.ci/run`
+took 22.5 minutes on commit d9b0350, whose core netlists are the same. That run failed on the hold bench's
+observer, still the comparator's schematic, and on the planted comparator fault, still only in the
+schematic, and both were mended in 2a9fe19. Single bench runs on the extracted
+core take 1 to 5 minutes each, and several are over the 2 CPU-minutes the plan allows for one run, which
+stands in `signoff/pending`.
 
 ## How it works
 
@@ -100,7 +102,7 @@ cycle, no period remembers the one before, and the third period after EN is alre
 Each comparator is a current-starved inverter behind a 1.5 pF input capacitor. While the other half
 stacks and its own T node rests at Vc, the comparator is auto-zeroed against that node, and a small
 capacitor stepped by VDDA then moves its trip to about 0.53 VDDA. The threshold is therefore ratiometric
-to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.2 to 1.9 %/V,
+to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.5 to 1.9 %/V,
 where the first cut reached 4 %/V. The replica bias sets the comparators' starving current. The design
 is explained block by block in the Ensora design notes, and the review of the plan in the design review;
 both are under `doc/`.
@@ -112,12 +114,12 @@ network is a common-centroid array of its 44 MIM units in a ring of dummies, wit
 The comparator's two stages stand side by side between dummies, beside its input capacitor. Each has its
 own configuration (`signoff/ensora_boost.toml`, `signoff/ensora_comparator.toml`), which holds DRC, LVS
 and its headroom row on its extraction, driven by the rest of the core. The main configuration simulates
-the boost network's extraction in every whole-circuit bench, and the comparator's schematic.
+both extractions in every whole-circuit bench.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1736 | 0.1358 | 0.2134 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1176 | 0.1485 | 0.1402 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+| boost_headroom | max 0.3 | 0.1818 | 0.1329 | 0.2275 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.1454 | 0.1494 | 0.1195 | V | extracted comparator, `signoff/ensora_comparator.toml` |
 
 ## Ports
 

@@ -84,30 +84,32 @@ The drain junction stays on the gate in both, since the kit's saturation current
 release of the latch. It also takes the step on each gate as the switch opens, from 1 ns before the
 switch's gate passes half supply to the moment it reaches 5% of the supply, less what T coupled onto the
 gate meanwhile. The headroom bench saves every node, so it has always judged the two gates, and its post
-now prints their excursion as well. The gates go furthest below VSSA, 0.16 to 0.34 us after EN falls, as
+now prints their excursion as well. The gates go furthest below VSSA, 0.17 to 0.35 us after EN falls, as
 the power-down sequence clears T, and at the restack peak they stay below VDDA.
 
-The figures below come from `signoff sim signoff/ensora.toml BENCH --corner CORNER --samples 0` on this
-commit, one bench and corner at a time. Like the whole sign-off run, these runs simulate the comparator's
-schematic beside the extracted boost network.
+The figures below come from the sign-off run of commit 2a9fe19, which simulates the extractions of the
+drawn comparators and boost network, except the hold bench at tt and slow, which the sign-off runs only
+at fast, and which comes from `signoff sim signoff/ensora.toml hold --corner CORNER --samples 0` on the
+same circuit.
 
 | Figure | Bench | tt | slow | fast | Row |
 |---|---|---|---|---|---|
-| Gate voltage lost over a stacked half at 200 kOhm, worse comparator | hold | 0.0003 mV | 0.0002 mV | 0.0129 mV | offset_hold, at most 1 mV at fast |
-| Step on the gate as the zero switch opens, A and B | autozero | -0.235, -0.232 mV | -0.111, -0.114 mV | -0.490, -0.492 mV | |
-| Difference between the two steps | autozero | 0.0027 mV | 0.0033 mV | 0.0019 mV | switch_step_match, at most 0.1 mV |
-| Excursion of the two gates beyond the rails | headroom | 0.153 V | 0.133 V | 0.166 V | headroom, every node, at most 0.3 V |
+| Gate voltage lost over a stacked half at 200 kOhm, worse comparator | hold | 0.0005 mV | 0.0006 mV | 0.0087 mV | offset_hold, at most 1 mV at fast |
+| Step on the gate as the zero switch opens, A and B | autozero | -0.301, -0.294 mV | -0.194, -0.195 mV | -0.492, -0.483 mV | |
+| Difference between the two steps | autozero | 0.0070 mV | 0.0008 mV | 0.0093 mV | switch_step_match, at most 0.1 mV |
+| Excursion of the two gates beyond the rails | headroom | 0.171 V | 0.137 V | 0.200 V | headroom, every node, at most 0.3 V |
 | Both zero switches first close, after EN | autozero | 150 ns | 237 ns | 116 ns | |
 | Latch released, after EN | autozero | 758 ns | 923 ns | 692 ns | |
-| A's zero switch opens, after EN | autozero | 759 ns | 924 ns | 693 ns | |
-| B's zero switch opens at A's first decision, after EN | autozero | 1130 ns | 1363 ns | 1005 ns | |
-| Zeroed before the first decision, A and B | autozero | 609, 980 ns | 687, 1126 ns | 577, 889 ns | |
-| Zeroed in a steady idle half, shorter comparator | autozero | 404 ns | 404 ns | 375 ns | |
+| A's zero switch opens, after EN | autozero | 758 ns | 924 ns | 693 ns | |
+| B's zero switch opens at A's first decision, after EN | autozero | 1135 ns | 1364 ns | 1010 ns | |
+| Zeroed before the first decision, A and B | autozero | 609, 985 ns | 687, 1127 ns | 577, 894 ns | |
+| Zeroed in a steady idle half, shorter comparator | autozero | 406 ns | 403 ns | 376 ns | |
 
-The loss is largest at fast, as expected, and at 0.013 mV it would cost about 0.001 %/V of the supply
-figure. At the colder corners the switch hardly leaks, so their 0.0002 to 0.0003 mV bound the method's own
-error. A copy of the hold deck with 10 GOhm from gate A to VSSA, run once at fast, raised A's figure by
-0.103 mV and left B's alone, and the resistor's current over that half gives 0.10 mV on about 0.9 pF. The step is 0.1 to 0.5 mV and the same in both comparators within 0.004 mV. At wake both zero
+The loss is largest at fast, as expected, and at 0.009 mV it would cost about 0.001 %/V of the supply
+figure. At the colder corners the switch hardly leaks, so their figures bound the method's own error. A
+copy of the hold deck with 10 GOhm from gate A to VSSA, run once at fast on the comparator's schematic,
+raised A's figure by 0.103 mV and left B's alone, and the resistor's current over that half gives 0.10 mV
+on about 0.9 pF. The step is 0.2 to 0.5 mV and the same in both comparators within 0.01 mV. At wake both zero
 switches close once the wake pulse has taken each half through CHARGE and SHARE, and each stays closed
 until its own half begins, so neither comparator decides unzeroed, and each is zeroed longer before its
 first decision than in a steady idle half. At slow, though, A's switch opens 0.92 us after EN while the
@@ -145,15 +147,15 @@ timer. After x6 T floats on C1, whose bottom stays grounded until the crossing, 
 continues on a T held by 12.9 pF against the comparator's 1.5 pF. No fixed delay is added at the crossing:
 STACK and SNS close at x1 and x2 as before, behind one more gate each. The switch gates are sensed where
 they leave the phase cell, and the wake bench measures every pair that must not conduct together on the
-drawn boost network (rows ``overlap_*``), from the release on. Before the release both halves run their
+drawn core (rows ``overlap_*``), from the release on. Before the release both halves run their
 wake pulse with every plate at VSSA, and power-down clears T through SHARE and the clear switch together
 on purpose.
 
 | Corner | Smallest break, ns | Run |
 |---|---|---|
-| tt | 0.22 | wake, `signoff sim --samples 0`, extracted boost network, schematic comparator |
-| slow | 0.36 | the same |
-| fast | 0.15 | the same |
+| tt | 0.23 | wake, sign-off run of 2a9fe19, extracted boost network and comparators |
+| slow | 0.38 | the same |
+| fast | 0.16 | the same |
 
 The same gate keeps the zeroing in time. The zeroing loop is slewed by the starved first stage, so it
 must start from a settled T and have time to finish. At 50 kOhm and slow a half without this gate could
@@ -281,27 +283,32 @@ metal 3 term inside the kit's MIM cell, as in the boost network. About 1.8 fF of
 1.0 fF of second's lie inside the generated devices themselves, in their strips, gate pads and guard
 rings, as an extraction of the cells alone shows.
 
-In the core, with the extracted boost network and extracted comparator, the drawn comparator meets every
-row it was run on except the supply row at slow. The figures come from `signoff sim` of one bench at one
-corner without mismatch samples, with the comparator's layout key added to the main configuration for
-the run. The schematic's figures are those of the last main sign-off run.
+The table was taken before the preset's hold device on first was narrowed from 2 um to 0.5 um, which
+took about 1.2 fF of device load off first.
+
+The supply row turns on first's load. With the starving sources at 0.9 of the replica's current and the
+wide hold device, the drawn comparator put the supply figure at slow at 1.91 %/V and at up to 2.08 %/V
+over five mismatch samples, where the comparator's schematic gave 1.20 %/V. Taking the wiring off first
+in the extracted netlist showed that the wiring, not the rest of the extraction, made the difference.
+The hold device was then narrowed and the starving sources raised to 1.35 of the replica's current, and
+the main configuration now simulates the drawn comparator. The table compares the two on the rows that
+moved most, from the main sign-off run of 2a9fe19 for the drawn comparator and from the last sign-off run
+with the comparator's schematic (before both changes) for the schematic.
 
 | Row | Corner | Schematic comparator | Drawn comparator | Limit |
 |---|---|---|---|---|
-| supply | slow | 1.77 %/V | 2.45 %/V | 2 %/V |
-| supply | fast | 1.39 %/V | 1.93 %/V | 2 %/V |
-| wake | tt | 0.0022 % | 0.0005 % | 1 % |
-| function_typical | tt | 0.986 MHz | 0.979 MHz | 0.9 to 1.1 MHz |
-| linearity | slow | 0.41 % | 0.32 % | 1 % |
-| jitter | fast | 0.048 % | 0.037 % | 0.05 % |
+| supply | slow | 1.20 %/V | 1.66 %/V | 2 %/V |
+| supply | fast | 1.41 %/V | 1.80 %/V | 2 %/V |
+| supply_mismatch | slow | 0.98 to 1.25 %/V | 1.55 to 1.77 %/V | 2 %/V |
+| supply_mismatch | fast | 1.25 to 1.49 %/V | 1.76 to 1.91 %/V | 2 %/V |
+| linearity | slow | 0.62 % | 0.44 % | 1 % |
+| jitter | fast | 0.043 % | 0.038 % | 0.05 % |
+| active_current | tt | 54.9 uA | 57.0 uA | 60 uA |
 
-The supply row at slow turns on first's load. With first's wiring taken out of the extracted netlist the
-figure reads 1.89 %/V, and with the wiring of first and second both taken out it reads 1.79 %/V, so the
-rest of the extraction costs almost nothing. Scaled down to 1.6 fF on first and 1.0 fF on second, what
-the generated devices carry with no wire at all, the wiring still gives about 2.02 %/V. The schematic's
-1.77 %/V leaves too little room for any drawn first stage, so the main configuration still simulates the
-comparator's schematic beside the extracted boost network. The jitter falls because the heavier first node
-narrows the bandwidth of the comparator's noise and of the noise that zeroing freezes on the gate.
+At fast the higher current does not help. The wiring on the stage nodes adds 0.43 %/V there, most of it on
+first, and that figure misses the 1.8 %/V aimed at for margin under mismatch (the note on the supply margin
+at fast). The jitter falls because the heavier first node narrows the bandwidth of the comparator's noise
+and of the noise that zeroing freezes on the gate.
 
 The block's own configuration (`signoff run signoff/ensora_comparator.toml`) finds DRC clean and LVS
 matched, but its headroom row reads 0.30 V at tt and 0.76 V at fast, on foot2. That is the integrator,
