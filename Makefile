@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist layout picture rtl build run test pytest signoff crossings clean
+.PHONY: all netlist layout picture rtl build flow run test pytest signoff crossings clean
 all: build
 
 include rtl/rtl.mk
@@ -18,12 +18,10 @@ layout: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
 rtl: $(BUILD)/rtl/ensora_ctrl.vvp
 build: netlist layout rtl
 
-# xschem comments out the top cell's .subckt card; it is restored so that ngspice can include the file.
-# It needs a writable home for its own settings, so it gets one under build.
+# xschem needs a writable home for its own settings, so it gets one under build.
 $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	mkdir -p $(@D) $(BUILD)/home/.xschem
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) --netlist_filename $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
-	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*+ /+ /; s/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
 
 # The schematic that is simulated where no extraction stands in: the drawn leaf and its estimated loads.
@@ -53,6 +51,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 picture: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
 	klayout -zz -r doc/layout_picture.py -rd gds=$(BUILD)/layout/ensora_boost.gds -rd png=doc/ensora_boost_layout.png
 	klayout -zz -r doc/layout_picture.py -rd gds=$(BUILD)/layout/ensora_comparator.gds -rd png=doc/ensora_comparator_layout.png
+
+flow:
+	bash flow/run.sh
 
 run: build
 	signoff sim $(MAIN_CONFIG) conversion --corner tt
