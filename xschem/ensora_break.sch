@@ -4,35 +4,52 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p0 lab=a}
-C {iopin.sym} -400 -280 0 0 {name=p1 lab=y}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=vdda}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=1 L=0.15}
-C {lab_pin.sym} 20 -130 0 1 {name=l1t lab=vdda}
-C {lab_pin.sym} -20 -100 0 0 {name=l1g lab=a}
-C {lab_pin.sym} 20 -70 0 1 {name=l1s lab=slow}
-C {lab_pin.sym} 20 -100 0 1 {name=l1b lab=vdda}
-T {fast reset of the slow node, so a falling input passes at once} 60 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=0.42 L=2}
-C {lab_pin.sym} 20 70 0 1 {name=l2t lab=slow}
-C {lab_pin.sym} -20 100 0 0 {name=l2g lab=a}
-C {lab_pin.sym} 20 130 0 1 {name=l2s lab=vssa}
-C {lab_pin.sym} 20 100 0 1 {name=l2b lab=vssa}
-T {weak pull-down sets the rising-edge break, 1 to 3 ns with the load beside it} 60 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M3 W=2 L=2}
-C {lab_pin.sym} 220 70 0 1 {name=l3t lab=vssa}
-C {lab_pin.sym} 180 100 0 0 {name=l3g lab=slow}
-C {lab_pin.sym} 220 130 0 1 {name=l3s lab=vssa}
-C {lab_pin.sym} 220 100 0 1 {name=l3b lab=vssa}
-T {gate capacitance as the break load, about 40 fF} 260 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M4 W=0.84 L=0.15}
-C {lab_pin.sym} 420 -130 0 1 {name=l4t lab=vdda}
-C {lab_pin.sym} 380 -100 0 0 {name=l4g lab=slow}
-C {lab_pin.sym} 420 -70 0 1 {name=l4s lab=y}
-C {lab_pin.sym} 420 -100 0 1 {name=l4b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 W=0.42 L=0.15}
-C {lab_pin.sym} 420 70 0 1 {name=l5t lab=y}
-C {lab_pin.sym} 380 100 0 0 {name=l5g lab=slow}
-C {lab_pin.sym} 420 130 0 1 {name=l5s lab=vssa}
-C {lab_pin.sym} 420 100 0 1 {name=l5b lab=vssa}
+C {iopin.sym} -120 0 0 1 {name=p0 lab=a}
+C {iopin.sym} 640 0 0 0 {name=p1 lab=y}
+C {iopin.sym} -120 -220 0 1 {name=p2 lab=vdda}
+C {iopin.sym} -120 -190 0 1 {name=p3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=M1 W=1 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=M2 W=0.42 L=2}
+C {lab_pin.sym} 120 -60 0 1 {name=lm1b lab=vdda}
+C {lab_pin.sym} 120 60 0 1 {name=lm2b lab=vssa}
+C {lab_pin.sym} 120 -90 0 1 {name=lm1s lab=vdda}
+C {lab_pin.sym} 120 90 0 1 {name=lm2s lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M3 W=2 L=2}
+C {lab_pin.sym} 400 230 0 1 {name=lm3 lab=vssa}
+C {lab_wire.sym} 180 0 0 0 {name=nslow lab=slow}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=M4 W=0.84 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=M5 W=0.42 L=0.15}
+C {lab_pin.sym} 520 -60 0 1 {name=lm4b lab=vdda}
+C {lab_pin.sym} 520 60 0 1 {name=lm5b lab=vssa}
+C {lab_pin.sym} 520 -90 0 1 {name=lm4s lab=vdda}
+C {lab_pin.sym} 520 90 0 1 {name=lm5s lab=vssa}
+T {Rising-edge break} 40 -160 0 0 0.3 0.3 {}
+T {Break load} 240 280 0 0 0.3 0.3 {}
+T {Output stage} 440 -160 0 0 0.3 0.3 {}
+T {M1: fast reset of the slow node, so a falling input passes at once} 740 -110 0 0 0.2 0.2 {}
+T {M2: weak pull-down sets the rising-edge break, 1 to 3 ns with the load beside it} 740 40 0 0 0.2 0.2 {}
+T {M3: gate capacitance as the break load, about 40 fF} 740 190 0 0 0.2 0.2 {}
+N 120 -30 120 0 {lab=slow}
+N 120 0 120 30 {lab=slow}
+N 40 -60 40 0 {lab=a}
+N 40 -60 80 -60 {lab=a}
+N 40 0 40 60 {lab=a}
+N 40 60 80 60 {lab=a}
+N -120 0 40 0 {lab=a}
+N 120 0 180 0 {lab=slow}
+N 180 0 240 0 {lab=slow}
+N 240 0 440 0 {lab=slow}
+N 240 0 240 200 {lab=slow}
+N 240 200 280 200 {lab=slow}
+N 320 170 400 170 {lab=vssa}
+N 400 170 400 200 {lab=vssa}
+N 400 200 400 230 {lab=vssa}
+N 320 230 400 230 {lab=vssa}
+N 320 200 400 200 {lab=vssa}
+N 520 -30 520 0 {lab=y}
+N 520 0 520 30 {lab=y}
+N 440 -60 440 0 {lab=slow}
+N 440 -60 480 -60 {lab=slow}
+N 440 0 440 60 {lab=slow}
+N 440 60 480 60 {lab=slow}
+N 520 0 640 0 {lab=y}

@@ -4,36 +4,52 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p0 lab=a}
-C {iopin.sym} -400 -280 0 0 {name=p1 lab=b}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=y}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=vdda}
-C {iopin.sym} -400 -220 0 0 {name=p4 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=2 L=0.25}
-C {lab_pin.sym} 20 -230 0 1 {name=l1t lab=vdda}
-C {lab_pin.sym} -20 -200 0 0 {name=l1g lab=a}
-C {lab_pin.sym} 20 -170 0 1 {name=l1s lab=mid}
-C {lab_pin.sym} 20 -200 0 1 {name=l1b lab=vdda}
-T {stacked pull-up, twice the inverter width, L 0.25 against leakage} 60 -210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2 W=2 L=0.25}
-C {lab_pin.sym} 20 -130 0 1 {name=l2t lab=mid}
-C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=b}
-C {lab_pin.sym} 20 -70 0 1 {name=l2s lab=y}
-C {lab_pin.sym} 20 -100 0 1 {name=l2b lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M3 W=0.5 L=0.15}
-C {lab_pin.sym} 20 70 0 1 {name=l3t lab=y}
-C {lab_pin.sym} -20 100 0 0 {name=l3g lab=a}
-C {lab_pin.sym} 20 130 0 1 {name=l3s lab=vssa}
-C {lab_pin.sym} 20 100 0 1 {name=l3b lab=vssa}
-T {parallel pull-down} 60 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M4 W=0.5 L=0.15}
-C {lab_pin.sym} 170 70 0 1 {name=l4t lab=y}
-C {lab_pin.sym} 130 100 0 0 {name=l4g lab=b}
-C {lab_pin.sym} 170 130 0 1 {name=l4s lab=vssa}
-C {lab_pin.sym} 170 100 0 1 {name=l4b lab=vssa}
+C {iopin.sym} -120 -200 0 1 {name=p0 lab=a}
+C {iopin.sym} -120 -100 0 1 {name=p1 lab=b}
+C {iopin.sym} 440 -40 0 0 {name=p2 lab=y}
+C {iopin.sym} -120 -380 0 1 {name=p3 lab=vdda}
+C {iopin.sym} -120 -350 0 1 {name=p4 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M1 W=2 L=0.25}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=M2 W=2 L=0.25}
+C {sky130_fd_pr/nfet_01v8.sym} 100 20 0 0 {name=M3 W=0.5 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 260 20 0 0 {name=M4 W=0.5 L=0.15}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5 W=1 L=1}
-C {lab_pin.sym} 320 -180 0 1 {name=l5t lab=vdda}
-C {lab_pin.sym} 280 -150 0 0 {name=l5g lab=mid}
-C {lab_pin.sym} 320 -120 0 1 {name=l5s lab=vdda}
-C {lab_pin.sym} 320 -150 0 1 {name=l5b lab=vdda}
-T {about 9 fF on the stack node: the upper PMOS's channel charge lifted it 0.33 V above VDDA at turn-off} 360 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 -230 0 1 {name=lm1s lab=vdda}
+C {lab_pin.sym} 120 -200 0 1 {name=lm1b lab=vdda}
+C {lab_pin.sym} 120 -100 0 1 {name=lm2b lab=vdda}
+C {lab_pin.sym} 120 50 0 1 {name=lm3s lab=vssa}
+C {lab_pin.sym} 120 20 0 1 {name=lm3b lab=vssa}
+C {lab_pin.sym} 280 50 0 1 {name=lm4s lab=vssa}
+C {lab_pin.sym} 280 20 0 1 {name=lm4b lab=vssa}
+C {lab_wire.sym} 200 -150 0 0 {name=nmid lab=mid}
+C {lab_pin.sym} 400 -180 0 1 {name=lm5 lab=vdda}
+T {NOR gate} 40 -300 0 0 0.3 0.3 {}
+T {Stack node capacitor} 240 -260 0 0 0.3 0.3 {}
+T {M1, M2: stacked pull-up, twice the inverter width, L 0.25 against leakage} 560 -210 0 0 0.2 0.2 {}
+T {M5: about 9 fF on the stack node: the upper PMOS's channel charge lifted it
+0.33 V above VDDA at turn-off} 560 -160 0 0 0.2 0.2 {}
+T {M3, M4: parallel pull-down} 560 10 0 0 0.2 0.2 {}
+N 120 -170 120 -150 {lab=mid}
+N 120 -150 120 -130 {lab=mid}
+N 120 -150 200 -150 {lab=mid}
+N 200 -150 280 -150 {lab=mid}
+N 320 -180 400 -180 {lab=vdda}
+N 400 -180 400 -150 {lab=vdda}
+N 400 -150 400 -120 {lab=vdda}
+N 320 -120 400 -120 {lab=vdda}
+N 320 -150 400 -150 {lab=vdda}
+N 120 -70 120 -40 {lab=y}
+N 120 -40 120 -10 {lab=y}
+N 120 -40 280 -40 {lab=y}
+N 280 -40 280 -10 {lab=y}
+N 280 -40 440 -40 {lab=y}
+N -120 -200 40 -200 {lab=a}
+N 40 -200 80 -200 {lab=a}
+N 40 -200 40 20 {lab=a}
+N 40 20 80 20 {lab=a}
+N -120 -100 0 -100 {lab=b}
+N 0 -100 80 -100 {lab=b}
+N 0 -100 0 80 {lab=b}
+N 0 80 220 80 {lab=b}
+N 220 20 220 80 {lab=b}
+N 220 20 240 20 {lab=b}
