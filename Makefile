@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist layout picture rtl build flow run test pytest signoff crossings clean
+.PHONY: all netlist layout picture rtl build flow records run test pytest signoff crossings clean
 all: build
 
 include rtl/rtl.mk
@@ -54,6 +54,15 @@ picture: $(BUILD)/layout/ensora_boost.gds $(BUILD)/layout/ensora_comparator.gds
 
 flow:
 	bash flow/run.sh
+
+# Records too long for CI, on the model with each corner's parameters from its own model bench run. The
+# printout is typed into the datasheet with the run that made it; a corner that fails is recorded too.
+records: build
+	status=0; \
+	signoff sim $(MAIN_CONFIG) model --corner tt,slow,fast --samples 0 -j $(JOBS) --out $(BUILD)/records/model || status=1; \
+	$(PYTHON) -m ensora.records $(foreach corner,tt slow fast,$(corner)=$(BUILD)/records/model/spec/model/$(corner)/parameters.json) \
+	  --out $(BUILD)/records || status=1; \
+	exit $$status
 
 run: build
 	signoff sim $(MAIN_CONFIG) conversion --corner tt

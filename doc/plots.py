@@ -1,5 +1,7 @@
-"""Draws the datasheet's plots from a sign-off run's folders: period against resistance, and a wake-up."""
+"""Draws the datasheet's plots: period against resistance and a wake-up from a sign-off run's folders, and
+the code noise and resolution from the model's records."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -51,10 +53,46 @@ def wake(run, out):
     figure.savefig(out / "wake.png")
 
 
-def main(run="build/signoff/ensora/spec", out="doc"):
+def code_noise(records, out):
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    for corner in CORNERS:
+        entries = records[corner]["noise"]
+        periods = [entry["periods"] for entry in entries]
+        axes.loglog(periods, [1e6 * entry["code_sigma"] / entry["mean_code"] for entry in entries], "o-", label=f"{corner}")
+        axes.loglog(periods, [1e6 * entry["span_sigma"] / entry["mean_code"] for entry in entries], ".:", color=axes.lines[-1].get_color(),
+                    label=f"{corner}, without the clock's step")
+    axes.set_xlabel("periods in the window (2^window)")
+    axes.set_ylabel("code noise, rms (ppm of the code)")
+    axes.set_title("Code noise at 100 kOhm, model, make records", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "code_noise.png")
+
+
+def resolution(records, out):
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    for corner in CORNERS:
+        entries = records[corner]["resolution"]
+        axes.plot([entry["resistance_ohm"] / 1e3 for entry in entries], [entry["ohm_sigma"] for entry in entries], "o-", label=corner)
+    axes.set_xlabel("sensor resistance (kOhm)")
+    axes.set_ylabel("resolution, rms (Ohm)")
+    axes.set_title("Resolution at window 10, model, make records", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "resolution.png")
+
+
+def main(run="build/signoff/ensora/spec", out="doc", records="build/records/records.json"):
     run, out = Path(run), Path(out)
-    period_against_resistance(run, out)
-    wake(run, out)
+    if run.is_dir():
+        period_against_resistance(run, out)
+        wake(run, out)
+    if Path(records).is_file():
+        found = json.loads(Path(records).read_text())
+        code_noise(found, out)
+        resolution(found, out)
 
 
 if __name__ == "__main__":

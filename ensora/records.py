@@ -3,7 +3,6 @@ bench: code noise against window length at 100 kOhm, and the resolution over 50 
 
 import argparse
 import json
-import math
 import sys
 import tempfile
 from pathlib import Path
@@ -72,10 +71,11 @@ def corner_records(compiled, parameters, seed):
 
 def table(corner, records):
     lines = [f"{corner}: code noise at {NOISE_OHM / 1e3:g} kOhm, {CONVERSIONS} conversions each",
-             "  window  periods  mean code  sigma (counts)  sigma without the clock's step  sigma x sqrt(N)"]
+             "  window  periods  mean code  sigma (counts)  sigma (ppm)  without the clock's step (counts)  (ppm)"]
     for entry in records["noise"]:
         lines.append(f"  {entry['window']:6d}  {entry['periods']:7d}  {entry['mean_code']:9.1f}  {entry['code_sigma']:14.3f}"
-                     f"  {entry['span_sigma']:30.3f}  {entry['span_sigma'] * math.sqrt(entry['periods']):15.3f}")
+                     f"  {1e6 * entry['code_sigma'] / entry['mean_code']:11.1f}  {entry['span_sigma']:33.3f}"
+                     f"  {1e6 * entry['span_sigma'] / entry['mean_code']:5.1f}")
     lines.append(f"{corner}: resolution at window {RESOLUTION_WINDOW}")
     lines.append("  kOhm  mean code  counts/Ohm  sigma (counts)  sigma (Ohm)  sigma (ppm)")
     for entry in records["resolution"]:
@@ -93,6 +93,7 @@ def main(arguments=None):
     out.mkdir(parents=True, exist_ok=True)
     failed = False
     results = {}
+    printed = []
     compiled = model.compile_model(Path(tempfile.mkdtemp(prefix="records_", dir=out)))
     for index, pair in enumerate(options.parameters):
         corner, _, path = pair.partition("=")
@@ -101,12 +102,14 @@ def main(arguments=None):
                 raise RecordError(f"no parameters file {path!r}; the model bench did not finish at this corner")
             parameters = json.loads(Path(path).read_text())
             results[corner] = corner_records(compiled, parameters, SEED + 1000 * index)
-            print(table(corner, results[corner]))
+            printed.append(table(corner, results[corner]))
         except (RecordError, model.ModelError, measure.MeasureError, ValueError) as error:
             failed = True
             results[corner] = {"error": str(error)}
-            print(f"{corner}: FAILED: {error}")
+            printed.append(f"{corner}: FAILED: {error}")
+        print(printed[-1])
     (out / "records.json").write_text(json.dumps(results, indent=1) + "\n")
+    (out / "records.txt").write_text("\n".join(printed) + "\n")
     return 1 if failed else 0
 
 
