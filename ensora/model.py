@@ -33,8 +33,11 @@ BOLTZMANN = 1.380649e-23
 # Rough sensor node, only to time the block benches' runs
 ROUGH_FARADS = 9e-12
 FIRST_DECISION = 1.4e-6
-SHORTEST_CLOCKED_HALF = 300e-9
-CLOCKED_HALVES = 6
+SHORTEST_CLOCKED_HALF = 250e-9
+# Clocked halves run in turn at these shares of R times the rough sensor node, around their length in the
+# core (about 0.5 at every corner), so that each half starts from three levels of memory.
+CLOCKED_SHARES = (0.42, 0.5, 0.58)
+CLOCKED_HALVES = 10
 # The exponential is fitted from this long after the join, once the stack has finished, to this long
 # before the half ends, and only above this share of the supply.
 FIT_AFTER = 15e-9
@@ -115,8 +118,18 @@ def enable_rise(data, volts):
 
 # Boost network
 
-def clocked_half(resistance):
-    return max(0.6 * resistance * ROUGH_FARADS, SHORTEST_CLOCKED_HALF)
+def clocked_half(resistance, index=1):
+    return max(CLOCKED_SHARES[index % len(CLOCKED_SHARES)] * resistance * ROUGH_FARADS, SHORTEST_CLOCKED_HALF)
+
+
+def decisions(resistance, volts):
+    """PWL pulses that end half A and half B in turn, and the time the last one ends."""
+    moments = FIRST_DECISION + np.concatenate(([0.0], np.cumsum([clocked_half(resistance, index) for index in range(CLOCKED_HALVES - 1)])))
+    pulses = {"a": ["0 0"], "b": ["0 0"]}
+    for index, moment in enumerate(moments):
+        pulses["ab"[index % 2]] += [f"{moment:.6g} 0", f"{moment + 1e-9:.6g} {volts:g}", f"{moment + 21e-9:.6g} {volts:g}",
+                                    f"{moment + 22e-9:.6g} 0"]
+    return {f"decisions_{half}": " ".join(points) for half, points in pulses.items()}, float(moments[-1])
 
 
 def boost_halves(data, volts, resistance):
@@ -132,7 +145,7 @@ def boost_halves(data, volts, resistance):
         # The switches' charge moves T by some 15 mV in the last ns before the stack, so Vc is read
         # where the comparator freezes it.
         opens = measure.edges(time, zero, 0.9 * volts, "fall")
-        for join in joins:
+        for index, join in enumerate(joins):
             end = ends[ends > join]
             start = starts[starts <= join]
             before = opens[opens <= join]
@@ -145,6 +158,7 @@ def boost_halves(data, volts, resistance):
             fits = [np.polyfit(time[window] - join, np.log(value[window]), 1) for value in (node, sensor)]
             halves.append({
                 "half": half,
+                "index": index,
                 "resistance": resistance,
                 "join": float(join),
                 "sensor_before": float(np.interp(start[-1] - 0.5e-9, time, sensor)),
@@ -157,31 +171,30 @@ def boost_halves(data, volts, resistance):
 
 
 def boost_parameters(halves):
-    """Ctot from the time constant, Csns from the start against the node's memory in half A (whose first
-    half starts from 0 V), Cs and the stacked voltage for each half, and the switch's resistance from
-    the step between T and SNS."""
+    """Ctot from the time constant; then, over the halves after the first of each (whose SHARE has not
+    yet settled from power-down), Csns and each half's stacked charge from the start on SNS against the
+    node's memory, Ctot S0 = Cs Vstack + Csns Vsns, fitted for both halves at once; and the switch's
+    resistance from the step between T and SNS."""
     found = {}
     for half in HALVES:
         mine = [entry for entry in halves if entry["half"] == half]
         if len(mine) < 3:
             raise ModelError(f"half {half}: {len(mine)} halves found in the boost network's runs, 3 needed")
         found[f"total_{half}_farads"] = float(np.mean([entry["tau"] / entry["resistance"] for entry in mine]))
-    first = [entry for entry in halves if entry["half"] == "a"]
-    memory = np.array([entry["sensor_before"] for entry in first])
-    if memory.min() > 0.05 or memory.max() < 0.3:
-        raise ModelError(f"half A's sensor node started from {memory.min():.3g} to {memory.max():.3g} V, too narrow a span for Csns")
-    share = np.polyfit(memory, [entry["start_sensor"] for entry in first], 1)[0]
-    sensor = share * found["total_a_farads"]
+    steady = [entry for entry in halves if entry["index"] > 0]
+    memory = np.array([entry["sensor_before"] for entry in steady])
+    if np.ptp(memory) < 0.05:
+        raise ModelError(f"the sensor node's memory spans {np.ptp(memory) * 1e3:.3g} mV over the steady halves, too narrow for Csns")
+    columns = np.array([[entry["half"] == "a", entry["half"] == "b", entry["sensor_before"]] for entry in steady], float)
+    charges = np.array([entry["start_sensor"] * found[f"total_{entry['half']}_farads"] for entry in steady])
+    (charge_a, charge_b, sensor), *_ = np.linalg.lstsq(columns, charges, rcond=None)
     found["sensor_farads"] = float(sensor)
-    for half in HALVES:
-        mine = [entry for entry in halves if entry["half"] == half]
-        total = found[f"total_{half}_farads"]
-        series = total - sensor
+    for half, charge in (("a", charge_a), ("b", charge_b)):
+        series = found[f"total_{half}_farads"] - sensor
         found[f"cs_{half}_farads"] = float(series)
-        found[f"stack_{half}_volts"] = float(np.mean([(entry["start_sensor"] * total - sensor * entry["sensor_before"]) / series
-                                                      for entry in mine]))
-        found[f"vc_{half}_volts"] = float(np.mean([entry["vc"] for entry in mine]))
-    found["switch_ohm"] = float(np.median([entry["resistance"] * (entry["start_t"] / entry["start_sensor"] - 1) for entry in halves]))
+        found[f"stack_{half}_volts"] = float(charge / series)
+        found[f"vc_{half}_volts"] = float(np.mean([entry["vc"] for entry in steady if entry["half"] == half]))
+    found["switch_ohm"] = float(np.median([entry["resistance"] * (entry["start_t"] / entry["start_sensor"] - 1) for entry in steady]))
     return found
 
 
@@ -369,9 +382,9 @@ def run_bench():
     temperature = measure.finite("SIGNOFF_TEMP", environment("SIGNOFF_TEMP"))
 
     def boost_run(resistance):
-        half = clocked_half(resistance)
-        stop = FIRST_DECISION + CLOCKED_HALVES * half + 50e-9
-        values = {"resistance": f"{resistance:g}", "half": f"{half:.4g}", "first": f"{FIRST_DECISION:.4g}"}
+        values, last = decisions(resistance, volts)
+        values["resistance"] = f"{resistance:g}"
+        stop = last + 50e-9
         data = transient(folder, f"boost_{resistance / 1e3:g}k", DECKS / "boost_network.sp", values, header, netlist, stop)
         supply_of(data, volts)
         return boost_halves(data, volts, resistance)

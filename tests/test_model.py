@@ -22,9 +22,9 @@ def edge(time, moment, rise_time=2e-9):
     return np.clip((time - moment) / rise_time + 0.5, 0.0, 1.0)
 
 
-def boost_record(resistance, halves=6, gap=20e-9):
+def boost_record(resistance, halves=9, gap=20e-9):
     """A sensor node driven by two stacked capacitors in turn, each half a pure exponential from the
-    shared charge, ending where T meets the threshold."""
+    shared charge, ended by a clock at the lengths the model bench uses."""
     lengths, joins, starts, memories = [], [], [], []
     moment, memory = 300e-9, 0.0
     for index in range(halves):
@@ -32,11 +32,11 @@ def boost_record(resistance, halves=6, gap=20e-9):
         total = CS[half] + SENSOR
         start = (CS[half] * STACK[half] + SENSOR * memory) / total
         lift = 1 + SWITCH / resistance
-        length = resistance * total * math.log(lift * start / THRESHOLD)
+        length = model.clocked_half(resistance, index)
         joins.append((half, moment, length))
         starts.append(start)
         memories.append(memory)
-        memory = THRESHOLD / lift
+        memory = start * math.exp(-length / (resistance * total))
         moment += length + gap
     time = np.arange(0.0, moment + 100e-9, STEP)
     data = {"time": time, "v(sns)": np.zeros_like(time)}
@@ -71,7 +71,7 @@ def halves():
 
 
 def test_boost_halves_find_every_whole_half(halves):
-    assert len(halves) == 3 * 6
+    assert len(halves) == 3 * 9
     first = [entry for entry in halves if entry["half"] == "a"][0]
     assert first["sensor_before"] == pytest.approx(0.0, abs=1e-6)
     assert first["tau"] == pytest.approx(first["resistance"] * (CS["a"] + SENSOR), rel=1e-3)

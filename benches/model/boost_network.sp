@@ -1,7 +1,8 @@
 Ensora boost network on the sensor node, each half ended by a clock instead of its comparator
 * The comparators stay on T as its load, their outputs left open. Each half is ended by a 20 ns pulse on
-* its decision input, one half every ${half} s from ${first} s on, so that every half of the run is timed
-* alike and the first one after the release starts from a sensor node at 0 V.
+* its decision input at times the bench sets, from the first one after the release, which starts from a
+* sensor node at 0 V. The halves' lengths vary around their length in the core, so that each half starts
+* from several levels of the sensor node's memory.
 .param rsense=${resistance}
 .param supply_volts={vdd}
 
@@ -32,8 +33,8 @@ rsensor sns 0 {rsense}
 csensor sns 0 2p
 
 * decisions
-vdecide_a ca 0 pulse(0 {supply_volts} ${first} 1n 1n 20n {2*${half}})
-vdecide_b cb 0 pulse(0 {supply_volts} {${first}+${half}} 1n 1n 20n {2*${half}})
+vdecide_a ca 0 pwl(${decisions_a})
+vdecide_b cb 0 pwl(${decisions_b})
 
 ven en_source 0 pulse(0 {supply_volts} 0.2u 1n 1n 1 2)
 ren en_source en 1k
