@@ -317,6 +317,69 @@ and the 1.8 fF foot node, isolated once en is low, is left at up to 2.7 V. With 
 supply and drift benches use, a copy of the bench gives 0.14, 0.15 and 0.14 V at tt, slow and fast, worst
 on the T nodes, and foot2 peaks at 1.50 V at fast. The first layout's 12 fF on foot2 hid this.
 
+## Model
+
+`model/ensora_oscillator.sv` is a real-number model of the core for the controller bench and for records
+too long for transistors. Each half starts from what the last half left on the sensor node:
+
+    S0    = (Cs Vstack + Csns Vsns) / Ctot,  Ctot = Cs + Csns
+    half  = R Ctot ln((1 + Rs/R) S0 / a) + td + tg,  and never shorter than the ready time
+    Vsns' = a / (1 + Rs/R) exp(-td / (R Ctot)) exp(-tg / (R Csns))
+
+At wake Vsns is 0. Rs is the drop across the switch that joins T to SNS, td the loop delay from the
+crossing to the end of the half, which follows the slope a / (R Ctot), and tg the gap before the next
+half joins. The threshold a carries a white part drawn at every crossing and a slow part that a
+first-order process shares between crossings. A sensor of 1e12 Ohm or more is open, and below 1 Ohm it
+counts as 1 Ohm.
+
+The model bench (`python3 -m ensora.model`, bench `model` of the main configuration) finds every
+parameter from three block benches at the corner of its run, and never from the core's periods:
+
+| Bench | Circuit | Parameters |
+|---|---|---|
+| `benches/model/boost_network.sp` | boost network, comparators as its load, phase logic, enable and bias; each half ended by a clocked pulse at 0.42, 0.5 and 0.58 of R times 9 pF in turn | Ctot of each half from the time constant on SNS; Csns and each half's stacked charge by one least-squares fit over the halves after the first; Vc where each zero switch opens; Rs from the step between T and SNS |
+| `benches/model/loop.sp` | comparators, phase logic, enable and bias, the boost network as load; each T node ideal, at Vc while idle, at S0 once stacked, decaying with R Ctot once joined | a (T where the gate returns to its zeroed level), td at the slopes of 50, 100 and 200 kOhm, tg; with a 1 kOhm sensor, the ready time |
+| `benches/model/noise.sp` | one comparator with its replica bias | the open-loop noise at the second stage over its gain at 1 MHz, shaped by the zeroing as 2 sin(pi f T/2), split at one decision per half; the noise frozen on the zeroed gate and kT/C of the sensor node join the white part |
+
+The halves after the first are the only ones used for Vc and the stack, since the first half after wake
+starts from a SHARE that has not settled from power-down. Csns is an effective value: it takes up
+whatever else of the stacked charge follows the node's memory, and came out below the sensor's 2 pF at
+fast. The bench then runs the core at 50, 100 and 200 kOhm and the model in Icarus with the parameters
+found, and compares the mean of periods 2 to 4 after the release; the row model_agreement holds the
+worst of the three. `make records` runs the model bench at the three corners and then the records on the
+model: code noise against window length at 100 kOhm and the resolution over the range, each from 64
+conversions with the reference clock's phase drawn at random.
+
+## Controller bench
+
+`benches/logic/controller_bench.sv` runs the controller around the model, with the typical corner's
+parameters, which `python3 -m ensora.model --typical` writes into `model/ensora_oscillator_typical.svh`
+from the model bench's run at tt. `python3 -m ensora.logic` runs it in Icarus and prints each case, the
+count of failed cases and the count of unknown output bits after reset. Each conversion's code is checked
+against the reference cycles between the model's own edges, within one count.
+
+| Case | Checks |
+|---|---|
+| reset | every output 0 and known during and after reset |
+| single_50k_window_4, single_100k_window_0/4/10, single_200k_window_6/10 | one conversion: code, valid, no fault, EN low at the end |
+| window_15_clamped_to_10 | window 15 counts 1024 periods |
+| fault_shorted_sensor, fault_10k | fault, no valid, EN low within the timeout |
+| fault_open_sensor | fault 512 to 520 cycles after the last edge |
+| recovery_after_fault | a good conversion after a fault |
+| restart_at_shortest_low | a request at once after a conversion waits out exactly the 64-cycle EN-low time |
+| continuous_window_2 | 12 codes in one wake, each against its own 4 periods, with a step of the sensor after 4 |
+| start_held_high | one conversion in single mode while START stays high |
+| reset_during_conversion, conversion_after_reset | outputs known and 0 after a reset in the middle, and a good conversion after |
+
+The shorted and 10 kOhm sensors are listed misses: the model's shortest half is the core's ready time,
+so both run at about 10 reference cycles a period and the controller's 8-cycle fault does not see them
+(design review Z4).
+
+The controller also goes through the kit's stock OpenROAD flow by `flow/run.sh` (bench `flow`, `make
+flow`) for sky130_fd_sc_hd at 32 MHz. The script times the routed block again at the slow and fast
+corners with the kit's own RC rules and a 5 % derate, and prints the violations, the worst slacks and the
+cell area.
+
 ## Measurements
 
 The benches write waveforms with ngspice's `wrdata`, and `ensora/post.py` turns them into figures with
