@@ -1,11 +1,4 @@
-"""Model bench: the oscillator model's parameters from block benches at one corner, and its period
-against the transistors' at 50, 100 and 200 kOhm.
-
-The boost network's bench gives the capacitances, the stacked voltage and the switch's drop; the loop
-bench gives each comparator's threshold, the loop delay at the slope of each resistance, the restack
-gap, the ready time and the release; the noise bench gives the threshold noise. None of them sees the
-whole oscillator. The core then runs at each resistance, and the model runs in Icarus with the
-parameters found, and the two periods are compared."""
+"""Model bench of the oscillator model, run by the sign-off at one corner."""
 
 import argparse
 import json
@@ -38,6 +31,8 @@ SHORTEST_CLOCKED_HALF = 250e-9
 # core (about 0.5 at every corner), so that each half starts from three levels of memory.
 CLOCKED_SHARES = (0.42, 0.5, 0.58)
 CLOCKED_HALVES = 10
+# The longest half in the core at any corner, as a share of R times the rough sensor node
+LONGEST_HALF_SHARE = 0.7
 # The exponential is fitted from this long after the join, once the stack has finished, to this long
 # before the half ends, and only above this share of the supply.
 FIT_AFTER = 15e-9
@@ -412,7 +407,7 @@ def run_bench():
                       "s0": f"{np.mean([entry['start_t'] for entry in halves if entry['resistance'] == max(resistance, RESISTANCES[0])][1:]):.6g}",
                       "tau": f"{resistance * 0.5 * (boost['total_a_farads'] + boost['total_b_farads']):.6g}",
                       "resistance": f"{resistance:g}"}
-            stop = 1.2e-6 + 7 * clocked_half(resistance)
+            stop = 1.2e-6 + max(7 * LONGEST_HALF_SHARE * resistance * ROUGH_FARADS, 10 * SHORTEST_CLOCKED_HALF)
             data = transient(folder, f"loop_{resistance / 1e3:g}k", DECKS / "loop.sp", values, header, netlist, stop)
             supply_of(data, volts)
             return data

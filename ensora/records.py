@@ -1,5 +1,4 @@
-"""Records too long for CI, run on the oscillator model with each corner's parameters from the model
-bench: code noise against window length at 100 kOhm, and the resolution over 50 to 200 kOhm."""
+"""Records too long for CI, on the oscillator model."""
 
 import argparse
 import json
