@@ -21,7 +21,7 @@ SOURCES = [ROOT / "model" / "ensora_oscillator.sv", ROOT / "model" / "period_ben
 RESISTANCES = (50e3, 100e3, 200e3)
 # A shorted sensor in the loop bench; ngspice takes no resistor of zero.
 SHORT_OHM = 1e3
-WORKERS = 3
+WORKERS = 4
 BOLTZMANN = 1.380649e-23
 # Rough sensor node, only to time the block benches' runs
 ROUGH_FARADS = 9e-12
@@ -157,12 +157,40 @@ def boost_halves(data, volts, resistance):
                 "resistance": resistance,
                 "join": float(join),
                 "sensor_before": float(np.interp(start[-1] - 0.5e-9, time, sensor)),
+                "stacked": float(np.interp(start[-1] - 0.5e-9, time, node)),
                 "start_t": float(math.exp(fits[0][1])),
                 "start_sensor": float(math.exp(fits[1][1])),
                 "tau": float(-1 / fits[1][0]),
                 "vc": float(np.interp(before[-1], time, node)),
             })
     return halves
+
+
+def idle_table(data, volts, half):
+    """T of one half from the end of a steady half to its comparator's next zero opening, by
+    microseconds since the end, as PWL pairs, and the microseconds from the end to STACK's fall (and
+    10 ns). The longest idle of the run is taken, and its last value holds beyond it."""
+    time = data["time"]
+    node, con, stack, zero = (data[f"v({name})"] for name in (f"t{half}", f"con_{half}", f"stk_{half}", f"zero_{half}"))
+    ends = measure.edges(time, con, volts / 2, "fall", 0.1 * volts)
+    opens = measure.edges(time, zero, 0.9 * volts, "fall")
+    releases = measure.edges(time, stack, volts / 2, "fall", 0.1 * volts)
+    spans = [(end, opens[opens > end][0]) for end in ends[1:] if np.any(opens > end)]
+    if not spans:
+        raise ModelError(f"half {half}: no steady idle in the boost network's run")
+    end, opened = max(spans, key=lambda span: span[1] - span[0])
+    opened -= 0.2e-9
+    # STACK opens with the T-to-SNS switch, within a nanosecond either side
+    tail = max(releases[releases > end - 2e-9][0] - end, 0.0)
+    inside = (time >= end) & (time <= opened)
+    moments, values = (time[inside] - end) * 1e6, node[inside]
+    kept = [0]
+    for index in range(1, len(moments)):
+        if abs(values[index] - values[kept[-1]]) > 0.5e-3 or moments[index] - moments[kept[-1]] > 0.02:
+            kept.append(index)
+    pairs = [f"{moments[index]:.6g}, {values[index]:.6g}" for index in kept]
+    pairs.append(f"1000, {values[kept[-1]]:.6g}")
+    return ", ".join(pairs), float(tail * 1e6 + 0.01)
 
 
 def boost_parameters(halves):
@@ -382,7 +410,7 @@ def run_bench():
         stop = last + 50e-9
         data = transient(folder, f"boost_{resistance / 1e3:g}k", DECKS / "boost_network.sp", values, header, netlist, stop)
         supply_of(data, volts)
-        return boost_halves(data, volts, resistance)
+        return boost_halves(data, volts, resistance), {half: idle_table(data, volts, half) for half in HALVES}
 
     def core_run(resistance):
         stop = {50e3: 5e-6, 100e3: 8e-6, 200e3: 14e-6}[resistance]
@@ -399,14 +427,20 @@ def run_bench():
         boost_jobs = {resistance: pool.submit(boost_run, resistance) for resistance in RESISTANCES}
         core_jobs = {resistance: pool.submit(core_run, resistance) for resistance in RESISTANCES}
         noise_job = pool.submit(noise_run)
-        halves = [entry for resistance in RESISTANCES for entry in boost_jobs[resistance].result()]
+        halves = [entry for resistance in RESISTANCES for entry in boost_jobs[resistance].result()[0]]
+        idles = {resistance: boost_jobs[resistance].result()[1] for resistance in RESISTANCES}
         boost = boost_parameters(halves)
 
         def loop_run(resistance):
-            values = {"vc_a": f"{boost['vc_a_volts']:.6g}", "vc_b": f"{boost['vc_b_volts']:.6g}",
-                      "s0": f"{np.mean([entry['start_t'] for entry in halves if entry['resistance'] == max(resistance, RESISTANCES[0])][1:]):.6g}",
-                      "tau": f"{resistance * 0.5 * (boost['total_a_farads'] + boost['total_b_farads']):.6g}",
-                      "resistance": f"{resistance:g}"}
+            nearest = max(resistance, RESISTANCES[0])
+            steady = [entry for entry in halves if entry["resistance"] == nearest and entry["index"] > 0]
+            values = {"s0": f"{np.mean([entry['start_t'] for entry in steady]):.6g}"}
+            for half in HALVES:
+                values[f"idle_{half}"], tail = idles[nearest][half]
+                values[f"tail_{half}"] = f"{tail:.6g}"
+                values[f"stacked_{half}"] = f"{np.mean([entry['stacked'] for entry in steady if entry['half'] == half]):.6g}"
+            values["tau"] = f"{resistance * 0.5 * (boost['total_a_farads'] + boost['total_b_farads']):.6g}"
+            values["resistance"] = f"{resistance:g}"
             stop = 1.2e-6 + max(7 * LONGEST_HALF_SHARE * resistance * ROUGH_FARADS, 10 * SHORTEST_CLOCKED_HALF)
             data = transient(folder, f"loop_{resistance / 1e3:g}k", DECKS / "loop.sp", values, header, netlist, stop)
             supply_of(data, volts)

@@ -41,7 +41,7 @@ def boost_record(resistance, halves=9, gap=20e-9):
     time = np.arange(0.0, moment + 100e-9, STEP)
     data = {"time": time, "v(sns)": np.zeros_like(time)}
     for half in "ab":
-        for name in ("t", "con_", "zero_"):
+        for name in ("t", "con_", "zero_", "stk_"):
             data[f"v({name}{half})"] = np.zeros_like(time) + (VC if name == "t" else 0.0)
     for (half, join, length), start in zip(joins, starts):
         total = CS[half] + SENSOR
@@ -52,6 +52,7 @@ def boost_record(resistance, halves=9, gap=20e-9):
         data[f"v(t{half})"][inside] = lift * data["v(sns)"][inside]
         data[f"v(con_{half})"] += VOLTS * (edge(time, join) - edge(time, join + length))
         data[f"v(zero_{half})"] += VOLTS * (edge(time, join - 100e-9) - edge(time, join - 10e-9))
+        data[f"v(stk_{half})"] += VOLTS * (edge(time, join - 9e-9) - edge(time, join + length))
     # the sensor node holds between halves
     held = 0.0
     for index, value in enumerate(data["v(sns)"]):
@@ -189,3 +190,21 @@ def test_white_threshold_noise_averages_out(compiled):
 def test_slow_threshold_noise_is_shared_between_crossings(compiled):
     single, averaged = window_spread(compiled, dict(PARAMETERS, white_volts=0.0, slow_volts=2e-3, slow_ns=2e5), 16)
     assert averaged > 0.7 * single
+
+
+def test_idle_table_replays_the_idle_half(halves):
+    data = boost_record(100e3)
+    table, tail = model.idle_table(data, VOLTS, "a")
+    numbers = [float(value) for value in table.split(",")]
+    moments, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(moments) > 0)
+    assert moments[-1] == 1000
+    # T rests at Vc between the halves of the synthetic record, and the table ends as the zero switch opens
+    assert values[-1] == pytest.approx(VC, abs=1e-3)
+    assert 0.0 <= tail < 0.05
+
+
+def test_idle_table_needs_a_steady_idle():
+    data = boost_record(100e3, halves=2)
+    with pytest.raises(model.ModelError):
+        model.idle_table(data, VOLTS, "a")

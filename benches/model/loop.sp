@@ -1,11 +1,13 @@
-Ensora comparators and phase logic with ideal T nodes that decay as the sensor node does
-* Each T node is Vc while its half is idle, S0 once stacked, and decays with the time constant of the
-* sensor node once on SNS, from values the boost network's bench found at this corner. It freezes
-* when SNS opens and returns to Vc as STACK opens, so that a comparator sees what it sees in the core
-* up to its decision.
+Ensora comparators and phase logic with ideal T nodes that follow the boost network's bench
+* While its half is idle each T node replays the boost network's bench at this corner and resistance, by
+* the time since its T-to-SNS switch last opened, so that its comparator zeroes against T as it moves in
+* the core. Once the replay has passed STACK's end, a new STACK lifts T to the stacked level, and once on
+* SNS it starts from S0 and decays with the sensor node's time constant.
 .param supply_volts={vdd}
-.param vc_a=${vc_a}
-.param vc_b=${vc_b}
+.param stacked_a=${stacked_a}
+.param stacked_b=${stacked_b}
+.param tail_a=${tail_a}
+.param tail_b=${tail_b}
 .param s0=${s0}
 .param tau=${tau}
 
@@ -35,15 +37,23 @@ cwire_vbp vbp 0 20f
 cwire_vbn vbn 0 20f
 cosc osc 0 10f
 
-* ideal T nodes
+* ideal T nodes, the timers in volts per microsecond
+ctimer_a timer_a 0 1p
+btimer_a 0 timer_a i=1u*(1-min(max(v(con_a)/supply_volts,0),1))-1m*v(timer_a)*min(max(v(con_a)/supply_volts,0),1)
+bidle_a idle_a 0 v=pwl(v(timer_a), ${idle_a})
+bstack_a stack_a 0 v=v(idle_a)+(stacked_a-v(idle_a))*min(max(v(stk_a)/supply_volts,0),1)*(v(timer_a) > tail_a ? 1 : 0)
 csensor_a sensor_a 0 1p
 bdecay_a sensor_a 0 i=1p/tau*v(sensor_a)*min(max(v(con_a)/supply_volts,0),1)
-bpull_a sensor_a 0 i=1m*(v(sensor_a)-s0)*(1-min(max(v(stk_a)/supply_volts,0),1))
-bt_a ta 0 v=vc_a+(v(sensor_a)-vc_a)*min(max(v(stk_a)/supply_volts,0),1)
+bpull_a sensor_a 0 i=1m*(v(sensor_a)-s0)*(1-min(max(v(con_a)/supply_volts,0),1))
+bt_a ta 0 v=v(stack_a)+(v(sensor_a)-v(stack_a))*min(max(v(con_a)/supply_volts,0),1)
+ctimer_b timer_b 0 1p
+btimer_b 0 timer_b i=1u*(1-min(max(v(con_b)/supply_volts,0),1))-1m*v(timer_b)*min(max(v(con_b)/supply_volts,0),1)
+bidle_b idle_b 0 v=pwl(v(timer_b), ${idle_b})
+bstack_b stack_b 0 v=v(idle_b)+(stacked_b-v(idle_b))*min(max(v(stk_b)/supply_volts,0),1)*(v(timer_b) > tail_b ? 1 : 0)
 csensor_b sensor_b 0 1p
 bdecay_b sensor_b 0 i=1p/tau*v(sensor_b)*min(max(v(con_b)/supply_volts,0),1)
-bpull_b sensor_b 0 i=1m*(v(sensor_b)-s0)*(1-min(max(v(stk_b)/supply_volts,0),1))
-bt_b tb 0 v=vc_b+(v(sensor_b)-vc_b)*min(max(v(stk_b)/supply_volts,0),1)
+bpull_b sensor_b 0 i=1m*(v(sensor_b)-s0)*(1-min(max(v(con_b)/supply_volts,0),1))
+bt_b tb 0 v=v(stack_b)+(v(sensor_b)-v(stack_b))*min(max(v(con_b)/supply_volts,0),1)
 .ic v(sensor_a)=${s0} v(sensor_b)=${s0}
 
 ven en_source 0 pulse(0 {supply_volts} 0.1u 1n 1n 1 2)

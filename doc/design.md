@@ -338,11 +338,13 @@ parameter from three block benches at the corner of its run, and never from the 
 | Bench | Circuit | Parameters |
 |---|---|---|
 | `benches/model/boost_network.sp` | boost network, comparators as its load, phase logic, enable and bias; each half ended by a clocked pulse at 0.42, 0.5 and 0.58 of R times 9 pF in turn | Ctot of each half from the time constant on SNS; Csns and each half's stacked charge by one least-squares fit over the halves after the first; Vc where each zero switch opens; Rs from the step between T and SNS |
-| `benches/model/loop.sp` | comparators, phase logic, enable and bias, the boost network as load; each T node ideal, at Vc while idle, at S0 once stacked, decaying with R Ctot once joined | a (T where the gate returns to its zeroed level), td at the slopes of 50, 100 and 200 kOhm, tg; with a 1 kOhm sensor, the ready time |
+| `benches/model/loop.sp` | comparators, phase logic, enable and bias, the boost network as load; each T node ideal: while idle it replays T from the boost network's bench by the time since its half ended, then holds the stacked level, and once joined starts from S0 and decays with R Ctot | a (T where the gate returns to its zeroed level), td at the slopes of 50, 100 and 200 kOhm, tg; with a 1 kOhm sensor, the ready time |
 | `benches/model/noise.sp` | one comparator with its replica bias | the open-loop noise at the second stage over its gain at 1 MHz, shaped by the zeroing as 2 sin(pi f T/2), split at one decision per half; the noise frozen on the zeroed gate and kT/C of the sensor node join the white part |
 
 The halves after the first are the only ones used for Vc and the stack, since the first half after wake
-starts from a SHARE that has not settled from power-down. Csns is an effective value: it takes up
+starts from a SHARE that has not settled from power-down. The loop bench replays the idle T rather than
+holding it at Vc because at slow the zeroing does not settle against T as SHARE moves it: with T held,
+the 50 kOhm loop delay came out 8.4 ns against about 3 ns in the core, and with the replay 4.2 ns. Csns is an effective value: it takes up
 whatever else of the stacked charge follows the node's memory, and came out below the sensor's 2 pF at
 fast. The bench then runs the core at 50, 100 and 200 kOhm and the model in Icarus with the parameters
 found, and compares the mean of periods 2 to 4 after the release; the row model_agreement holds the
