@@ -15,3 +15,10 @@ from the first half alone and the stacked voltage came out 10 mV high. The bench
 0.42, 0.5 and 0.58 of R times 9 pF in turn, around their length in the core, so that each half starts
 from three levels of memory, and fits the node's capacitance and each half's stacked charge by least
 squares over the halves after the first. The model bench at fast then read 0.12 %.
+
+At slow the model still ran 0.7 % long at 50 kOhm and 0.7 % short at 100 and 200 kOhm. In the core at
+50 kOhm the comparator decided 3 ns after its gate crossed the zeroed level, where the loop bench, whose
+idle T stood still at Vc, took 8.4 ns: the core's zeroing does not settle against T while SHARE still
+moves it. The loop bench now replays the idle T of the boost network's bench by the time since its half
+ended. Its 50 kOhm delay came to 4.2 ns, and the model at slow to between -0.50 and -0.59 % at the three
+resistances.
