@@ -40,8 +40,10 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        1.35%/V and 51.9 ppm/C.
    * - F3. A constant-delay model misses the sensor node's memory, by about 1.4% at 50 kOhm at slow.
      - medium
-     - The model is not built yet; its description carries Vsns from half to half.
-     - model row, pending.
+     - The model carries Vsns from half to half, with the loop delay from a loop bench at each
+       resistance's slope and the idle T replayed from the boost network's bench.
+     - row ``model_agreement`` at every corner: 0.28, 0.59 and 0.14 % at tt, slow and fast in the
+       sign-off run of 85ee764.
    * - F4. The unit capacitor count was stated two ways (22 or 11 units per half).
      - medium
      - 12 + 10 units of 23 x 23 um (1.07 pF typical) per half, stated once in the boost schematic.
@@ -51,7 +53,8 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - medium
      - Fault on a period shorter than 8 reference cycles and on 512 cycles without an edge; window
        clamped to 10.
-     - controller bench cases (R = 0, 10 kOhm, open, window 10 at 2.3 us, window 15) in the pytest suite.
+     - controller bench around the model (row ``logic_bench``): cases at R = 0, 10 kOhm and open, window
+       10 at 200 kOhm and window 15. The shorted and 10 kOhm cases are listed misses until Z4 is mended.
    * - F6. EN falling in CHARGE or SHARE grounds the top plates while C1's bottom current returns through
        its switch, taking that plate below VSSA.
      - medium

@@ -3,8 +3,8 @@
 Ensora is a resistive-sensor-to-digital interface IP on SKY130. A swing-boosted RC relaxation
 oscillator runs near 1 MHz with a 100 kOhm sensor, and its period follows the sensor from 50 to
 200 kOhm. A controller counts cycles of a 32 MHz reference clock over 2^window oscillator periods, so the
-code is proportional to the sensor resistance. Everything is untrimmed. The analog core runs from VDDA,
-1.62 to 1.98 V, from -20 to 85 C.
+code is proportional to the sensor resistance. The analog core runs from VDDA, 1.62 to 1.98 V, from -20
+to 85 C, and nothing in it is trimmed.
 
 ```
   SNS ── sensor R ∥ 2 pF ── VSSA
@@ -24,71 +24,57 @@ code is proportional to the sensor resistance. Everything is untrimmed. The anal
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`signoff run signoff/ensora.toml`) of a clean clone
-of commit 2a9fe19, whose circuit this commit carries unchanged, timed on two cores. Its
-netlists are the extractions of the drawn boost network and comparators and the schematics of the
-replica bias, phase logic and enable, with junction areas. The sign-off tool labels such rows
-"schematic" because not every block is extracted. Every built row of the specification is met. The
-project's row on a shorted sensor is missed and listed, and so are the rows not built (the model, the
-controller's logic bench and the flow), two margins short of the 10 % aimed at (active current at tt,
-supply under mismatch at fast) and one corner crossing. The stretch rows, which gate nothing, are
-missed. The tables were typed out by `doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 85ee764, on eight
+cores, and is untrimmed. The whole-circuit benches simulate the extractions of the drawn boost network and
+comparators and the schematics of the replica bias, phase logic and enable, with junction areas; the
+model's figures compare the real-number model, with parameters from block benches at each corner, against
+the same core; the controller's come from its RTL in Icarus and from its routed layout in the stock flow.
+Min and max run over the three corners and, where the row has them, five mismatch samples; typ is the
+typical corner.
 
-| Row | Limit | tt | slow | fast | Unit | Source |
-|---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.9807 | - | - | MHz | schematic |
-| function | max 1 | 0.5222 | 0.4013 | 0.09816 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9794 to 0.9804 | - | - | MHz | schematic |
-| wake | max 1 | 0.003798 | 0.0003826 | 0.008393 | % | schematic |
-| linearity | max 1 | 0.02053 | 0.4421 | 0.02976 | % | schematic |
-| supply | max 2 | 1.698 | 1.656 | 1.803 | %/V | schematic |
-| wake_mismatch | max 1 | 0.003594 to 0.004677 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.546 to 1.77 | 1.764 to 1.91 | %/V | schematic |
-| drift_mismatch | max 150 | 9.619 to 16.03 | - | - | ppm/C | schematic |
-| drift | max 150 | 12.46 | 35.62 | 64.18 | ppm/C | schematic |
-| jitter | max 0.05 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
-| active_current | max 60 | 57.01 | - | - | uA | schematic |
-| powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
-| headroom | max 0.3 | 0.2303 | 0.2428 | 0.2253 | V | schematic |
-| bias_stability | min 45 | 107.5 | 96.98 | 111.1 | deg | schematic |
-| bias_startup | max 1.5 | 0.6896 | 1.28 | 0.4385 | us | schematic |
-| model_agreement | max 1 | not run | not run | not run | % | not built |
-| logic_bench | max 0 | not run | - | - | count | not built |
-| logic_reset | max 0 | not run | - | - | count | not built |
-| flow_violations | max 0 | not run | - | - | count | not built |
-| flow_setup_slack | min 0 | not run | - | - | ns | not built |
-| flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
-| energy_stretch (stretch) | max 40 | 104.4 | - | - | pJ | schematic |
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Frequency | 100 kOhm, each corner; tt under mismatch (limit at tt only) | 0.8803 | 0.9807 | 1.093 | MHz | min 0.9 max 1.1 | transistors, boost and comparators extracted |
+| Code against the measured period | 100 kOhm, window 2, each corner | 0.09822 | 0.5218 | 0.5218 | counts | max 1 | transistors, boost and comparators extracted |
+| Third period after wake against the steady period | 100 kOhm, each corner; tt under mismatch | 0.001304 | 0.004383 | 0.009018 | % | max 1 | transistors, boost and comparators extracted |
+| Nonlinearity | 50, 100 and 200 kOhm, each corner | 0.01312 | 0.03779 | 0.421 | % | max 1 | transistors, boost and comparators extracted |
+| Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 1.62 | 1.701 | 1.874 | %/V | max 2 | transistors, boost and comparators extracted |
+| Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 10.6 | 12.43 | 64.21 | ppm/C | max 150 | transistors, boost and comparators extracted |
+| Period jitter, rms (estimate from .noise) | 100 kOhm, each corner | 0.02208 | 0.03323 | 0.03766 | % | max 0.05 | transistors, boost and comparators extracted |
+| Active current | 1.8 V, 27 C, 100 kOhm, sensor included | 57.03 | 57.03 | 57.03 | uA | max 60 | transistors, boost and comparators extracted |
+| Energy per cycle (stretch row) | 1.8 V, 27 C, 100 kOhm | 104.4 | 104.4 | 104.4 | pJ | max 40 | transistors, boost and comparators extracted |
+| Power-down current | fast, 1.98 V, 85 C, clock stopped | 218.1 | - | 218.1 | nA | max 500 | transistors, boost and comparators extracted |
+| Excursion beyond the rails | 100 kOhm, through wake and power-down, each corner | 0.2254 | 0.2302 | 0.2428 | V | max 0.3 | transistors, boost and comparators extracted |
+| Replica bias phase margin | each corner | 96.98 | 107.5 | 111.1 | deg | min 45 | transistors, boost and comparators extracted |
+| Replica bias start-up | to 1 % after EN, each corner | 0.4385 | 0.6896 | 1.28 | us | max 1.5 | transistors, boost and comparators extracted |
+| Boost network nodes beyond the rails | its extraction alone, driven by the core, each corner | 0.1329 | 0.1722 | 0.2217 | V | max 0.3 | extracted boost network |
+| Comparator nodes beyond the rails | its extraction alone, driven by the core, each corner | 0.1195 | 0.1454 | 0.1497 | V | max 0.3 | extracted comparator |
+| Model period against the core | 50, 100 and 200 kOhm, each corner | 0.1418 | 0.2772 | 0.5884 | % | max 1 | model against the core |
+| Controller bench failures | 17 cases around the model | 2 | 2 | 2 | count | max 0 | RTL and model, Icarus |
+| Unknown outputs after reset | Icarus | 0 | 0 | 0 | count | max 0 | RTL, Icarus |
+| Routing and DRC violations | stock flow, sky130_fd_sc_hd | 0 | 0 | 0 | count | max 0 | routed controller |
+| Setup slack | 32 MHz, slow and fast, 5 % derate | 21.17 | 21.17 | 21.17 | ns | min 0 | routed controller |
+| Hold slack | 32 MHz, slow and fast, 5 % derate | 0.1599 | 0.1599 | 0.1599 | ns | min 0 | routed controller |
 
-The project's own rows, from the same run:
+Every row of the specification is met apart from one: the controller bench fails two of its 17 cases,
+both listed misses. A shorted and a 10 kOhm sensor end with valid set and no fault, because the shortest
+half is the core's ready time and gives about 10 reference cycles a period against the controller's
+8-cycle fault (design review Z4). The project's own row on the shorted-sensor period is missed for the
+same reason, 15.9 cycles at slow against 7. The frequency at slow, 0.880 MHz, lies outside 0.9 to 1.1 MHz,
+which the specification binds at the typical corner only. The stretch rows are missed, and the supply row
+at fast and the active current stand short of the 10 % margin aimed at. All of these are listed in
+`signoff/pending`, and one corner crossing (linearity 1.70 % at ss transistors with low passives, 1.62 V
+and -20 C, from `make crossings`) too. The jitter row is an estimate from `.noise`, as ngspice has no
+periodic noise analysis.
 
-| Row | Limit | tt | slow | fast | Unit | Source |
-|---|---|---|---|---|---|---|
-| halves_alternate | min 1 | 1 | 1 | 1 | flag | schematic |
-| set_reset_overlap | max 0.1 | 0 | 0 | 0 | ns | schematic |
-| overlap_gnd_stack | max 0 | 0 | 0 | 0 | ns | schematic |
-| overlap_sns_gnd | max 0 | 0 | 0 | 0 | ns | schematic |
-| overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
-| overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
-| overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
-| short_sensor_period | max 7 | 9.822 | 15.89 | 7.572 | cycles | schematic |
-| offset_hold | max 1 | - | - | 0.008723 | mV | schematic |
-| switch_step_match | max 0.1 | 0.007005 | 0.00075 | 0.009308 | mV | schematic |
+On the model (`make records` on the same commit, whose model bench runs gave the same parameters), the
+code noise at 100 kOhm is about half a count, the reference clock's step, up to window 8, and 14 to 20 ppm
+of the code at window 10; the resolution at window 10 is 1.3 to 2.9 Ohm rms over 50 to 200 kOhm. The
+Ensora datasheet gives the tables and the curves.
 
-The jitter row is an estimate from `.noise`, as ngspice has no periodic noise analysis. The frequency
-moves with the MIM density from 0.88 MHz (slow) to 1.09 MHz (fast), outside 0.9 to 1.1 MHz at slow,
-but no row binds it outside the typical corner. The Ensora datasheet lists further figures, and the
-corner crossings, run once outside CI by `make crossings`, are in the corner-crossings note under
-`doc/`: linearity is missed at one of them and stands in `signoff/pending`.
-
-That sign-off run took 70.0 minutes on two cores (`.ci/run` on a clean clone pinned to two cores, 4200 s,
-every configuration), against CI's hard limit of 120 minutes on such a machine. On eight cores `.ci/run`
-took 22.5 minutes on commit d9b0350, whose core netlists are the same. That run failed on the hold bench's
-observer, still the comparator's schematic, and on the planted comparator fault, still only in the
-schematic, and both were mended in 2a9fe19. Single bench runs on the extracted
-core take 1 to 5 minutes each, and several are over the 2 CPU-minutes the plan allows for one run, which
-stands in `signoff/pending`.
+The sign-off run took 39.5 minutes on eight cores, against the 30 minutes aimed at. The model bench, which
+runs the core and its block benches at three resistances at each corner, takes about 15 minutes of wall
+clock under that load and is the longest path.
 
 ## How it works
 
@@ -102,10 +88,15 @@ cycle, no period remembers the one before, and the third period after EN is alre
 Each comparator is a current-starved inverter behind a 1.5 pF input capacitor. While the other half
 stacks and its own T node rests at Vc, the comparator is auto-zeroed against that node, and a small
 capacitor stepped by VDDA then moves its trip to about 0.53 VDDA. The threshold is therefore ratiometric
-to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.5 to 1.9 %/V,
-where the first cut reached 4 %/V. The replica bias sets the comparators' starving current. The design
-is explained block by block in the Ensora design notes, and the review of the plan in the design review;
-both are under `doc/`.
+to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.6 to 1.9 %/V in
+the sign-off run, where the first cut reached 4 %/V. The replica bias sets the comparators' starving
+current.
+
+A real-number SystemVerilog model carries the sensor node's memory from half to half, and takes its
+capacitances, stacked voltage, thresholds, loop delay and threshold noise from block benches at each
+corner. The controller's self-checking bench runs around it, and so do the records too long for
+transistors. The design is explained block by block in the Ensora design notes, and the review of the
+plan in the design review; both are under `doc/`.
 
 ## Layout
 
@@ -114,12 +105,9 @@ network is a common-centroid array of its 44 MIM units in a ring of dummies, wit
 The comparator's two stages stand side by side between dummies, beside its input capacitor. Each has its
 own configuration (`signoff/ensora_boost.toml`, `signoff/ensora_comparator.toml`), which holds DRC, LVS
 and its headroom row on its extraction, driven by the rest of the core. The main configuration simulates
-both extractions in every whole-circuit bench.
-
-| Row | Limit | tt | slow | fast | Unit | Source |
-|---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1818 | 0.1329 | 0.2275 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1454 | 0.1494 | 0.1195 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+both extractions in every whole-circuit bench. The boost network takes 83,252 um2 and each comparator
+1,740 um2 (LVS of the sign-off run); the controller takes 4,890 um2 of standard cells after the stock flow
+(its flow bench in the same run). The replica bias, phase logic and enable are not drawn.
 
 ## Ports
 
@@ -143,26 +131,33 @@ both extractions in every whole-circuit bench.
 
 On a fresh machine, from the project's root:
 
-    make run     # builds the netlists and the controller, converts 100 kOhm at tt, prints code and period
-    make test    # everything CI runs: build, pytest, and signoff run on every configuration in signoff/
+    python3 -m pip install numpy scipy pytest matplotlib && make run   # one conversion at 100 kOhm, tt
+    bash .ci/run                                                       # installs what it uses, then make test
+
+`make run` builds the netlists, layouts and controller and prints the code and the period of one
+conversion at 100 kOhm. `make test` is the test command: pytest, then `signoff run` on every configuration
+in `signoff/`. `make records` runs the model's records at the three corners, `make flow` the stock flow
+alone, and `make crossings` the corner crossings; none of them is part of CI.
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list. It also needs ngspice 45 (with XSPICE and the Icarus shim for d_cosim), xschem, Icarus
-Verilog, Magic (which draws the layouts), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
-pytest and matplotlib.
-`.ci/run` installs the Python packages and checks for the tools.
+Verilog, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, the SKY130 kit
+under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and matplotlib. `.ci/run` installs the Python
+packages and checks for the tools.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable) and the logic gates inside them; every device pin carries a net label instead of a drawn wire |
+| `xschem/` | leaf cells (boost, comparator, replica bias, phase, enable), drawn with wires, and the cells inside them |
 | `spice/` | `ensora_core.spice` over the leaf cells; the boost network's estimated loads; the controller's d_cosim wrapper |
 | `layout/` | the Magic scripts that draw the boost network and the comparator, and their shared steps |
 | `rtl/` | `ensora_ctrl.sv` |
-| `benches/` | one ngspice deck per row, and the drawn blocks' benches (`boost.sp`, `comparator.sp`) |
-| `ensora/` | waveform reading and measurements (periods, slopes, jitter, currents) |
-| `tests/` | pytest on synthetic waveforms, the controller's Icarus bench, the d_cosim test, and the planted faults' patches under `tests/faults/` |
+| `model/` | the oscillator's real-number model, its typical parameters (written by `python3 -m ensora.model --typical`) and a period bench |
+| `benches/` | one ngspice deck per row; the drawn blocks' benches; the model's block benches under `model/`; the controller bench under `logic/` |
+| `flow/` | the stock OpenROAD flow script for the controller, its settings and constraints |
+| `ensora/` | waveform reading and measurements, the model bench, the controller bench's runner and the records |
+| `tests/` | pytest on synthetic waveforms, the model against its equations, the controller bench, the d_cosim test, and the planted faults' patches under `tests/faults/` |
 | `signoff/` | the main configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, design failures |

@@ -1,12 +1,13 @@
 # Ensora datasheet
 
 Ensora converts a 50 to 200 kOhm sensor into a 20-bit code with a swing-boosted RC relaxation
-oscillator and a 32 MHz reference counter. Every figure here is untrimmed. Each one names its source.
-The rows come from the sign-off run of a clean clone of commit 2a9fe19, `signoff run signoff/ensora.toml`,
-whose netlists are the extracted boost network and comparators and the schematics of the other blocks
-(xschem netlists with junction areas). The drawn blocks' own rows come from the extraction of each alone,
-in the same clean clone's runs of their configurations. No figure comes from the model, which is not
-built yet.
+oscillator and a 32 MHz reference counter. Every figure here is untrimmed, and each one names its source
+and its run. The rows come from the sign-off run of `.ci/run` on a clean clone of commit 85ee764, on eight
+cores. Its whole-circuit benches simulate the extracted boost network and comparators with the schematics
+of the replica bias, phase logic and enable (xschem netlists with junction areas), which the sign-off tool
+labels "schematic" because not every block is extracted. The drawn blocks' own rows come from the
+extraction of each alone in the same run. The model's rows compare the real-number model with that core,
+and the controller's come from its RTL in Icarus and its routed layout.
 
 ## Operating conditions
 
@@ -25,28 +26,28 @@ The specification's rows, worst value at each corner. Stretch rows gate nothing.
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
 | function_typical | min 0.9 max 1.1 | 0.9807 | - | - | MHz | schematic |
-| function | max 1 | 0.5222 | 0.4013 | 0.09816 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9794 to 0.9804 | - | - | MHz | schematic |
-| wake | max 1 | 0.003798 | 0.0003826 | 0.008393 | % | schematic |
-| linearity | max 1 | 0.02053 | 0.4421 | 0.02976 | % | schematic |
-| supply | max 2 | 1.698 | 1.656 | 1.803 | %/V | schematic |
-| wake_mismatch | max 1 | 0.003594 to 0.004677 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.546 to 1.77 | 1.764 to 1.91 | %/V | schematic |
-| drift_mismatch | max 150 | 9.619 to 16.03 | - | - | ppm/C | schematic |
-| drift | max 150 | 12.46 | 35.62 | 64.18 | ppm/C | schematic |
-| jitter | max 0.05 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
-| active_current | max 60 | 57.01 | - | - | uA | schematic |
+| function | max 1 | 0.5218 | 0.3982 | 0.09822 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9793 to 0.9804 | - | - | MHz | schematic |
+| wake | max 1 | 0.004383 | 0.001304 | 0.009018 | % | schematic |
+| linearity | max 1 | 0.03779 | 0.421 | 0.01312 | % | schematic |
+| supply | max 2 | 1.701 | 1.657 | 1.803 | %/V | schematic |
+| wake_mismatch | max 1 | 0.003604 to 0.005319 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 1.62 to 1.849 | 1.801 to 1.874 | %/V | schematic |
+| drift_mismatch | max 150 | 10.6 to 16.22 | - | - | ppm/C | schematic |
+| drift | max 150 | 12.43 | 35.46 | 64.21 | ppm/C | schematic |
+| jitter | max 0.05 | 0.03323 | 0.02208 | 0.03766 | % | schematic |
+| active_current | max 60 | 57.03 | - | - | uA | schematic |
 | powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
-| headroom | max 0.3 | 0.2303 | 0.2428 | 0.2253 | V | schematic |
+| headroom | max 0.3 | 0.2302 | 0.2428 | 0.2254 | V | schematic |
 | bias_stability | min 45 | 107.5 | 96.98 | 111.1 | deg | schematic |
 | bias_startup | max 1.5 | 0.6896 | 1.28 | 0.4385 | us | schematic |
-| model_agreement | max 1 | not run | not run | not run | % | not built |
-| logic_bench | max 0 | not run | - | - | count | not built |
-| logic_reset | max 0 | not run | - | - | count | not built |
-| flow_violations | max 0 | not run | - | - | count | not built |
-| flow_setup_slack | min 0 | not run | - | - | ns | not built |
-| flow_hold_slack | min 0 | not run | - | - | ns | not built |
-| jitter_stretch (stretch) | max 0.02 | 0.03324 | 0.02208 | 0.03766 | % | schematic |
+| model_agreement | max 1 | 0.2772 | 0.5884 | 0.1418 | % | model against the core |
+| logic_bench | max 0 | 2 | - | - | count | RTL and model, Icarus |
+| logic_reset | max 0 | 0 | - | - | count | RTL, Icarus |
+| flow_violations | max 0 | 0 | - | - | count | routed controller |
+| flow_setup_slack | min 0 | 21.17 | - | - | ns | routed controller |
+| flow_hold_slack | min 0 | 0.1599 | - | - | ns | routed controller |
+| jitter_stretch (stretch) | max 0.02 | 0.03323 | 0.02208 | 0.03766 | % | schematic |
 | energy_stretch (stretch) | max 40 | 104.4 | - | - | pJ | schematic |
 
 The project's own rows, from the same run:
@@ -60,42 +61,89 @@ The project's own rows, from the same run:
 | overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
-| short_sensor_period | max 7 | 9.822 | 15.89 | 7.572 | cycles | schematic |
-| offset_hold | max 1 | - | - | 0.008723 | mV | schematic |
-| switch_step_match | max 0.1 | 0.007005 | 0.00075 | 0.009308 | mV | schematic |
+| short_sensor_period | max 7 | 9.86 | 15.9 | 7.578 | cycles | schematic |
+| offset_hold | max 1 | - | - | 0.00866 | mV | schematic |
+| switch_step_match | max 0.1 | 0.007191 | 0.000506 | 0.01007 | mV | schematic |
 
-Further figures (extracted boost network and comparators):
+The drawn blocks' own rows, on their extraction alone, driven as the core drives them, from the same run:
 
-| Quantity | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| boost_headroom | max 0.3 | 0.1722 | 0.1329 | 0.2217 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.1454 | 0.1497 | 0.1195 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+
+Further figures, from the benches' printouts in the same run:
+
+| Quantity | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at 100 kOhm | 0.981 MHz | 0.880 MHz | 1.093 MHz | the wake bench of the sign-off run |
-| Smallest break between switches that must not conduct together | 0.23 ns | 0.38 ns | 0.16 ns | the wake bench of the sign-off run |
-| Comparator gates beyond the rails | 0.171 V | 0.137 V | 0.200 V | the headroom bench of the sign-off run |
+| Frequency at 100 kOhm | 0.981 MHz | 0.880 MHz | 1.093 MHz | wake bench, schematic as above |
+| Model period error at 50 / 100 / 200 kOhm | -0.15 / -0.25 / -0.28 % | -0.50 / -0.59 / -0.58 % | -0.14 / -0.14 / -0.09 % | model bench |
+| Shortest half, the core's ready time | 154 ns | 247 ns | 119 ns | model bench, loop bench with a 1 kOhm sensor |
+| Threshold noise drawn at each crossing, rms | 0.31 mV | 0.20 mV | 0.38 mV | model bench, from `.noise` (estimate) |
+| Controller cell area | 4,890 um2 | | | flow bench, sky130_fd_sc_hd |
+| Controller slack at 32 MHz | setup 21.17 ns, hold 0.16 ns (worst of slow and fast, 5 % derate) | | | flow bench |
 
 ![Period against sensor resistance at the three corners](period_vs_resistance.png)
 
 ![Wake from power-down at tt: EN, the two STACK phases and osc](wake.png)
 
-The plots are drawn by `doc/plots.py` from the sign-off run.
+## Records on the model
 
-The drawn blocks' own rows, on their extraction:
+`make records` runs the model bench at the three corners and then the model in Icarus with each corner's
+parameters. These records come from its run on commit 85ee764, whose model bench gave the same
+parameters as the sign-off run. Each figure is the spread of 64 conversions, back to back, with the
+reference clock's phase drawn at random; the noise without the clock's step is the spread of the exact
+time over the window. The white threshold noise gives period jitter that adds up over the window, so the
+code noise in ppm falls as one over the square root of the periods once the clock's half-count step no
+longer dominates, from about window 6 on. The part of the threshold noise slower than one decision is
+small after the zeroing and is shared between crossings.
 
-| Row | Limit | tt | slow | fast | Unit | Source |
+Code noise at 100 kOhm, rms:
+
+| Window | Periods | tt (counts) | tt (ppm) | slow (counts) | slow (ppm) | fast (counts) | fast (ppm) |
+|---|---|---|---|---|---|---|---|
+| 0 | 1 | 0.500 | 15355.1 | 0.315 | 8711.8 | 0.380 | 13035.0 |
+| 1 | 2 | 0.294 | 4513.3 | 0.479 | 6617.2 | 0.500 | 8556.1 |
+| 2 | 4 | 0.406 | 3114.4 | 0.498 | 3442.9 | 0.406 | 3471.9 |
+| 3 | 8 | 0.484 | 1857.5 | 0.244 | 844.0 | 0.380 | 1626.2 |
+| 4 | 16 | 0.460 | 884.4 | 0.406 | 701.3 | 0.495 | 1059.1 |
+| 5 | 32 | 0.484 | 464.4 | 0.504 | 435.5 | 0.250 | 267.4 |
+| 6 | 64 | 0.393 | 188.9 | 0.406 | 175.3 | 0.393 | 210.2 |
+| 7 | 128 | 0.495 | 118.8 | 0.467 | 101.0 | 0.443 | 118.4 |
+| 8 | 256 | 0.397 | 47.7 | 0.467 | 50.5 | 0.511 | 68.3 |
+| 9 | 512 | 0.538 | 32.3 | 0.511 | 27.6 | 0.503 | 33.6 |
+| 10 | 1024 | 0.541 | 16.2 | 0.513 | 13.9 | 0.588 | 19.6 |
+
+Resolution at window 10 (1024 periods), rms:
+
+| Sensor | tt (Ohm) | tt (ppm) | slow (Ohm) | slow (ppm) | fast (Ohm) | fast (ppm) |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1818 | 0.1329 | 0.2275 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1454 | 0.1494 | 0.1195 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+| 50 kOhm | 1.27 | 25.3 | 1.34 | 26.7 | 1.34 | 26.9 |
+| 75 kOhm | 1.58 | 21.0 | 1.38 | 18.5 | 1.76 | 23.5 |
+| 100 kOhm | 1.78 | 17.8 | 1.30 | 13.0 | 1.97 | 19.7 |
+| 150 kOhm | 2.85 | 19.0 | 1.83 | 12.2 | 2.65 | 17.6 |
+| 200 kOhm | 2.42 | 12.1 | 1.93 | 9.6 | 2.82 | 14.1 |
+
+![Code noise against window length at 100 kOhm, model](code_noise.png)
+
+![Resolution over the sensor range at window 10, model](resolution.png)
+
+The plots are drawn by `doc/plots.py`: the period and the wake from the sign-off run, the code noise and
+the resolution from `make records`.
 
 ## Misses and open items
 
-No row of the specification that has been built is missed. The rows of the model, the controller's
-logic bench and reset test, and the stock flow are not built yet, and stand in `signoff/pending`. So do
-one corner crossing (linearity 1.70 % with ss transistors, low passives, 1.62 V and -20 C) and two
-margins. The active current is 57.0 uA against the 54 uA aimed at, and the supply figure at fast reaches
-1.91 %/V under mismatch against the 1.8 %/V aimed at. Both are within their limits. The project's row
-on a shorted sensor is missed: its period is twice the other half's ready time, 9.8 reference cycles at
-tt and 15.9 at slow, so the controller's 8-cycle fault does not catch it. The stretch rows are missed:
-the jitter is above 0.02 % at every corner, and the energy per cycle is about 2.6 times the 40 pJ, most
-of it the boost network's charge.
+The controller bench fails two of its 17 cases, both listed misses: a shorted and a 10 kOhm sensor end
+with valid set and no fault. The shortest half is the core's ready time, 154 ns at tt, so both run at
+about 10 reference cycles a period, and the controller's 8-cycle fault does not see them. The project's
+row on the shorted-sensor period is missed for the same reason, 15.9 cycles at slow against 7 (design
+review Z4). One corner crossing, linearity 1.70 % with ss transistors, low passives, 1.62 V and -20 C,
+from `make crossings`, is missed. Two margins stand short of the 10 % aimed at: the active current, 57.0 uA
+against 54 uA, and the supply figure at fast, 1.80 %/V and up to 1.87 %/V under mismatch against 1.8 %/V;
+both meet their limits. The stretch rows are missed: the jitter is above 0.02 % at every corner, and the
+energy per cycle is about 2.6 times the 40 pJ, most of it the boost network's charge. All of these stand
+in `signoff/pending`. The model agrees with the core within 0.6 % at every corner, within the 1 % limit,
+but only at tt within the 0.3 % aimed at.
 
 Power-down draws 218 nA at fast, most of it the short PMOS of four break cells in the phase logic, within
 the 500 nA limit.
@@ -109,6 +157,11 @@ the sensor node and of the sampled boost pair, and divides by the slope of T bef
 
 | Block | Area | Source |
 |---|---|---|
-| ensora_boost | 83,252 um2 | drawn, `signoff run signoff/ensora_boost.toml` |
-| ensora_comparator (two in the core) | 1,740 um2 each | drawn, `signoff run signoff/ensora_comparator.toml` |
-| replica bias, phase logic, enable, controller | not drawn | |
+| ensora_boost | 83,252 um2 | drawn, LVS in `signoff run signoff/ensora_boost.toml` of the sign-off run |
+| ensora_comparator (two in the core) | 1,740 um2 each | drawn, LVS in `signoff run signoff/ensora_comparator.toml` of the sign-off run |
+| ensora_ctrl | 4,890 um2 of standard cells | stock OpenROAD flow, flow bench of the sign-off run |
+| replica bias, phase logic, enable | not drawn | |
+
+![The drawn boost network](ensora_boost_layout.png)
+
+![The drawn comparator](ensora_comparator_layout.png)
