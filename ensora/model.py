@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform
+from . import measure, post, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -39,7 +38,6 @@ FIT_AFTER = 15e-9
 FIT_BEFORE = 15e-9
 FIT_FLOOR = 0.52
 SKIP_PERIODS, COUNT_PERIODS = 1, 3
-SHORTEST_PULSE = 50e-9
 MINIMUM_DECISION_GAIN = 50
 SAMPLED_FROM_HZ = 100e3
 HALVES = ("a", "b")
@@ -53,10 +51,6 @@ def environment(name):
     if name not in os.environ:
         raise ModelError(f"{name} is not set; the model bench runs under signoff")
     return os.environ[name]
-
-
-def number(text):
-    return float(re.sub(r"k$", "e3", text))
 
 
 # Decks and runs
@@ -96,19 +90,6 @@ def transient(folder, name, template, values, header, netlist, stop):
     if data["time"][-1] < stop * (1 - 1e-9):
         raise ModelError(f"{name}: the record stops at {data['time'][-1]:g} s, before {stop:g} s")
     return data
-
-
-def supply_of(data, volts):
-    found = data["v(supply)"]
-    if np.max(np.abs(found - volts)) > 1e-3:
-        raise ModelError(f"the supply ran from {found.min():.4g} to {found.max():.4g} V, not at {volts:g} V")
-
-
-def enable_rise(data, volts):
-    rises = measure.edges(data["time"], data["v(en)"], volts / 2, "rise", 0.1 * volts)
-    if len(rises) != 1:
-        raise ModelError(f"EN rose {len(rises)} times, and the bench drives it once")
-    return rises[0]
 
 
 # Boost network
@@ -345,16 +326,11 @@ def noise_parameters(where, log, half_seconds, total_farads, temperature):
 
 # Periods
 
-def woken_period(data, volts, enable):
+def woken_period(data, volts):
     """Mean of periods 2 to 4 of osc from the release, as the linearity bench takes them."""
-    time = data["time"]
-    released = measure.edges(time, data["v(xcore.rst)"], volts / 2, "fall", 0.1 * volts)
-    released = released[released > enable]
-    if len(released) != 1:
-        raise ModelError(f"rst fell {len(released)} times after EN rose, and once is expected")
-    rises = measure.edges(time, data["v(osc)"], volts / 2, "rise", 0.1 * volts, SHORTEST_PULSE)
-    rises = rises[rises > released[0]]
-    return measure.mean_period(rises, SKIP_PERIODS, COUNT_PERIODS), rises
+    (rise,), _ = post.enable(data, volts, 1, 0)
+    rises = post.osc_rises(data, volts, post.release(data, volts, rise), SKIP_PERIODS + COUNT_PERIODS + 1)
+    return measure.mean_period(rises, SKIP_PERIODS, COUNT_PERIODS)
 
 
 def compile_model(folder):
@@ -409,15 +385,15 @@ def run_bench():
         values["resistance"] = f"{resistance:g}"
         stop = last + 50e-9
         data = transient(folder, f"boost_{resistance / 1e3:g}k", DECKS / "boost_network.sp", values, header, netlist, stop)
-        supply_of(data, volts)
+        post.supply(data, volts)
         return boost_halves(data, volts, resistance), {half: idle_table(data, volts, half) for half in HALVES}
 
     def core_run(resistance):
         stop = {50e3: 5e-6, 100e3: 8e-6, 200e3: 14e-6}[resistance]
         data = transient(folder, f"core_{resistance / 1e3:g}k", DECKS / "periods.sp", {"resistance": f"{resistance:g}"},
                          header, netlist, stop)
-        supply_of(data, volts)
-        return woken_period(data, volts, enable_rise(data, volts))[0]
+        post.supply(data, volts)
+        return woken_period(data, volts)
 
     def noise_run():
         values = {"sampled_record": "sampled.dat", "open_record": "open.dat"}
@@ -443,7 +419,7 @@ def run_bench():
             values["resistance"] = f"{resistance:g}"
             stop = 1.2e-6 + max(7 * LONGEST_HALF_SHARE * resistance * ROUGH_FARADS, 10 * SHORTEST_CLOCKED_HALF)
             data = transient(folder, f"loop_{resistance / 1e3:g}k", DECKS / "loop.sp", values, header, netlist, stop)
-            supply_of(data, volts)
+            post.supply(data, volts)
             return data
 
         loop_jobs = {resistance: pool.submit(loop_run, resistance) for resistance in (*RESISTANCES, SHORT_OHM)}
@@ -454,7 +430,7 @@ def run_bench():
 
     parameters = dict(boost)
     parameters.update(loop_parameters(loops, volts, boost))
-    parameters.update(ready_parameters(short, volts, enable_rise(short, volts)))
+    parameters.update(ready_parameters(short, volts, post.enable(short, volts, 1, 0)[0][0]))
     total = 0.5 * (boost["total_a_farads"] + boost["total_b_farads"])
     parameters.update(noise_parameters(noise_where, noise_log, parameters["half_100k_ns"] * 1e-9, total, temperature))
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")

@@ -187,12 +187,39 @@ module controller_bench;
                      && high_ns <= (EDGE_TIMEOUT + 8) * CLOCK_NS * 1.5, detail);
     endtask
 
+    // Holds reset for a number of cycles and checks that every output is known and 0 as it begins,
+    // at its end when asked, and some cycles after its release.
+    task automatic check_reset(input string name, input integer held, input integer after, input bit check_held);
+        bit     ok;
+        integer unknown_here;
+        string  detail;
+
+        rst_n = 1'b0;
+        #1;
+        unknown_here = unknown_bits();
+        ok = outputs_zero();
+        cycles(held);
+        if (check_held) begin
+            unknown_here = unknown_here + unknown_bits();
+            ok = ok && outputs_zero();
+        end
+        rst_n = 1'b1;
+        cycles(after);
+        unknown_here = unknown_here + unknown_bits();
+        ok = ok && outputs_zero();
+        unknown_outputs = unknown_outputs + unknown_here;
+        if (check_held)
+            $sformat(detail, "every output 0 during and after reset, %0d unknown bits", unknown_here);
+        else
+            $sformat(detail, "every output 0 after reset, %0d unknown bits", unknown_here);
+        report(name, ok && unknown_here == 0, detail);
+    endtask
+
     // Cases
     bit     done;
     bit     ok;
     integer i;
     integer rises_before;
-    integer unknown_here;
     real    fall_time;
     real    low_ns;
     real    expected;
@@ -205,20 +232,7 @@ module controller_bench;
 
     initial begin
         // Reset
-        rst_n = 1'b0;
-        #1;
-        unknown_here = unknown_bits();
-        ok = outputs_zero();
-        cycles(8);
-        unknown_here = unknown_here + unknown_bits();
-        ok = ok && outputs_zero();
-        rst_n = 1'b1;
-        cycles(100);
-        unknown_here = unknown_here + unknown_bits();
-        ok = ok && outputs_zero();
-        unknown_outputs = unknown_outputs + unknown_here;
-        $sformat(detail, "every output 0 during and after reset, %0d unknown bits", unknown_here);
-        report("reset", ok && unknown_here == 0, detail);
+        check_reset("reset", 8, 100, 1'b1);
 
         // Conversions over the range and the windows
         check_single("single_50k_window_4", 4, 50.0e3);
@@ -332,18 +346,7 @@ module controller_bench;
         pulse_start();
         wait (en === 1'b1);
         cycles(200);
-        rst_n = 1'b0;
-        #1;
-        unknown_here = unknown_bits();
-        ok = outputs_zero();
-        cycles(4);
-        rst_n = 1'b1;
-        cycles(20);
-        unknown_here = unknown_here + unknown_bits();
-        ok = ok && outputs_zero();
-        unknown_outputs = unknown_outputs + unknown_here;
-        $sformat(detail, "every output 0 after reset, %0d unknown bits", unknown_here);
-        report("reset_during_conversion", ok && unknown_here == 0, detail);
+        check_reset("reset_during_conversion", 4, 20, 1'b0);
 
         // A conversion after that reset
         check_single("conversion_after_reset", 2, 100.0e3);
