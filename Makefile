@@ -6,6 +6,7 @@ JOBS ?= $(shell nproc)
 LEAVES := ensora_boost ensora_comparator ensora_replica_bias ensora_phase ensora_enable
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_TARGETS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
 MAIN_CONFIG := signoff/ensora.toml
 
 .PHONY: all netlist layout picture rtl build flow records run test pytest signoff crossings clean
@@ -70,13 +71,16 @@ run: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the main one, which takes longest. Each configuration's
+# printout is held until it ends, and every one runs even when another fails.
 signoff: build
-	status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(JOBS) || status=1; \
-	  $(PYTHON) -m ensora.bench_times $(BUILD)/signoff/$$name || status=1; \
-	done; exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_TARGETS)) --output-sync=target $(SIGNOFF_TARGETS)
+
+signoff-%: build
+	status=0; \
+	signoff run signoff/$*.toml -j $(JOBS) || status=1; \
+	$(PYTHON) -m ensora.bench_times $(BUILD)/signoff/$* || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -3,20 +3,26 @@ Ensora node excursions through wake, run, power-down entry in CHARGE, SHARE and 
 .include harness.spice
 
 * EN sequencer, part of the bench only: EN rises at 0.2 us and falls three times, each time at a set delay
-* after the first rising edge of osc past an arming time, and rises again 2 us later, the controller's
-* shortest EN-low time. 10 ns after an edge lands in the CHARGE pulse of the half that has just ended,
-* 250 ns in its SHARE, and 400 ns late in the other half's STACK; the other half stacks throughout.
+* after the first edge past an arming time, and rises again 2 us later, the controller's shortest EN-low
+* time. 10 ns after a rising edge of osc lands in the CHARGE pulse of the half that has just ended, 10 ns
+* after either SHARE gate rises lands in that SHARE, and 400 ns after a rising edge of osc lands late in
+* the other half's STACK; the other half stacks throughout. SHARE is found at its gate, since its place
+* after the crossing moves with the corner.
+* Each arming time falls after the release that follows the previous restart, at slow too, so every fall
+* is timed from a crossing.
 vstart start_level 0 pwl(0 0 0.2u 0 0.201u 1)
-varm1 arm1_level 0 pwl(0 0 5u 0 5.001u 1)
-varm2 arm2_level 0 pwl(0 0 10.5u 0 10.501u 1)
-varm3 arm3_level 0 pwl(0 0 16u 0 16.001u 1)
-aarm [start_level arm1_level arm2_level arm3_level osc] [start arm1 arm2 arm3 osc_logic] sequencer_in
+varm1 arm1_level 0 pwl(0 0 3u 0 3.001u 1)
+varm2 arm2_level 0 pwl(0 0 8u 0 8.001u 1)
+varm3 arm3_level 0 pwl(0 0 13u 0 13.001u 1)
+aarm [start_level arm1_level arm2_level arm3_level osc xcore.shr_a xcore.shr_b]
++ [start arm1 arm2 arm3 osc_logic share_a share_b] sequencer_in
 .model sequencer_in adc_bridge in_low={supply_volts/2} in_high={supply_volts/2} rise_delay=10p fall_delay=10p
+ashare [share_a share_b] share_logic either
 aedge1 osc_logic edge1 charge_offset
-aedge2 osc_logic edge2 share_offset
+aedge2 share_logic edge2 share_offset
 aedge3 osc_logic edge3 stack_offset
 .model charge_offset d_buffer rise_delay=10n fall_delay=10n
-.model share_offset d_buffer rise_delay=250n fall_delay=250n
+.model share_offset d_buffer rise_delay=10n fall_delay=10n
 .model stack_offset d_buffer rise_delay=400n fall_delay=400n
 aflop1 arm1 edge1 zero zero fall1 unused1 flop
 aflop2 arm2 edge2 zero zero fall2 unused2 flop
@@ -51,7 +57,7 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 20u
+tran 1n 17.5u
 wrdata headroom.dat allv
 shell python3 $ROOT/ensora/cpu_time.py
 .endc

@@ -6,6 +6,8 @@ ven en_source 0 pulse(0 {supply_volts} 0.1u 1n 1n 1 2)
 ren en_source en 1k
 cen en 0 20f
 
+* Each run ends about half a period after the fifth rising edge of osc at slow, the last that the post
+* step needs.
 .control
 set num_threads=1
 set wr_singlescale
@@ -13,15 +15,15 @@ set wr_vecnames
 save v(osc) v(en) v(supply) v(xcore.rst)
 alterparam rsense=50k
 reset
-tran 1n 5u
+tran 1n 4.5u
 wrdata linearity_50k.dat v(osc) v(en) v(supply) v(xcore.rst)
 alterparam rsense=100k
 reset
-tran 1n 8u
+tran 1n 6.5u
 wrdata linearity_100k.dat v(osc) v(en) v(supply) v(xcore.rst)
 alterparam rsense=200k
 reset
-tran 1n 14u
+tran 1n 11u
 wrdata linearity_200k.dat v(osc) v(en) v(supply) v(xcore.rst)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc

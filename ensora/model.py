@@ -20,7 +20,8 @@ SOURCES = [ROOT / "model" / "ensora_oscillator.sv", ROOT / "model" / "period_ben
 RESISTANCES = (50e3, 100e3, 200e3)
 # A shorted sensor in the loop bench; ngspice takes no resistor of zero.
 SHORT_OHM = 1e3
-WORKERS = 4
+# Every block bench of the first wave runs at once, since this bench is the longest chain of the sign-off run.
+WORKERS = 6
 BOLTZMANN = 1.380649e-23
 # Rough sensor node, only to time the block benches' runs
 ROUGH_FARADS = 9e-12
@@ -389,7 +390,7 @@ def run_bench():
         return boost_halves(data, volts, resistance), {half: idle_table(data, volts, half) for half in HALVES}
 
     def core_run(resistance):
-        stop = {50e3: 5e-6, 100e3: 8e-6, 200e3: 14e-6}[resistance]
+        stop = {50e3: 4.5e-6, 100e3: 6.5e-6, 200e3: 11e-6}[resistance]
         data = transient(folder, f"core_{resistance / 1e3:g}k", DECKS / "periods.sp", {"resistance": f"{resistance:g}"},
                          header, netlist, stop)
         post.supply(data, volts)

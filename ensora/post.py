@@ -370,17 +370,31 @@ def active():
     }
 
 
+# The core's blocks, each drawing through its own meter
+BLOCKS = ("enable", "bias", "comparator_a", "comparator_b", "phase", "boost")
+# The blocks' currents must add up to the supply's within this, or the record is not one circuit's
+SHARE_TOLERANCE = 0.01
+
+
 def powerdown():
     check_log()
     check_temperature(corner("TEMP"))
-    data = record("powerdown.dat", ["i(vsupply)", "v(en)", "v(supply)"])
+    meters = [f"i(v.xcore.vmeter_{block})" for block in BLOCKS]
+    data = record("powerdown.dat", ["i(vsupply)", "v(en)", "v(supply)", *meters])
     supply(data, corner("VDD"))
     enable(data, corner("VDD"), 0, 0)
     time = data["time"]
-    current = -measure.mean_current(time, data["i(vsupply)"], time[-1] - 1e-6, time[-1])
+    start = time[-1] - 1e-6
+    current = -measure.mean_current(time, data["i(vsupply)"], start, time[-1])
     if current < 0:
         raise measure.MeasureError(f"the supply takes in {-current * 1e9:.4g} nA in power-down")
-    return {"supply_current_na": current * 1e9}
+    figures = {"supply_current_na": current * 1e9}
+    for block, meter in zip(BLOCKS, meters):
+        figures[f"{block}_na"] = measure.mean_current(time, data[meter], start, time[-1]) * 1e9
+    total = sum(figures[f"{block}_na"] for block in BLOCKS)
+    if abs(total - figures["supply_current_na"]) > SHARE_TOLERANCE * figures["supply_current_na"]:
+        raise measure.MeasureError(f"the blocks draw {total:.4g} nA together and the supply gives {figures['supply_current_na']:.4g} nA")
+    return figures
 
 
 # The headroom bench's EN: high at 0.2 us, then three falls, each followed 2 us later by a rise

@@ -408,7 +408,10 @@ def test_active_fails_on_a_current_of_the_wrong_sign(run):
         post.figures("active")
 
 
-def write_powerdown(folder, current=9e-9, stop=3e-6, en=None):
+POWERDOWN_SHARES = {"enable": 0.05, "bias": 0.6, "comparator_a": 0.01, "comparator_b": 0.02, "phase": 0.3, "boost": 0.02}
+
+
+def write_powerdown(folder, current=9e-9, stop=3e-6, en=None, shares=POWERDOWN_SHARES):
     time = grid(stop)
     columns = {
         "time": time,
@@ -416,6 +419,8 @@ def write_powerdown(folder, current=9e-9, stop=3e-6, en=None):
         "v(en)": np.zeros_like(time) if en is None else en(time),
         "v(supply)": np.full_like(time, VOLTS),
     }
+    for block, share in shares.items():
+        columns[f"i(v.xcore.vmeter_{block})"] = np.full_like(time, share * current)
     write_record(folder, "powerdown.dat", columns)
     write_run(folder, ["tran 1n 3u", "wrdata powerdown.dat i(vsupply)"], [27])
 
@@ -423,6 +428,27 @@ def write_powerdown(folder, current=9e-9, stop=3e-6, en=None):
 def test_powerdown_current_over_the_last_microsecond(run):
     write_powerdown(run)
     assert post.figures("powerdown")["supply_current_na"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_powerdown_prints_each_block_share(run):
+    write_powerdown(run)
+    found = post.figures("powerdown")
+    assert found["bias_na"] == pytest.approx(5.4, rel=1e-6)
+    assert found["phase_na"] == pytest.approx(2.7, rel=1e-6)
+    assert found["comparator_a_na"] == pytest.approx(0.09, rel=1e-6)
+    assert found["comparator_b_na"] == pytest.approx(0.18, rel=1e-6)
+
+
+def test_powerdown_fails_when_the_shares_do_not_add_up(run):
+    write_powerdown(run, shares={**POWERDOWN_SHARES, "phase": 0.15})
+    with pytest.raises(measure.MeasureError, match="blocks draw"):
+        post.figures("powerdown")
+
+
+def test_powerdown_fails_without_a_block_meter(run):
+    write_powerdown(run, shares={block: share for block, share in POWERDOWN_SHARES.items() if block != "boost"})
+    with pytest.raises(waveform.WaveformError, match="vmeter_boost"):
+        post.figures("powerdown")
 
 
 def test_powerdown_fails_with_a_negative_current(run):
