@@ -226,3 +226,12 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        switch and how much from the ready timer (Z3) has not been separated.
      - linearity row; ``make crossings``.
 
+   * - V1. Power-down at fast is 218 nA, where the first cut drew 9.3 nA: the four break cells hold
+       their inputs high in power-down, so each 1 / 0.15 um reset PMOS is off with VDDA across it.
+     - high
+     - The reset PMOS is 0.5 um long, and the break load is a PMOS gate to VDDA instead of an NMOS gate
+       to VSSA, since a PMOS stays inverted with the slow node low and holds that node within 0.15 V of
+       VSSA as the weaker reset takes over. Power-down at fast is 9.5 nA, 6.1 nA of it the replica bias
+       and 2.8 nA the phase logic (powerdown bench at fast, ``signoff sim`` on commit be43c6e).
+     - powerdown row at fast with each block's share printed; headroom row at every corner, with EN
+       falling in CHARGE, in SHARE (found at its gate) and in STACK.
