@@ -22,7 +22,7 @@ rwindow1 vdigital window1 1k
 rwindow2 window2 0 1k
 rwindow3 window3 0 1k
 
-xcontroller clk rst_n start continuous window0 window1 window2 window3 osc en_controller
+xcontroller clk rst_n start continuous window0 window1 window2 window3 osc shorted en_controller
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + valid busy fault vdigital 0 ensora_ctrl_cosim

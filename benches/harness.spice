@@ -8,9 +8,10 @@ vsupply supply 0 {supply_volts}
 rsupply supply vdda 2
 
 * core and sensor bench model
-xcore sns en osc vdda 0 ensora_core
+xcore sns en osc shorted vdda 0 ensora_core
 rsensor sns 0 {rsense}
 csensor sns 0 2p
 
-* controller input and wiring on osc
+* controller inputs and wiring on osc and shorted
 cosc osc 0 10f
+cshorted shorted 0 10f

@@ -10,19 +10,19 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) v(supply) v(xcore.rst)
+save v(osc) v(en) v(supply) v(xcore.rst) v(shorted)
 alterparam rsense=50k
 reset
 tran 1n 5u
-wrdata linearity_50k.dat v(osc) v(en) v(supply) v(xcore.rst)
+wrdata linearity_50k.dat v(osc) v(en) v(supply) v(xcore.rst) v(shorted)
 alterparam rsense=100k
 reset
 tran 1n 8u
-wrdata linearity_100k.dat v(osc) v(en) v(supply) v(xcore.rst)
+wrdata linearity_100k.dat v(osc) v(en) v(supply) v(xcore.rst) v(shorted)
 alterparam rsense=200k
 reset
 tran 1n 14u
-wrdata linearity_200k.dat v(osc) v(en) v(supply) v(xcore.rst)
+wrdata linearity_200k.dat v(osc) v(en) v(supply) v(xcore.rst) v(shorted)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

@@ -54,7 +54,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Fault on a period shorter than 8 reference cycles and on 512 cycles without an edge; window
        clamped to 10.
      - controller bench around the model (row ``logic_bench``): cases at R = 0, 10 kOhm and open, window
-       10 at 200 kOhm and window 15. The shorted and 10 kOhm cases are listed misses until Z4 is mended.
+       10 at 200 kOhm and window 15. The shorted and 10 kOhm cases end on the core's flag (Z4).
    * - F6. EN falling in CHARGE or SHARE grounds the top plates while C1's bottom current returns through
        its switch, taking that plate below VSSA.
      - medium
@@ -195,10 +195,16 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Confirmed, and a first run showed a worse fault: halves of about 40 ns, because a half counted as
        ready while its SHARE had not yet started. Readiness now needs the timer run out and SHARE's gate
        open again. The shorted period is then twice the ready time, above the controller's 8 cycles, and
-       at slow it reaches the shortest legal period, so no cycle count separates them. The fix, a flag
-       when the stacking comparator has already decided as the other half becomes ready, needs a port
-       to the controller and is not built.
-     - row ``short_sensor_period`` (1 Ohm and 10 kOhm, at most 7 cycles) at every corner, a listed miss.
+       at slow it reaches the shortest legal period, so no cycle count separates them. The phase logic
+       therefore flags a decision made while the other half is not yet ready, holds the flag until
+       power-down and brings it out as ``shorted``, and the controller ends the conversion on it with
+       fault set. In the short bench both conversions end on the flag at tt, slow and fast. A legal
+       sensor must decide after the other half is ready: at slow the 50 kOhm decision comes 34 ns after
+       it, but at the crossing with low passives it comes before and the flag rises, until the ready
+       time is shorter.
+     - row ``short_sensor_fault`` (a conversion with 1 Ohm and one at 10 kOhm, both ending on the flag)
+       and ``legal_sensor_unflagged`` (50, 100 and 200 kOhm) at every corner; row
+       ``short_sensor_period`` (at most 7 cycles) stays a listed miss.
    * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,
        about 2.45 V at 3 sigma.
      - medium

@@ -298,24 +298,60 @@ def conversion():
 def linearity():
     check_log()
     check_temperature(corner("TEMP"))
-    figures, resistances, periods = {}, [], []
+    figures, resistances, periods, flagged = {}, [], [], 0
     for kilohms in (50, 100, 200):
-        period, _, _, _ = woken(f"linearity_{kilohms}k.dat")
+        period, data, volts, _ = woken(f"linearity_{kilohms}k.dat", ["v(shorted)"])
         resistances.append(kilohms * 1e3)
         periods.append(period)
         figures[f"period_{kilohms}k_us"] = period * 1e6
+        flagged += int(np.max(data["v(shorted)"]) > volts / 2)
     figures["nonlinearity_pct"] = measure.nonlinearity_pct(resistances, periods)
+    figures["flagged_runs"] = flagged
     return figures
+
+
+# The short bench's run in four parts, by EN's rises: the period with the sensor shorted (EN from a source),
+# the controller's conversions with the sensor shorted and at 10 kOhm, and the period at 10 kOhm
+SHORT_PERIODS = {0: 0, 10: 3}
+SHORT_CONVERSIONS = {0: 1, 10: 2}
 
 
 def short():
     check_log()
     check_temperature(corner("TEMP"))
-    figures = {}
-    for kilohms in (0, 10):
-        period, _, _, _ = woken(f"short_{kilohms}k.dat", count=2)
+    data = record("short.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(shorted)", "v(valid)", "v(fault)"])
+    volts = supply(data, corner("VDD"))
+    time, level, hysteresis = data["time"], volts / 2, 0.1 * volts
+    rises, falls = enable(data, volts, 4, 3)
+    stops = [*falls, time[-1]]
+    if not all(rise < stop for rise, stop in zip(rises, stops)) or not np.all(falls < rises[1:]):
+        raise measure.MeasureError("EN's rises and falls do not alternate from a rise")
+    releases = measure.edges(time, data["v(xcore.rst)"], level, "fall", hysteresis)
+
+    def released(part):
+        found = releases[(releases > rises[part]) & (releases < stops[part])]
+        if len(found) != 1:
+            raise measure.MeasureError(f"rst fell {len(found)} times while EN was high in part {part + 1}, and once is expected")
+        return found[0]
+
+    figures, periods = {}, []
+    osc = measure.edges(time, data["v(osc)"], level, "rise", hysteresis, SHORTEST_PULSE)
+    for kilohms, part in SHORT_PERIODS.items():
+        inside = osc[(osc > released(part)) & (osc < stops[part])]
+        period = measure.mean_period(measure.require(inside, 4, f"rising edges of osc at {kilohms} kOhm"), 1, 2)
         figures[f"period_{kilohms}k_ns"] = period * 1e9
-    figures["longest_period_cycles"] = max(figures.values()) * 1e-9 * REFERENCE_HZ
+        periods.append(period)
+    figures["longest_period_cycles"] = max(periods) * REFERENCE_HZ
+
+    flags = measure.edges(time, data["v(shorted)"], level, "rise", hysteresis)
+    for kilohms, part in SHORT_CONVERSIONS.items():
+        start = released(part)
+        figures[f"fault_{kilohms}k"] = measure.ended_on_flag(time, data["v(shorted)"], data["v(fault)"], data["v(valid)"],
+                                                            start, falls[part], rises[part + 1], level, hysteresis)
+        raised = flags[(flags > start) & (flags < falls[part])]
+        if len(raised):
+            figures[f"flag_{kilohms}k_after_release_ns"] = (raised[0] - start) * 1e9
+    figures["both_faulted"] = min(figures[f"fault_{kilohms}k"] for kilohms in SHORT_CONVERSIONS)
     return figures
 
 

@@ -11,8 +11,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Port budgets
-# osc, start and rst_n change at any time and continuous and window only while the controller is idle, so no
-# clock relation holds for them: a fifth of the period bounds their paths into the synchronisers and registers.
+# osc, shorted, start and rst_n change at any time and continuous and window only while the controller is
+# idle, so no clock relation holds for them: a fifth of the period bounds their paths into the synchronisers
+# and registers.
 set inputs [all_inputs -no_clocks]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 6.25 $inputs

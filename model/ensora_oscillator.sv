@@ -8,13 +8,16 @@
 //   half  = R Ctot ln((1 + Rs/R) S0 / a) + td + tg         crossing, loop delay, restack gap
 //   Vsns' = a / (1 + Rs/R) exp(-td / (R Ctot)) exp(-tg / (R Csns))
 //
-// with Ctot = Cs + Csns. A half never ends before the other half is ready, and at wake Vsns is 0. The
+// with Ctot = Cs + Csns. A half never ends before the other half is ready, the ready time after its
+// start, and a half that would have ended sooner raises shorted until EN falls. The first half after the
+// release is not held, since the other half has been ready since the wake pulse. At wake Vsns is 0. The
 // loop delay td follows the slope a / (R Ctot) at the crossing. The threshold a carries a white part
 // drawn at every crossing and a slow part that a first-order process shares between crossings.
 // Every value comes from the block benches of the model bench; the defaults are the typical corner's.
 module ensora_oscillator (
     input  logic en,
-    output logic osc
+    output logic osc,
+    output logic shorted
 );
 
     `include "ensora_oscillator_typical.svh"
@@ -125,7 +128,7 @@ module ensora_oscillator (
         delay = loop_delay_ns(a / tau_ns * 1.0e3);
         sensor_volts = a / lift * $exp(-delay / tau_ns)
                        * $exp(-gap_ns / (resistance * sensor_farads * 1.0e9));
-        return (crossing_ns + delay + gap_ns > ready_ns) ? crossing_ns + delay + gap_ns : ready_ns;
+        return crossing_ns + delay + gap_ns;
     endfunction
 
     event never;
@@ -133,8 +136,10 @@ module ensora_oscillator (
     task automatic oscillate();
         integer half;
         real    length;
+        real    ready;
         #(release_ns);
         half = 0;
+        ready = 0.0;
         sensor_volts = 0.0;
         forever begin
             osc = (half == 0);
@@ -142,13 +147,23 @@ module ensora_oscillator (
                 @(never);
             end else begin
                 length = half_ns(half);
-                #(length);
+                if (length < ready) begin
+                    #(length);
+                    shorted = 1'b1;
+                    #(ready - length);
+                end else begin
+                    #(length);
+                end
+                ready = ready_ns;
                 half = 1 - half;
             end
         end
     endtask
 
-    initial osc = 1'b0;
+    initial begin
+        osc = 1'b0;
+        shorted = 1'b0;
+    end
 
     always begin
         wait (en === 1'b1);
@@ -158,6 +173,7 @@ module ensora_oscillator (
         join_any
         disable fork;
         osc = 1'b0;
+        shorted = 1'b0;
     end
 
 endmodule

@@ -4,13 +4,15 @@ module period_bench;
 
     logic   en = 1'b0;
     logic   osc;
+    logic   shorted;
     real    resistance;
     integer wanted;
     integer rises = 0;
 
     ensora_oscillator model (
-        .en  (en),
-        .osc (osc)
+        .en      (en),
+        .osc     (osc),
+        .shorted (shorted)
     );
 
     initial begin
@@ -24,6 +26,9 @@ module period_bench;
         repeat (wanted) #50_000;
         $fatal(1, "%0d of %0d rising edges in %0d us", rises, wanted, 50 * wanted);
     end
+
+    always @(posedge shorted)
+        $display("shorted %.4f", $realtime);
 
     always @(posedge osc) begin
         $display("rise %.4f", $realtime);

@@ -3,8 +3,8 @@
 // Conversion controller for the Ensora oscillator. A request raises EN, the oscillator output is
 // synchronised to the reference clock, and after two skipped periods we count reference cycles
 // between rising edge k and edge k + 2^window, which becomes the code. A period shorter than
-// 8 cycles or 512 cycles without an edge ends the conversion as a fault, and EN always stays low
-// for MIN_EN_LOW cycles before it may rise again.
+// 8 cycles, 512 cycles without an edge or the core's shorted-sensor flag ends the conversion as a
+// fault, and EN always stays low for MIN_EN_LOW cycles before it may rise again.
 module ensora_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -12,6 +12,7 @@ module ensora_ctrl (
     input  logic        continuous,
     input  logic [3:0]  window,
     input  logic        osc,
+    input  logic        shorted,
     output logic        en,
     output logic [19:0] code,
     output logic        valid,
@@ -39,6 +40,7 @@ module ensora_ctrl (
     state_t      state;
     logic        osc_meta, osc_sync, osc_last;
     logic        start_meta, start_sync, start_last;
+    logic        shorted_meta, shorted_sync;
     logic        pending;
     logic        halted;
     logic [5:0]  rest_count;
@@ -60,19 +62,23 @@ module ensora_ctrl (
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            osc_meta   <= 1'b0;
-            osc_sync   <= 1'b0;
-            osc_last   <= 1'b0;
-            start_meta <= 1'b0;
-            start_sync <= 1'b0;
-            start_last <= 1'b0;
+            osc_meta     <= 1'b0;
+            osc_sync     <= 1'b0;
+            osc_last     <= 1'b0;
+            start_meta   <= 1'b0;
+            start_sync   <= 1'b0;
+            start_last   <= 1'b0;
+            shorted_meta <= 1'b0;
+            shorted_sync <= 1'b0;
         end else begin
-            osc_meta   <= osc;
-            osc_sync   <= osc_meta;
-            osc_last   <= osc_sync;
-            start_meta <= start;
-            start_sync <= start_meta;
-            start_last <= start_sync;
+            osc_meta     <= osc;
+            osc_sync     <= osc_meta;
+            osc_last     <= osc_sync;
+            start_meta   <= start;
+            start_sync   <= start_meta;
+            start_last   <= start_sync;
+            shorted_meta <= shorted;
+            shorted_sync <= shorted_meta;
         end
     end
 
@@ -150,7 +156,12 @@ module ensora_ctrl (
                 end
 
                 SKIP: begin
-                    if (osc_rise) begin
+                    if (shorted_sync) begin
+                        en     <= 1'b0;
+                        fault  <= 1'b1;
+                        halted <= 1'b1;
+                        state  <= REST;
+                    end else if (osc_rise) begin
                         if (edges_seen == 2'(SKIP_EDGES)) begin
                             count        <= 20'd1;
                             periods_left <= window_periods;
@@ -169,7 +180,7 @@ module ensora_ctrl (
                 COUNT: begin
                     count <= count + 20'd1;
 
-                    if ((osc_rise && short_period) || timeout) begin
+                    if ((osc_rise && short_period) || timeout || shorted_sync) begin
                         en     <= 1'b0;
                         fault  <= 1'b1;
                         halted <= 1'b1;

@@ -1,5 +1,5 @@
 * Ensora oscillator core
-.subckt ensora_core sns en osc vdda vssa
+.subckt ensora_core sns en osc shorted vdda vssa
 xenable en rst wk pre en_bias vdda vssa ensora_enable
 xbias en_bias vbp vbp vbn vref vdda vssa ensora_replica_bias
 
@@ -10,7 +10,7 @@ xcomparator_b tb cb vbp vbn zero_b con_b pre vdda vssa ensora_comparator
 
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
-+ settle_a settle_a_b settle_b settle_b_b vdda vssa ensora_phase
++ settle_a settle_a_b settle_b settle_b_b shorted vdda vssa ensora_phase
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b
 + settle_a settle_a_b settle_b settle_b_b vdda vssa ensora_boost

@@ -1,6 +1,6 @@
 * Conversion controller run in Icarus through d_cosim, with bridges to analog nodes
 
-.subckt ensora_ctrl_cosim clk rst_n start continuous window0 window1 window2 window3 osc en
+.subckt ensora_ctrl_cosim clk rst_n start continuous window0 window1 window2 window3 osc shorted en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + valid busy fault vdd vss
@@ -9,13 +9,13 @@
 * Every input swings rail to rail, so one threshold at 0.9 V (mid-rail at 1.8 V, 0.56 VDD at
 * 1.62 V) serves all corners. in_low equals in_high because the bridge gives unknown between them.
 ainputs [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(continuous vss)
-+ %vd(window3 vss) %vd(window2 vss) %vd(window1 vss) %vd(window0 vss) %vd(osc vss)]
-+ [d_clk d_rst_n d_start d_continuous d_window3 d_window2 d_window1 d_window0 d_osc] input_bridge
++ %vd(window3 vss) %vd(window2 vss) %vd(window1 vss) %vd(window0 vss) %vd(osc vss) %vd(shorted vss)]
++ [d_clk d_rst_n d_start d_continuous d_window3 d_window2 d_window1 d_window0 d_osc d_shorted] input_bridge
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * Controller
 * A multi-bit port takes its bits most significant first.
-acontroller [d_clk d_rst_n d_start d_continuous d_window3 d_window2 d_window1 d_window0 d_osc]
+acontroller [d_clk d_rst_n d_start d_continuous d_window3 d_window2 d_window1 d_window0 d_osc d_shorted]
 + [d_en d_code19 d_code18 d_code17 d_code16 d_code15 d_code14 d_code13 d_code12 d_code11
 + d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_valid d_busy d_fault] controller

@@ -17,6 +17,7 @@ CASES = [
     "window_15_clamped_to_10",
     "fault_shorted_sensor",
     "fault_10k",
+    "fault_shorted_while_counting",
     "fault_open_sensor",
     "recovery_after_fault",
     "restart_at_shortest_low",
@@ -26,7 +27,7 @@ CASES = [
     "conversion_after_reset",
 ]
 # Cases that fail today and stay in the bench; the sign-off's pending list gives their reasons.
-LISTED_MISSES = {"fault_shorted_sensor", "fault_10k"}
+LISTED_MISSES = set()
 
 
 @pytest.fixture(scope="module")

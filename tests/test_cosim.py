@@ -17,9 +17,11 @@ OSC_PERIOD = 1.003e-6
 WINDOW = 2
 STOP_TIME = 12e-6
 SAMPLE_TIME = 11.5e-6
+# The flag run raises shorted in the middle of the count, which would end near 8.25 us.
+FLAG_TIME = 5e-6
 
 PORTS = (
-    "clk rst_n start continuous window0 window1 window2 window3 osc en "
+    "clk rst_n start continuous window0 window1 window2 window3 osc shorted en "
     + " ".join(f"code{bit}" for bit in range(20))
     + " valid busy fault vdd vss"
 )
@@ -36,7 +38,7 @@ def window_level(bit):
     return SUPPLY if (WINDOW >> bit) & 1 else 0.0
 
 
-def deck_text():
+def deck_text(flag_time=None):
     window_sources = "\n".join(
         f"vwindow{bit} window{bit} 0 {window_level(bit)}" for bit in range(4)
     )
@@ -44,6 +46,12 @@ def deck_text():
         f"meas tran code{bit} find v(code{bit}) at={SAMPLE_TIME}" for bit in range(20)
     )
     half = OSC_PERIOD / 2 - 0.5e-9
+    if flag_time is None:
+        shorted_source = "0"
+        valid_measure = f"meas tran valid_rise when v(valid)={SUPPLY / 2} rise=1"
+    else:
+        shorted_source = f"pwl(0 0 {flag_time} 0 {flag_time + 0.5e-9} {SUPPLY})"
+        valid_measure = "meas tran valid_high max v(valid)"
     return f"""controller co-simulation, one conversion at window {WINDOW}
 .include ensora_ctrl_cosim.spice
 
@@ -55,6 +63,7 @@ vstart start 0 pwl(0 0 300n 0 300.5n {SUPPLY} 600n {SUPPLY} 600.5n 0)
 vcontinuous continuous 0 0
 {window_sources}
 vosc osc 0 pulse(0 {SUPPLY} 137n 0.5n 0.5n {half} {OSC_PERIOD})
+vshorted shorted 0 {shorted_source}
 
 xcontroller {PORTS} ensora_ctrl_cosim
 ren en en_load 1k
@@ -66,7 +75,7 @@ tran 0.5n {STOP_TIME}
 meas tran en_rise when v(en)={SUPPLY / 2} rise=1
 meas tran en_fall when v(en)={SUPPLY / 2} fall=1
 meas tran en_high max v(en)
-meas tran valid_rise when v(valid)={SUPPLY / 2} rise=1
+{valid_measure}
 meas tran fault_end find v(fault) at={SAMPLE_TIME}
 {code_measures}
 .endc
@@ -74,15 +83,14 @@ meas tran fault_end find v(fault) at={SAMPLE_TIME}
 """
 
 
-@pytest.fixture(scope="module")
-def measures(tmp_path_factory):
+def simulate(tmp_path_factory, name, deck):
     ngspice = tool("ngspice")
     tool("iverilog")
     make = tool("make")
     if not SUBCIRCUIT.is_file():
         pytest.fail(f"missing {SUBCIRCUIT}")
 
-    folder = tmp_path_factory.mktemp("ctrl_cosim")
+    folder = tmp_path_factory.mktemp(name)
     build = folder / "build"
     compiled = build / "rtl" / "ensora_ctrl.vvp"
     result = subprocess.run(
@@ -99,7 +107,7 @@ def measures(tmp_path_factory):
     (folder / "ensora_ctrl_cosim.spice").write_text(
         text.replace(VVP_REFERENCE, "ensora_ctrl.vvp")
     )
-    (folder / "deck.spice").write_text(deck_text())
+    (folder / "deck.spice").write_text(deck)
 
     run = subprocess.run(
         [ngspice, "-b", "deck.spice"], capture_output=True, text=True, cwd=folder,
@@ -118,10 +126,24 @@ def measures(tmp_path_factory):
         match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    names = ["en_rise", "en_fall", "en_high", "valid_rise", "fault_end"]
+    names = ["en_rise", "en_fall", "en_high", "fault_end"]
     names += [f"code{bit}" for bit in range(20)]
     missing = [name for name in names if name not in values]
     assert not missing, f"measures missing: {missing}\n{log}"
+    return values
+
+
+@pytest.fixture(scope="module")
+def measures(tmp_path_factory):
+    values = simulate(tmp_path_factory, "ctrl_cosim", deck_text())
+    assert "valid_rise" in values, "no measure of valid's rise"
+    return values
+
+
+@pytest.fixture(scope="module")
+def flagged(tmp_path_factory):
+    values = simulate(tmp_path_factory, "ctrl_cosim_flagged", deck_text(FLAG_TIME))
+    assert "valid_high" in values, "no measure of valid's highest level"
     return values
 
 
@@ -142,3 +164,10 @@ def test_code_matches_period(measures):
     )
     expected = (1 << WINDOW) * OSC_PERIOD * CLOCK_HZ
     assert abs(code - expected) <= 1.0, f"code {code}, expected {expected:.2f}"
+
+
+def test_shorted_flag_ends_the_conversion_with_fault(flagged):
+    assert flagged["en_rise"] < FLAG_TIME
+    assert FLAG_TIME < flagged["en_fall"] < FLAG_TIME + 5 / CLOCK_HZ
+    assert flagged["fault_end"] > 0.9 * SUPPLY
+    assert flagged["valid_high"] < 0.1 * SUPPLY

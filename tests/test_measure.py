@@ -303,3 +303,31 @@ def test_sample_interpolates_inside_the_record():
 def test_sample_fails_outside_the_record_or_without_moments(moments):
     with pytest.raises(measure.MeasureError):
         measure.sample(np.array([0.0, 1.0, 2.0]), np.array([0.0, 2.0, 0.0]), moments)
+
+
+# A conversion released at 1 us whose EN falls at 2 us, with the record running to 3 us
+FLAG_TIME = np.arange(0, 3e-6 + 0.5e-9, 1e-9)
+
+
+def flag_case(flag_rise=1.5e-6, fault_rise=2e-6, valid_rise=None):
+    flag = square(FLAG_TIME, [flag_rise], 10) if flag_rise is not None else np.zeros_like(FLAG_TIME)
+    fault = square(FLAG_TIME, [fault_rise], 10) if fault_rise is not None else np.zeros_like(FLAG_TIME)
+    valid = square(FLAG_TIME, [valid_rise], 10) if valid_rise is not None else np.zeros_like(FLAG_TIME)
+    return measure.ended_on_flag(FLAG_TIME, flag, fault, valid, 1e-6, 2e-6, 3e-6, VOLTS / 2, 0.1 * VOLTS)
+
+
+def test_ended_on_flag_needs_the_flag_after_the_release_and_fault_without_valid():
+    assert flag_case() == 1
+    assert flag_case(flag_rise=None) == 0
+    assert flag_case(flag_rise=0.5e-6) == 0
+    assert flag_case(flag_rise=2.5e-6) == 0
+    assert flag_case(fault_rise=None) == 0
+    assert flag_case(fault_rise=2.5e-6) == 0
+    assert flag_case(valid_rise=2e-6) == 0
+
+
+@pytest.mark.parametrize("moments", [(2e-6, 1e-6, 3e-6), (1e-6, 2e-6, 3.5e-6), (1e-6, 2e-6, 2e-6)])
+def test_ended_on_flag_fails_on_moments_out_of_order_or_outside(moments):
+    flag = square(FLAG_TIME, [1.5e-6], 10)
+    with pytest.raises(measure.MeasureError):
+        measure.ended_on_flag(FLAG_TIME, flag, flag, flag, *moments, VOLTS / 2)

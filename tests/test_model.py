@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -135,7 +136,9 @@ def loop_delay_ns(slope):
 
 
 def equation_rises(resistance, count):
-    rises, moment, memory = [], 100.0 + PARAMETERS["release_ns"], 0.0
+    """Rising edges of osc, and the moment that shorted rises or None. The first half after the release is
+    not held to the ready time; a later half shorter than it raises shorted where it would have ended."""
+    rises, moment, memory, flag = [], 100.0 + PARAMETERS["release_ns"], 0.0, None
     for index in range(2 * count):
         half = "ab"[index % 2]
         if half == "a":
@@ -148,8 +151,12 @@ def equation_rises(resistance, count):
         threshold = PARAMETERS[f"threshold_{half}_volts"]
         delay = loop_delay_ns(threshold / tau * 1e3)
         memory = threshold / lift * math.exp(-delay / tau) * math.exp(-PARAMETERS["gap_ns"] / (resistance * sensor * 1e9))
-        moment += max(tau * math.log(lift * start / threshold) + delay + PARAMETERS["gap_ns"], PARAMETERS["ready_ns"])
-    return np.array(rises) * 1e-9
+        length = tau * math.log(lift * start / threshold) + delay + PARAMETERS["gap_ns"]
+        ready = PARAMETERS["ready_ns"] if index else 0.0
+        if length < ready and flag is None:
+            flag = (moment + length) * 1e-9
+        moment += max(length, ready)
+    return np.array(rises) * 1e-9, flag
 
 
 @pytest.fixture(scope="module")
@@ -162,7 +169,26 @@ def compiled(tmp_path_factory):
 @pytest.mark.parametrize("resistance", [50e3, 100e3, 200e3, 5e3])
 def test_model_follows_its_equations(compiled, resistance):
     found = model.model_rises(compiled, PARAMETERS, resistance, 6)
-    assert found == pytest.approx(equation_rises(resistance, 6), abs=2e-12)
+    assert found == pytest.approx(equation_rises(resistance, 6)[0], abs=2e-12)
+
+
+def shorted_rises(compiled, resistance):
+    """The moments that the model's shorted output rises, as period_bench prints them."""
+    settings = [f"+{name}={value:.9g}" for name, value in PARAMETERS.items()]
+    run = subprocess.run(["vvp", "-n", str(compiled), f"+resistance_ohm={resistance:g}", "+rises=6", *settings],
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and "FATAL" not in run.stdout, run.stdout + run.stderr
+    return [float(line.split()[1]) * 1e-9 for line in run.stdout.splitlines() if line.startswith("shorted ")]
+
+
+@pytest.mark.parametrize("resistance", [50e3, 10e3, 5e3, 0.0])
+def test_model_raises_shorted_where_a_half_would_end_before_readiness(compiled, resistance):
+    _, flag = equation_rises(max(resistance, 1.0), 6)
+    found = shorted_rises(compiled, resistance)
+    if flag is None:
+        assert found == []
+    else:
+        assert found == pytest.approx([flag], abs=2e-12)
 
 
 def test_model_noise_is_repeatable_by_seed(compiled):

@@ -571,13 +571,15 @@ def test_jitter_counts_the_analyses_of_a_loop(run):
         post.figures("jitter")
 
 
-def write_linearity(folder, periods):
+def write_linearity(folder, periods, flagged=()):
     commands = []
     for kilohms, period in zip((50, 100, 200), periods):
         stop = RELEASE + 1e-6 + 8 * period
         columns, _ = woken_columns(stop, spans=np.full(10, period))
         for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
             columns.pop(name)
+        flag = [(RELEASE + 0.5e-6, stop + 1)] if kilohms in flagged else []
+        columns["v(shorted)"] = high(columns["time"], flag)
         write_record(folder, f"linearity_{kilohms}k.dat", columns)
         commands += ["reset", f"tran 1n {stop * 1e9:.0f}n", f"wrdata linearity_{kilohms}k.dat v(osc)"]
     write_run(folder, commands, [27] * 3)
@@ -589,16 +591,54 @@ def test_linearity_of_a_bent_line(run):
     found = post.figures("linearity")
     assert [found[f"period_{kilohms}k_us"] for kilohms in (50, 100, 200)] == pytest.approx(periods * 1e6, rel=1e-6)
     assert found["nonlinearity_pct"] == pytest.approx(measure.nonlinearity_pct([50e3, 100e3, 200e3], periods), rel=1e-6)
+    assert found["flagged_runs"] == 0
 
 
-def write_short(folder, periods):
-    commands = []
-    for kilohms, period in zip((0, 10), periods):
-        stop = RELEASE + 1e-6 + 8 * period
-        columns, _ = woken_columns(stop, spans=np.full(10, period))
-        write_record(folder, f"short_{kilohms}k.dat", {name: columns[name] for name in ("time", "v(osc)", "v(en)", "v(supply)", "v(xcore.rst)")})
-        commands += ["reset", f"tran 1n {stop * 1e9:.0f}n", f"wrdata short_{kilohms}k.dat v(osc)"]
-    write_run(folder, commands, [27] * 2)
+def test_linearity_counts_the_runs_that_raised_the_flag(run):
+    write_linearity(run, np.array([0.55e-6, 1.02e-6, 2.05e-6]), flagged=(50, 200))
+    assert post.figures("linearity")["flagged_runs"] == 2
+
+
+def test_linearity_fails_without_the_flag(run):
+    write_linearity(run, np.array([0.55e-6, 1.02e-6, 2.05e-6]))
+    data = waveform.read(run / "linearity_100k.dat", ["v(shorted)"])
+    data.pop("v(shorted)")
+    write_record(run, "linearity_100k.dat", data)
+    with pytest.raises((measure.MeasureError, waveform.WaveformError)):
+        post.figures("linearity")
+
+
+# The short bench's run: the period shorted, the controller's two conversions, the period at 10 kOhm.
+# EN's high intervals, rst's, and the flag rising 200 ns after each release.
+SHORT_STOP = 14.8e-6
+SHORT_EN = [(0.1e-6, 3.1e-6), (5.2e-6, 6.3e-6), (8.3e-6, 9.4e-6), (11.8e-6, SHORT_STOP + 1)]
+SHORT_RELEASES = [1.0e-6, 6.0e-6, 9.1e-6, 12.6e-6]
+SHORT_FLAGS = [(1.2e-6, 3.3e-6), (6.2e-6, 6.5e-6), (9.3e-6, 9.6e-6), (12.8e-6, SHORT_STOP + 1)]
+SHORT_FAULT = [(6.3e-6, 8.3e-6), (9.4e-6, SHORT_STOP + 1)]
+
+
+def write_short(folder, periods, flags=SHORT_FLAGS, fault=SHORT_FAULT, valid=(), en=SHORT_EN):
+    time = grid(SHORT_STOP)
+    stops = [min(stop, SHORT_STOP) for _, stop in SHORT_EN]
+    osc = []
+    for part, period in zip((0, 3), periods):
+        rise = SHORT_RELEASES[part] + 0.06e-6
+        while rise + period / 2 < stops[part]:
+            osc.append((rise, rise + period / 2))
+            rise += period
+    rst = [(0, SHORT_RELEASES[0])] + [(stop, release) for stop, release in zip(stops, SHORT_RELEASES[1:])]
+    columns = {
+        "time": time,
+        "v(osc)": high(time, osc),
+        "v(en)": high(time, en),
+        "v(supply)": np.full_like(time, VOLTS),
+        "v(xcore.rst)": high(time, rst),
+        "v(shorted)": high(time, flags),
+        "v(valid)": high(time, valid),
+        "v(fault)": high(time, fault),
+    }
+    write_record(folder, "short.dat", columns)
+    write_run(folder, [f"tran 1n {SHORT_STOP * 1e9:.0f}n", "wrdata short.dat v(osc)"], [27])
 
 
 @pytest.mark.parametrize("periods", [(0.18e-6, 0.21e-6), (0.21e-6, 0.18e-6)])
@@ -609,9 +649,45 @@ def test_short_takes_the_longer_period_in_reference_cycles(run, periods):
     assert found["longest_period_cycles"] == pytest.approx(0.21e-6 * 32e6, rel=1e-6)
 
 
-def test_short_fails_without_its_second_record(run):
+def test_short_takes_both_conversions_ending_on_the_flag(run):
     write_short(run, (0.18e-6, 0.21e-6))
-    (run / "short_10k.dat").unlink()
+    found = post.figures("short")
+    assert (found["fault_0k"], found["fault_10k"], found["both_faulted"]) == (1, 1, 1)
+    assert found["flag_0k_after_release_ns"] == pytest.approx(200, abs=0.01)
+    assert found["flag_10k_after_release_ns"] == pytest.approx(200, abs=0.01)
+
+
+@pytest.mark.parametrize("changed, failing", [
+    ({"flags": SHORT_FLAGS[:2] + SHORT_FLAGS[3:]}, "fault_10k"),
+    ({"flags": [(1.2e-6, 6.5e-6)] + SHORT_FLAGS[2:]}, "fault_0k"),
+    ({"fault": SHORT_FAULT[1:]}, "fault_0k"),
+    ({"valid": [(9.4e-6, SHORT_STOP + 1)]}, "fault_10k"),
+])
+def test_short_counts_a_conversion_that_did_not_end_on_the_flag(run, changed, failing):
+    write_short(run, (0.18e-6, 0.21e-6), **changed)
+    found = post.figures("short")
+    assert found[failing] == 0
+    assert found["both_faulted"] == 0
+
+
+def test_short_fails_when_en_rose_three_times(run):
+    write_short(run, (0.18e-6, 0.21e-6), en=SHORT_EN[:2] + SHORT_EN[3:])
+    with pytest.raises(measure.MeasureError, match="EN rose 3"):
+        post.figures("short")
+
+
+def test_short_fails_when_its_record_stops_short(run):
+    write_short(run, (0.18e-6, 0.21e-6))
+    data = waveform.read(run / "short.dat")
+    kept = data["time"] < 14e-6
+    write_record(run, "short.dat", {name: values[kept] for name, values in data.items()})
+    with pytest.raises(measure.MeasureError, match="stops at"):
+        post.figures("short")
+
+
+def test_short_fails_without_its_record(run):
+    write_short(run, (0.18e-6, 0.21e-6))
+    (run / "short.dat").unlink()
     with pytest.raises((measure.MeasureError, waveform.WaveformError, OSError)):
         post.figures("short")
 

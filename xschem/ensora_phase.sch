@@ -422,6 +422,57 @@ C {lab_pin.sym} 2740 3000 0 0 {name=lxpiba lab=shr_b_b}
 C {lab_wire.sym} 2890 3000 0 0 {name=npib lab=pib}
 C {lab_wire.sym} 3160 2900 0 0 {name=nreadyb lab=readyb}
 C {lab_wire.sym} 3360 2900 0 0 {name=nbusyb lab=busyb}
+T {Shorted-sensor flag} -1720 2240 0 0 0.3 0.3 {}
+T {Set when a comparator has decided while the other half is not yet ready, a decision that had to wait for readiness.
+Blocked while rst is high, so the wake pulse cannot set it, and cleared by the preset.} -1720 2280 0 0 0.2 0.2 {}
+C {ensora_nor.sym} -1560 2400 0 0 {name=xwait_a}
+C {lab_pin.sym} -1560 2340 0 1 {name=lxwait_ap lab=vdda}
+C {lab_pin.sym} -1560 2460 0 1 {name=lxwait_an lab=vssa}
+C {ensora_nor.sym} -1560 2640 0 0 {name=xwait_b}
+C {lab_pin.sym} -1560 2580 0 1 {name=lxwait_bp lab=vdda}
+C {lab_pin.sym} -1560 2700 0 1 {name=lxwait_bn lab=vssa}
+C {ensora_nand.sym} -1320 2380 0 0 {name=xearly_a}
+C {lab_pin.sym} -1320 2320 0 1 {name=lxearly_ap lab=vdda}
+C {lab_pin.sym} -1320 2440 0 1 {name=lxearly_an lab=vssa}
+C {ensora_nand.sym} -1320 2620 0 0 {name=xearly_b}
+C {lab_pin.sym} -1320 2560 0 1 {name=lxearly_bp lab=vdda}
+C {lab_pin.sym} -1320 2680 0 1 {name=lxearly_bn lab=vssa}
+C {ensora_nand.sym} -1040 2500 0 0 {name=xearly}
+C {lab_pin.sym} -1040 2440 0 1 {name=lxearlyp lab=vdda}
+C {lab_pin.sym} -1040 2560 0 1 {name=lxearlyn lab=vssa}
+C {ensora_nand.sym} -800 2520 0 0 {name=xset}
+C {lab_pin.sym} -800 2460 0 1 {name=lxsetp lab=vdda}
+C {lab_pin.sym} -800 2580 0 1 {name=lxsetn lab=vssa}
+C {ensora_inverter.sym} -800 2760 0 0 {name=xpreset}
+C {lab_pin.sym} -800 2700 0 1 {name=lxpresetp lab=vdda}
+C {lab_pin.sym} -800 2820 0 1 {name=lxpresetn lab=vssa}
+C {ensora_nand.sym} -560 2540 0 0 {name=xflag}
+C {lab_pin.sym} -560 2480 0 1 {name=lxflagp lab=vdda}
+C {lab_pin.sym} -560 2600 0 1 {name=lxflagn lab=vssa}
+C {ensora_nand.sym} -560 2740 0 0 {name=xflag_b}
+C {lab_pin.sym} -560 2680 0 1 {name=lxflag_bp lab=vdda}
+C {lab_pin.sym} -560 2800 0 1 {name=lxflag_bn lab=vssa}
+C {ensora_driver.sym} -320 2740 0 0 {name=xshorted}
+C {lab_pin.sym} -320 2680 0 1 {name=lxshortedp lab=vdda}
+C {lab_pin.sym} -320 2800 0 1 {name=lxshortedn lab=vssa}
+C {lab_pin.sym} -1620 2380 0 0 {name=lwait_aa lab=stk_a_b}
+C {lab_pin.sym} -1620 2420 0 0 {name=lwait_ab lab=readyb}
+C {lab_pin.sym} -1620 2620 0 0 {name=lwait_ba lab=stk_b_b}
+C {lab_pin.sym} -1620 2660 0 0 {name=lwait_bb lab=readya}
+C {lab_pin.sym} -1380 2360 0 0 {name=learly_aa lab=ca}
+C {lab_pin.sym} -1380 2600 0 0 {name=learly_ba lab=cb}
+C {lab_pin.sym} -860 2540 0 0 {name=lsetb lab=rstb}
+C {lab_pin.sym} -860 2760 0 0 {name=lpreseta lab=pre}
+C {lab_wire.sym} -1440 2400 0 0 {name=nwait_a lab=wait_a}
+C {lab_wire.sym} -1440 2640 0 0 {name=nwait_b lab=wait_b}
+C {lab_wire.sym} -1170 2380 0 0 {name=nearly_a_b lab=early_a_b}
+C {lab_wire.sym} -1150 2620 0 0 {name=nearly_b_b lab=early_b_b}
+C {lab_wire.sym} -870 2500 0 0 {name=nearly lab=early}
+C {lab_wire.sym} -630 2520 0 0 {name=nset_b lab=set_b}
+C {lab_wire.sym} -630 2760 0 0 {name=npre_b lab=pre_b}
+C {lab_wire.sym} -465 2540 0 0 {name=nflag lab=flag}
+C {lab_wire.sym} -400 2740 0 0 {name=nflag_b lab=flag_b}
+C {iopin.sym} -200 2740 0 0 {name=p46 lab=shorted}
 N -1800 700 -1560 700 {lab=wk}
 N -1800 900 -1560 900 {lab=rst}
 N -1440 700 -1400 700 {lab=wkb}
@@ -824,3 +875,35 @@ N 3340 2900 3360 2900 {lab=busyb}
 N 3360 2900 3380 2900 {lab=busyb}
 N 3380 2900 3380 3200 {lab=busyb}
 N -80 3200 3380 3200 {lab=busyb}
+N -1500 2400 -1440 2400 {lab=wait_a}
+N -1440 2400 -1380 2400 {lab=wait_a}
+N -1500 2640 -1440 2640 {lab=wait_b}
+N -1440 2640 -1380 2640 {lab=wait_b}
+N -1260 2380 -1170 2380 {lab=early_a_b}
+N -1170 2380 -1160 2380 {lab=early_a_b}
+N -1160 2380 -1160 2480 {lab=early_a_b}
+N -1160 2480 -1100 2480 {lab=early_a_b}
+N -1260 2620 -1150 2620 {lab=early_b_b}
+N -1150 2620 -1140 2620 {lab=early_b_b}
+N -1140 2520 -1140 2620 {lab=early_b_b}
+N -1140 2520 -1100 2520 {lab=early_b_b}
+N -980 2500 -870 2500 {lab=early}
+N -870 2500 -860 2500 {lab=early}
+N -740 2520 -630 2520 {lab=set_b}
+N -630 2520 -620 2520 {lab=set_b}
+N -740 2760 -630 2760 {lab=pre_b}
+N -630 2760 -620 2760 {lab=pre_b}
+N -500 2540 -465 2540 {lab=flag}
+N -465 2540 -460 2540 {lab=flag}
+N -460 2540 -460 2620 {lab=flag}
+N -640 2620 -460 2620 {lab=flag}
+N -640 2620 -640 2720 {lab=flag}
+N -640 2720 -620 2720 {lab=flag}
+N -500 2740 -480 2740 {lab=flag_b}
+N -480 2740 -400 2740 {lab=flag_b}
+N -400 2740 -380 2740 {lab=flag_b}
+N -480 2640 -480 2740 {lab=flag_b}
+N -660 2640 -480 2640 {lab=flag_b}
+N -660 2560 -660 2640 {lab=flag_b}
+N -660 2560 -620 2560 {lab=flag_b}
+N -260 2740 -200 2740 {lab=shorted}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 640 -100 640 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 660 -100 660 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=ca dir=inout}
 L 4 -120 0 -100 0 {}
 T {ca} -95 -6 0 0 0.2 0.2 {}
@@ -98,11 +98,14 @@ T {settle_b} -95 554 0 0 0.2 0.2 {}
 B 5 -122.5 577.5 -117.5 582.5 {name=settle_b_b dir=inout}
 L 4 -120 580 -100 580 {}
 T {settle_b_b} -95 574 0 0 0.2 0.2 {}
-B 5 -122.5 597.5 -117.5 602.5 {name=vdda dir=inout}
+B 5 -122.5 597.5 -117.5 602.5 {name=shorted dir=inout}
 L 4 -120 600 -100 600 {}
-T {vdda} -95 594 0 0 0.2 0.2 {}
-B 5 -122.5 617.5 -117.5 622.5 {name=vssa dir=inout}
+T {shorted} -95 594 0 0 0.2 0.2 {}
+B 5 -122.5 617.5 -117.5 622.5 {name=vdda dir=inout}
 L 4 -120 620 -100 620 {}
-T {vssa} -95 614 0 0 0.2 0.2 {}
+T {vdda} -95 614 0 0 0.2 0.2 {}
+B 5 -122.5 637.5 -117.5 642.5 {name=vssa dir=inout}
+L 4 -120 640 -100 640 {}
+T {vssa} -95 634 0 0 0.2 0.2 {}
 T {@symname} -60 -36 0 0 0.25 0.25 {}
-T {@name} -60 644 0 0 0.25 0.25 {}
+T {@name} -60 664 0 0 0.25 0.25 {}

@@ -16,6 +16,7 @@ module controller_bench;
     logic        continuous = 1'b0;
     logic [3:0]  window = 4'd0;
     logic        osc;
+    logic        shorted;
     logic        en;
     logic [19:0] code;
     logic        valid;
@@ -29,6 +30,7 @@ module controller_bench;
         .continuous (continuous),
         .window     (window),
         .osc        (osc),
+        .shorted    (shorted),
         .en         (en),
         .code       (code),
         .valid      (valid),
@@ -37,8 +39,9 @@ module controller_bench;
     );
 
     ensora_oscillator oscillator (
-        .en  (en),
-        .osc (osc)
+        .en      (en),
+        .osc     (osc),
+        .shorted (shorted)
     );
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
@@ -225,6 +228,8 @@ module controller_bench;
     real    expected;
     real    error;
     real    open_time;
+    real    short_time;
+    real    fall_ns;
     real    worst;
     integer checked;
     integer edge_index;
@@ -246,6 +251,22 @@ module controller_bench;
         // Faults
         check_fault("fault_shorted_sensor", 0.0);
         check_fault("fault_10k", 10.0e3);
+
+        // A sensor that shorts while the controller counts: the period stays above 8 cycles, so only the
+        // core's flag can end the conversion.
+        window = 4'd4;
+        oscillator.resistance_ohm = 100.0e3;
+        pulse_start();
+        wait (en === 1'b1);
+        wait (rise_count == SKIP_EDGES + 4);
+        oscillator.resistance_ohm = 0.0;
+        short_time = $realtime;
+        wait (en === 1'b0);
+        fall_ns = $realtime - short_time;
+        wait_idle(4 * MIN_EN_LOW, done);
+        $sformat(detail, "shorted after 4 counted periods: fault %b, valid %b, EN fell %.2f us later", fault, valid,
+                 fall_ns / 1000.0);
+        report("fault_shorted_while_counting", done && fault === 1'b1 && valid === 1'b0 && fall_ns < 2000.0, detail);
 
         window = 4'd2;
         oscillator.resistance_ohm = OPEN_OHM;

@@ -15,7 +15,7 @@ xcomparator_a ta open_a vbp vbn zero_a con_a pre vdda 0 ensora_comparator
 xcomparator_b tb open_b vbp vbn zero_b con_b pre vdda 0 ensora_comparator
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
-+ settle_a settle_a_b settle_b settle_b_b vdda 0 ensora_phase
++ settle_a settle_a_b settle_b settle_b_b shorted vdda 0 ensora_phase
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b
 + settle_a settle_a_b settle_b settle_b_b vdda 0 ensora_boost

@@ -5,7 +5,7 @@ Ensora core period after wake at ${resistance} Ohm
 
 vsupply supply 0 {supply_volts}
 rsupply supply vdda 2
-xcore sns en osc vdda 0 ensora_core
+xcore sns en osc shorted vdda 0 ensora_core
 rsensor sns 0 {rsense}
 csensor sns 0 2p
 cosc osc 0 10f

@@ -116,6 +116,7 @@ both extractions in every whole-circuit bench. The boost network takes 83,252 um
 | ensora_core | sns | inout | sensor, the other end at VSSA |
 | | en | in | enable; low is power-down with SNS isolated and every capacitor plate at VSSA |
 | | osc | out | oscillator output, one period per two halves |
+| | shorted | out | high once a comparator has decided before the other half was ready, as with a shorted sensor; cleared at power-down |
 | | vdda, vssa | supply | analog supply |
 | ensora_ctrl | clk | in | 32 MHz reference |
 | | rst_n | in | asynchronous reset, active low |
@@ -123,9 +124,10 @@ both extractions in every whole-circuit bench. The boost network takes 83,252 um
 | | continuous | in | 1 gives a new code every window |
 | | window[3:0] | in | N = 2^window periods, clamped to 0..10 |
 | | osc | in | from the core, synchronised inside |
+| | shorted | in | from the core, synchronised inside; ends the conversion with fault set |
 | | en | out | to the core; held low 64 cycles (2 us) after every conversion |
 | | code[19:0] | out | reference cycles over N periods, from the third rising edge after EN |
-| | valid, busy, fault | out | code valid; conversion or EN-low time in progress; last conversion ended on a period under 8 cycles or 512 cycles without an edge |
+| | valid, busy, fault | out | code valid; conversion or EN-low time in progress; last conversion ended on a period under 8 cycles, 512 cycles without an edge or the core's shorted flag |
 
 ## Running it
 

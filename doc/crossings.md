@@ -20,7 +20,9 @@ smallest break 0.16 ns, at fast and cold.
 
 Linearity worsens with slow transistors and a short period. At 50 kOhm the other half is not yet ready
 when the comparator decides, so the decision waits for it and the 50 kOhm period lies above the line.
-Shorter chain delays cured that, but they broke the supply row at slow (design review, Z3). Against the
+Shorter chain delays cured that, but they broke the supply row at slow (design review, Z3). The same
+wait raises the phase logic's shorted flag in the 50 kOhm run with low passives (linearity bench at that
+crossing alone, flagged_runs 1), so the controller would end that conversion as a fault. Against the
 previous run, with the comparator's schematic at 0.9 of the replica's current, the slow, cold, low-supply
 crossing fell from 1.0003 % to 0.78 % and the one with low passives from 2.03 % to 1.70 %.
 

@@ -169,6 +169,21 @@ close with it.
 
 osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
+A shorted sensor is flagged by the phase logic itself. Its comparator decides as soon as T joins SNS,
+but the half ends only once the other half is ready, so the shorted period is twice the ready time, above
+the controller's 8-cycle fault and at slow as long as the shortest legal period. The flag is set when a
+comparator has decided while its half stacks and the other half is not yet ready, a decision that had to
+wait for readiness. A NAND latch holds it until the preset clears it at power-down, and it cannot be set
+while rst is high, so the wake pulse, in which both halves stack with their second stages off, leaves it
+clear. It leaves the core as `shorted`. With the sensor shorted the first half after the release ends
+within a few nanoseconds, since the other half has been ready since the wake, and the flag rises in the
+second half, 8 ns after the release at tt; at 10 kOhm it rises 99 ns after the release (short bench at
+tt, extracted boost network and comparators). A legal sensor decides after the other half is ready, so
+it must never raise the flag: the linearity bench counts the runs at 50, 100 and 200 kOhm in which it
+rose, none at tt, slow and fast. At slow the 50 kOhm decision comes 34 ns after the other half is ready.
+At the crossing with ss transistors, low passives, 1.62 V and -20 C it comes before, and the flag rises
+in the 50 kOhm run (the note on the legal sensor's flag at a corner crossing).
+
 ## Enable
 
 When EN rises the preset falls at once, a 40 ns wake pulse makes both halves active, so that each runs
@@ -183,11 +198,12 @@ the preset clears C2's top plate through the SHARE switch, which brings every pl
 ## Controller
 
 `rtl/ensora_ctrl.sv` synchronises osc into the 32 MHz domain, skips two periods after EN rises and
-counts reference cycles between the third rising edge and the edge N = 2^window periods later. A period
-under 8 cycles (a shorted sensor) or 512 cycles without an edge (an open one) ends the conversion with
-fault set. After every conversion EN stays low for 64 cycles (2 us), longer than the analog power-down
-sequence, before a new request is served. In the whole-circuit benches the controller runs in Icarus
-through ngspice's d_cosim.
+counts reference cycles between the third rising edge and the edge N = 2^window periods later. The core's
+shorted flag, synchronised in the same way, ends the conversion with fault set at any point after EN
+rises, the skipped periods included. So does a period under 8 cycles or 512 cycles without an edge (an
+open sensor). After every conversion EN stays low for 64 cycles (2 us), longer than the analog
+power-down sequence, before a new request is served. In the whole-circuit benches the controller runs in
+Icarus through ngspice's d_cosim.
 
 ## Boost network layout
 
@@ -323,14 +339,16 @@ on the T nodes, and foot2 peaks at 1.50 V at fast. The first layout's 12 fF on f
 too long for transistors. Each half starts from what the last half left on the sensor node:
 
     S0    = (Cs Vstack + Csns Vsns) / Ctot,  Ctot = Cs + Csns
-    half  = R Ctot ln((1 + Rs/R) S0 / a) + td + tg,  and never shorter than the ready time
+    half  = R Ctot ln((1 + Rs/R) S0 / a) + td + tg,  and never shorter than the ready time after the first
     Vsns' = a / (1 + Rs/R) exp(-td / (R Ctot)) exp(-tg / (R Csns))
 
 At wake Vsns is 0. Rs is the drop across the switch that joins T to SNS, td the loop delay from the
 crossing to the end of the half, which follows the slope a / (R Ctot), and tg the gap before the next
 half joins. The threshold a carries a white part drawn at every crossing and a slow part that a
 first-order process shares between crossings. A sensor of 1e12 Ohm or more is open, and below 1 Ohm it
-counts as 1 Ohm.
+counts as 1 Ohm. The first half after the release is not held to the ready time, since in the core the
+other half has been ready since the wake pulse. A later half that would have ended sooner raises the
+model's `shorted` output when it would have ended, as the core's flag does, until EN falls.
 
 The model bench (`python3 -m ensora.model`, bench `model` of the main configuration) finds every
 parameter from three block benches at the corner of its run, and never from the core's periods:
@@ -366,6 +384,7 @@ against the reference cycles between the model's own edges, within one count.
 | single_50k_window_4, single_100k_window_0/4/10, single_200k_window_6/10 | one conversion: code, valid, no fault, EN low at the end |
 | window_15_clamped_to_10 | window 15 counts 1024 periods |
 | fault_shorted_sensor, fault_10k | fault, no valid, EN low within the timeout |
+| fault_shorted_while_counting | a sensor shorted after four counted periods: fault and no valid within 2 us, by the flag alone, since the period stays above 8 cycles |
 | fault_open_sensor | fault 512 to 520 cycles after the last edge |
 | recovery_after_fault | a good conversion after a fault |
 | restart_at_shortest_low | a request at once after a conversion waits out exactly the 64-cycle EN-low time |
@@ -373,9 +392,9 @@ against the reference cycles between the model's own edges, within one count.
 | start_held_high | one conversion in single mode while START stays high |
 | reset_during_conversion, conversion_after_reset | outputs known and 0 after a reset in the middle, and a good conversion after |
 
-The shorted and 10 kOhm sensors are listed misses: the model's shortest half is the core's ready time,
-so both run at about 10 reference cycles a period and the controller's 8-cycle fault does not see them
-(design review Z4).
+The shorted and 10 kOhm sensors run at about 10 reference cycles a period, the model's shortest half
+being the core's ready time, so the controller's 8-cycle fault does not see them; both end on the
+model's flag.
 
 The controller also goes through the kit's stock OpenROAD flow by `flow/run.sh` (bench `flow`, `make
 flow`) for sky130_fd_sc_hd at 32 MHz. The script times the routed block again at the slow and fast
@@ -412,6 +431,12 @@ bench intends. Initial conditions on a node that no longer exists fail the run a
 | wake | power-down, EN at 0.2 us | reltol 1e-4 | 5th period on, against the 3rd |
 | supply, drift | the operating cycle, EN held high | reltol 1e-4 | 2nd to 5th, settled within 1e-4 |
 | linearity, active, jitter | power-down, EN at 0.1 us | default | 2nd to 4th |
+
+The short bench runs once, in four parts with EN low for at least 2 us between them, since d_cosim runs
+the controller only in the first analysis of an ngspice session: the period with the sensor shorted and
+EN from a source, the controller's conversion with the sensor shorted, its conversion at 10 kOhm, and the
+period at 10 kOhm. A conversion counts as ended on the flag if the flag was low at the release, rose
+before EN fell, and fault stayed high and valid low until EN rose again.
 
 The hold and auto-zero benches start from power-down with EN at 0.1 us and run at reltol 1e-4. They
 average no periods. The hold bench takes the last whole stacked half of each comparator, leaving out the
