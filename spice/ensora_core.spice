@@ -1,5 +1,5 @@
 * Ensora oscillator core
-.subckt ensora_core sns en osc vdda vssa
+.subckt ensora_core sns en osc shorted vdda vssa
 * Each block draws through its own meter, so that a bench can print its share of the supply current.
 vmeter_enable vdda vdda_enable 0
 vmeter_bias vdda vdda_bias 0
@@ -18,7 +18,7 @@ xcomparator_b tb cb vbp vbn zero_b con_b pre vdda_comparator_b vssa ensora_compa
 
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
-+ settle_a settle_a_b settle_b settle_b_b vdda_phase vssa ensora_phase
++ settle_a settle_a_b settle_b settle_b_b shorted vdda_phase vssa ensora_phase
 xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b
 + settle_a settle_a_b settle_b settle_b_b vdda_boost vssa ensora_boost
