@@ -2,10 +2,10 @@ Replica bias loop gain, broken at the replica's bias input with Tian's probe
 * The loop runs from the amplifier output vbp_drive through vbp, the replica and its Miller capacitor back to the amplifier.
 * A zero-volt source between vbp_drive and vbp and a current source into vbp_drive inject in turn.
 
-xbias en vbp vbp_drive vbn vref vdda 0 ensora_replica_bias
+xbias en vbp vbp_drive run vref vdda 0 ensora_replica_bias
 * One comparator stacks with its T node high, the other is zeroed on its T node at Vc while idle
-xcharging charging out_charging vbp vbn idle en idle vdda 0 ensora_comparator
-xsharing sharing out_sharing vbp vbn en idle idle vdda 0 ensora_comparator
+xcharging charging out_charging vbp run idle en idle vdda 0 ensora_comparator
+xsharing sharing out_sharing vbp run en idle idle vdda 0 ensora_comparator
 vidle idle 0 0
 
 vdda vdda 0 {vdd}

@@ -1,9 +1,9 @@
 replica bias start-up from en, loaded by two comparators
 
-xbias en vbp vbp vbn vref vdda 0 ensora_replica_bias
+xbias en vbp vbp run vref vdda 0 ensora_replica_bias
 * One comparator stacks with its T node high, the other is zeroed on its T node at Vc while idle
-xcharging charging out_charging vbp vbn idle en idle vdda 0 ensora_comparator
-xsharing sharing out_sharing vbp vbn en idle idle vdda 0 ensora_comparator
+xcharging charging out_charging vbp run idle en idle vdda 0 ensora_comparator
+xsharing sharing out_sharing vbp run en idle idle vdda 0 ensora_comparator
 vidle idle 0 0
 
 vdda vdda 0 {vdd}
@@ -23,22 +23,22 @@ meas tran enable_time when v(en)=$&halfsupply rise=1
 let last = length(time) - 1
 let band_vref = abs(v(vref) - v(vref)[last]) gt 0.01*abs(v(vref)[last])
 let band_vbp = abs(v(vbp) - v(vbp)[last]) gt 0.01*abs(v(vbp)[last])
-let band_vbn = abs(v(vbn) - v(vbn)[last]) gt 0.01*abs(v(vbn)[last])
+let band_run = abs(v(run) - v(run)[last]) gt 0.01*abs(v(run)[last])
 let settle_vref = vecmax(time*band_vref) - enable_time
 let settle_vbp = vecmax(time*band_vbp) - enable_time
-let settle_vbn = vecmax(time*band_vbn) - enable_time
+let settle_run = vecmax(time*band_run) - enable_time
 let settle = settle_vref
 if settle_vbp > settle
   let settle = settle_vbp
 end
-if settle_vbn > settle
-  let settle = settle_vbn
+if settle_run > settle
+  let settle = settle_run
 end
 let settle_us = settle*1e6
 let final_vref = v(vref)[last]
 let final_vbp = v(vbp)[last]
 print final_vref final_vbp
-print settle_vref settle_vbp settle_vbn
+print settle_vref settle_vbp settle_run
 print settle_us
 .endc
 .end

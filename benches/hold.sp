@@ -22,7 +22,7 @@ cen en 0 20f
 .func bootstrap(zero) {1/(1 + exp((zero - bootstrap_level)/0.01))}
 bobserver_vdda observer_vdda 0 v=v(vdda)
 bobserver_vbp observer_vbp 0 v=v(xcore.vbp)
-bobserver_vbn observer_vbn 0 v=v(xcore.vbn)
+bobserver_run observer_run 0 v=v(xcore.run)
 bobserver_pre observer_pre 0 v=v(xcore.pre)
 
 bobserver_ta observer_ta 0 v=v(xcore.ta)
@@ -31,7 +31,7 @@ bobserver_con_a observer_con_a 0 v=v(xcore.con_a)
 bswitch_source_a switch_drive_a 0 v=v(observer_first_a) + bootstrap(v(observer_zero_a))*(v(observer_gate_a) - v(observer_first_a))
 vswitch_sense_a switch_drive_a switch_source_a 0
 bswitch_return_a observer_first_a 0 i=(1 - bootstrap(v(observer_zero_a)))*i(vswitch_sense_a)
-xobserver_a observer_ta observer_out_a observer_vbp observer_vbn observer_zero_a observer_con_a observer_pre observer_vdda 0
+xobserver_a observer_ta observer_out_a observer_vbp observer_run observer_zero_a observer_con_a observer_pre observer_vdda 0
 + observer_gate_a observer_first_a observer_zero_a switch_source_a 0 ensora_comparator_observer
 cobserver_out_a observer_out_a 0 10f
 
@@ -41,7 +41,7 @@ bobserver_con_b observer_con_b 0 v=v(xcore.con_b)
 bswitch_source_b switch_drive_b 0 v=v(observer_first_b) + bootstrap(v(observer_zero_b))*(v(observer_gate_b) - v(observer_first_b))
 vswitch_sense_b switch_drive_b switch_source_b 0
 bswitch_return_b observer_first_b 0 i=(1 - bootstrap(v(observer_zero_b)))*i(vswitch_sense_b)
-xobserver_b observer_tb observer_out_b observer_vbp observer_vbn observer_zero_b observer_con_b observer_pre observer_vdda 0
+xobserver_b observer_tb observer_out_b observer_vbp observer_run observer_zero_b observer_con_b observer_pre observer_vdda 0
 + observer_gate_b observer_first_b observer_zero_b switch_source_b 0 ensora_comparator_observer
 cobserver_out_b observer_out_b 0 10f
 

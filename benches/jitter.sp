@@ -8,8 +8,8 @@ cen en 0 20f
 
 * Separate comparator with its own replica bias for .noise. Its 1 kOhm input is noiseless, since the T node's
 * own noise is the kT/C that the post adds.
-xnoise_bias noise_en noise_vbp noise_vbp noise_vbn noise_vref noise_supply 0 ensora_replica_bias
-xnoise_comparator noise_in noise_out noise_vbp noise_vbn noise_zero noise_en noise_preset noise_supply 0 ensora_comparator
+xnoise_bias noise_en noise_vbp noise_vbp noise_run noise_vref noise_supply 0 ensora_replica_bias
+xnoise_comparator noise_in noise_out noise_vbp noise_run noise_zero noise_en noise_preset noise_supply 0 ensora_comparator
 vnoise_supply noise_supply 0 {supply_volts}
 vnoise_en noise_en 0 {supply_volts}
 vnoise_preset noise_preset 0 0

@@ -204,10 +204,13 @@ def boost_parameters(halves):
 
 # Comparators and loop
 
-def loop_halves(data, volts):
-    """Threshold, loop delay and restack gap of every whole half after the first of each comparator."""
+def loop_halves(data, volts, min_width=0.0):
+    """Threshold, loop delay and restack gap of every whole half after the first of each comparator.
+
+    In the core, T and the gate kick back above the threshold as the switches end the half, after the
+    decision; a min_width longer than such a kick drops it from both crossings."""
     time = data["time"]
-    result = {"threshold": {"a": [], "b": []}, "delay": [], "gap": [], "half": []}
+    result = {"threshold": {"a": [], "b": []}, "delay": [], "gap": [], "half": [], "end": []}
     joins = {half: measure.edges(time, data[f"v(con_{half})"], volts / 2, "rise", 0.1 * volts) for half in HALVES}
     ends = {half: measure.edges(time, data[f"v(con_{half})"], volts / 2, "fall", 0.1 * volts) for half in HALVES}
     opens = {half: measure.edges(time, data[f"v(zero_{half})"], 0.9 * volts, "fall") for half in HALVES}
@@ -222,13 +225,14 @@ def loop_halves(data, volts):
             end = end[0]
             zeroed = float(np.interp(opened[-1], time, gate))
             during = (time > join) & (time < end)
-            crossed = measure.edges(time[during], gate[during] - zeroed, 0.0, "fall")
+            crossed = measure.edges(time[during], gate[during] - zeroed, 0.0, "fall", min_width=min_width)
             if len(crossed) != 1:
                 raise ModelError(f"comparator {half}'s gate passed its zeroed level {len(crossed)} times in the half at {join * 1e6:.4g} us")
             threshold = float(np.interp(crossed[0], time, node))
-            level = measure.edges(time[during], node[during] - threshold, 0.0, "fall")
+            level = measure.edges(time[during], node[during] - threshold, 0.0, "fall", min_width=min_width)
             result["threshold"][half].append(threshold)
             result["delay"].append(float(end - level[-1]))
+            result["end"].append(float(end))
             result["gap"].append(float(following[0] - end))
             result["half"].append(float(following[0] - join))
     return result

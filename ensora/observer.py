@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-PORTS = ("in", "out", "vbp", "vbn", "zero", "en", "pre", "vdda", "vssa")
+PORTS = ("in", "out", "vbp", "run", "zero", "en", "pre", "vdda", "vssa")
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 

@@ -8,8 +8,11 @@ set step_length 3.72
 
 # Devices: name as in the schematic, generator, width, length, gate, left, right, row, column. Rows A and
 # B hold the PMOS and rows C and D the NMOS. Columns 1 and 2 are the two stages, each from its starving
-# source in A down to its foot in D, in the same orientation and between dummies, so that the second
-# stage trips where the first rests when zeroed. The stage outputs run in the gap between B and C.
+# source in A down to its foot in D, in the same orientation and between devices of their own kind and
+# size, so that the second stage trips where the first rests when zeroed. Those are dummies, but for the
+# zero switch, an lvt NMOS of the input's size, which stands in the dummy's place west of the first stage
+# so that first reaches it, the source tie beside it and the preset below it on a short track. The stage
+# outputs run in the gap between B and C.
 set devices {
     {dummy_a0 pfet_01v8 2.7 1 vdda vdda vdda A 0}
     {mp1 pfet_01v8 2.7 1 vbp source1 vdda A 1}
@@ -21,15 +24,14 @@ set devices {
     {dummy_b3 pfet_01v8_lvt 0.42 0.35 vdda vdda vdda B 3}
     {mp5 pfet_01v8 0.42 0.15 en second vdda B 4}
     {mp6 pfet_01v8 0.84 0.25 second vdda out B 5}
-    {mn8 nfet_01v8 0.42 0.15 pre source1 first C -2}
-    {mz nfet_01v8_lvt 0.42 0.15 zero first gate C -1}
-    {dummy_c0 nfet_01v8_lvt 0.42 0.15 vssa vssa vssa C 0}
+    {mn8 nfet_01v8 0.42 0.15 pre source1 first C -1}
+    {mz nfet_01v8_lvt 0.42 0.15 zero first gate C 0}
     {mn2 nfet_01v8_lvt 0.42 0.15 gate foot1 first C 1}
     {mn4 nfet_01v8_lvt 0.42 0.15 first foot2 second C 2}
     {dummy_c3 nfet_01v8_lvt 0.42 0.15 vssa vssa vssa C 3}
     {mn6 nfet_01v8 0.42 0.15 second vssa out C 5}
-    {mn7 nfet_01v8 0.5 0.15 pre first vssa D 0}
-    {mn1 nfet_01v8 0.42 0.15 vbn foot1 vssa D 1}
+    {mn7 nfet_01v8 0.5 0.15 pre vssa first D 0}
+    {mn1 nfet_01v8 0.42 0.15 run foot1 vssa D 1}
     {mn3 nfet_01v8 0.42 0.15 en foot2 vssa D 2}
 }
 
@@ -49,11 +51,11 @@ set lanes {
     {mn8 pre west}
     {mz zero west}
     {mn7 pre below}
-    {mn1 vbn below}
+    {mn1 run below}
     {mn3 en below}
     {mp5 en below}
 }
-set buses {pre zero vbn en}
+set buses {pre zero run en}
 
 # Spacings in um. West of column 0 only NMOS stand, which need a smaller pitch.
 set column_pitch 3.4
@@ -298,7 +300,7 @@ strip_to mp5 left [expr {[strip mp5 left] - $jog}] $gate_track
 set x [dict get $outputs first]
 via1 $x $first_track
 hwire m2 $first_track [strip mn8 right] $x $lane
-foreach {name side} {mn8 right mz left mn7 left} {
+foreach {name side} {mn8 right mz left mn7 right} {
     vwire m2 [strip $name $side] [strip_via $name $side 1] $first_track $lane
 }
 

@@ -1,12 +1,12 @@
 * Ensora oscillator core
 .subckt ensora_core sns en osc vdda vssa
 xenable en rst wk pre en_bias vdda vssa ensora_enable
-xbias en_bias vbp vbp vbn vref vdda vssa ensora_replica_bias
+xbias en_bias vbp vbp run vref vdda vssa ensora_replica_bias
 
 * Each comparator is zeroed against its own T node, which SHARE holds at Vc, while the other half stacks.
 * Its second stage and threshold step follow the T-to-SNS phase con.
-xcomparator_a ta ca vbp vbn zero_a con_a pre vdda vssa ensora_comparator
-xcomparator_b tb cb vbp vbn zero_b con_b pre vdda vssa ensora_comparator
+xcomparator_a ta ca vbp run zero_a con_a pre vdda vssa ensora_comparator
+xcomparator_b tb cb vbp run zero_b con_b pre vdda vssa ensora_comparator
 
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
@@ -19,6 +19,6 @@ xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 cwire_ca ca vssa 10f
 cwire_cb cb vssa 10f
 cwire_vbp vbp vssa 20f
-cwire_vbn vbn vssa 20f
+cwire_run run vssa 20f
 cwire_sns sns vssa 50f
 .ends

@@ -39,6 +39,54 @@ def write(path, columns):
 def runs(folder, peaks=None, stops=None, bench="boost"):
     for name, stop in block.RUNS.items():
         write(folder / f"{bench}_{name}.dat", record((stops or {}).get(name, stop), (peaks or {}).get(name)))
+    if bench == "comparator":
+        for name, shares in DELAYS.items():
+            write(folder / f"comparator_{name}.dat", delay_record(block.DELAY_RUNS[name][0], shares))
+
+
+# Loop delay records: halves of 100 ns in turn, 2 ns apart, each with its threshold crossing, second-stage
+# fall and output rise at known times before its end. Delay, second to end and output to end, in ns.
+DELAYS = {"1v62": (9.0, 3.5, 1.5), "1v98": (7.0, 2.5, 1.0)}
+HALF, GAP, STEP = 100e-9, 2e-9, 0.05e-9
+
+
+def ramp(time, moments, low, high, width):
+    """A level that starts at low and crosses the middle at each moment in turn with an edge of the given width."""
+    value = np.full_like(time, low)
+    level = low
+    for moment in moments:
+        target = high if level == low else low
+        value = np.where(time > moment - width / 2, level + (target - level) * np.clip((time - moment + width / 2) / width, 0, 1), value)
+        level = target
+    return value
+
+
+def delay_record(volts, shares, stop=1e-6, kick=5e-3):
+    """Both comparators' nodes over halves that alternate, with a kick on T and the gate just before each end."""
+    delay, second, output = (share * 1e-9 for share in shares)
+    time = np.arange(0, stop + STEP / 2, STEP)
+    joins = 50e-9 + np.arange(int((stop - 60e-9) // (HALF + GAP))) * (HALF + GAP)
+    columns = {"time": time, "v(supply)": np.full_like(time, volts)}
+    zeroed, idle, start, threshold = 0.7, 0.545 * volts, 0.94 * volts, 0.5 * volts
+    for index, half in enumerate("ab"):
+        own = joins[index::2]
+        ends = own + HALF
+        columns[f"v(xcore.con_{half})"] = ramp(time, np.sort(np.concatenate([own, ends])), 0, volts, 1e-9)
+        columns[f"v(xcore.zero_{half})"] = ramp(time, np.sort(np.concatenate([[5e-9], own - 10e-9, ends + 10e-9])), 0, volts, 1e-9)
+        node, gate = np.full_like(time, idle), np.full_like(time, zeroed)
+        for join, end in zip(own, ends):
+            during = (time >= join) & (time <= end)
+            crossing = end - delay
+            level = start + (threshold - start) * (time[during] - join) / (crossing - join)
+            node[during] = level
+            gate[during] = zeroed + level - threshold
+            kicked = (time > end - 0.5e-9) & (time < end - 0.3e-9)
+            node[kicked] = threshold + kick
+            gate[kicked] = zeroed + kick
+        columns[f"v(xcore.t{half})"], columns[f"v(xcore.xcomparator_{half}.gate)"] = node, gate
+        columns[f"v(xcore.xcomparator_{half}.second)"] = ramp(time, np.sort(np.concatenate([ends - second, ends + 5e-9])), volts, 0, 0.5e-9)
+        columns[f"v(xcore.c{half})"] = ramp(time, np.sort(np.concatenate([ends - output, ends + 5e-9])), 0, volts, 0.2e-9)
+    return columns
 
 
 def figures(capsys):
@@ -49,6 +97,7 @@ def figures(capsys):
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VOLTS))
+    monkeypatch.setattr(block, "DELAY_RUNS", {name: (volts, 1e-6) for name, (volts, _) in block.DELAY_RUNS.items()})
     return tmp_path
 
 
@@ -148,3 +197,72 @@ def test_comparator_does_not_judge_the_boost_network(folder, capsys):
 def test_unknown_block_fails(folder):
     with pytest.raises(SystemExit):
         block.main(["replica"])
+
+
+def test_comparator_loop_delay_and_its_shares(folder, capsys):
+    runs(folder, bench="comparator")
+    block.main(["comparator"])
+    found = figures(capsys)
+    for name, (delay, second, output) in DELAYS.items():
+        assert found[f"delay_{name}_ns"] == pytest.approx(delay, abs=0.01)
+        assert found[f"starved_{name}_ns"] == pytest.approx(delay - second, abs=0.01)
+        assert found[f"inverter_{name}_ns"] == pytest.approx(second - output, abs=0.01)
+        assert found[f"logic_{name}_ns"] == pytest.approx(output, abs=0.01)
+
+
+def test_kick_after_the_decision_is_not_a_crossing(folder):
+    columns = delay_record(1.62, DELAYS["1v62"])
+    path = folder / "comparator_1v62.dat"
+    write(path, columns)
+    assert block.loop_delay(path, 1.62, 1e-6)["delay"] == pytest.approx(9e-9, abs=1e-11)
+    core = {"time": columns["time"], **{name.replace("xcore.", ""): value for name, value in columns.items() if name != "time"}}
+    with pytest.raises(block.model.ModelError, match="2 times"):
+        block.model.loop_halves(core, 1.62)
+
+
+def test_loop_delay_at_the_wrong_supply_fails(folder):
+    path = folder / "comparator_1v98.dat"
+    write(path, delay_record(1.8, DELAYS["1v98"]))
+    with pytest.raises(measure.MeasureError, match="supply"):
+        block.loop_delay(path, 1.98, 1e-6)
+
+
+def test_loop_delay_record_that_stops_short_fails(folder):
+    path = folder / "comparator_1v62.dat"
+    write(path, delay_record(1.62, DELAYS["1v62"], stop=0.8e-6))
+    with pytest.raises(measure.MeasureError, match="short"):
+        block.loop_delay(path, 1.62, 1e-6)
+
+
+def test_comparator_that_never_decides_fails(folder):
+    columns = delay_record(1.62, DELAYS["1v62"])
+    columns["v(xcore.con_b)"] = np.zeros_like(columns["time"])
+    path = folder / "comparator_1v62.dat"
+    write(path, columns)
+    with pytest.raises(measure.MeasureError, match="ends no whole half"):
+        block.loop_delay(path, 1.62, 1e-6)
+
+
+def test_output_that_never_rises_fails(folder):
+    columns = delay_record(1.98, DELAYS["1v98"])
+    columns["v(xcore.ca)"] = np.zeros_like(columns["time"])
+    path = folder / "comparator_1v98.dat"
+    write(path, columns)
+    with pytest.raises(measure.MeasureError, match="output"):
+        block.loop_delay(path, 1.98, 1e-6)
+
+
+def test_missing_delay_run_fails(folder):
+    runs(folder, bench="comparator")
+    (folder / "comparator_1v98.dat").unlink()
+    with pytest.raises(waveform.WaveformError):
+        block.main(["comparator"])
+
+
+def test_delay_record_without_the_second_stage_fails(folder):
+    columns = delay_record(1.62, DELAYS["1v62"])
+    del columns["v(xcore.xcomparator_a.second)"]
+    path = folder / "comparator_1v62.dat"
+    write(path, columns)
+    with pytest.raises(waveform.WaveformError, match="second"):
+        block.loop_delay(path, 1.62, 1e-6)

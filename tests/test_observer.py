@@ -9,7 +9,7 @@ EXTRACTION = """\
 X0 vssa pre a_n10_148# vssa sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
 X1 a_n50_148# zero a_n10_148# vssa sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X2 a_n10_148# a_n50_148# foot vssa sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
-X3 vssa vbn foot vssa sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X3 vssa run foot vssa sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X4 a_n50_148# in sky130_fd_pr__cap_mim_m3_1 l=27 w=27
 X5 a_n50_148# en sky130_fd_pr__cap_mim_m3_1 l=3.72 w=3.72
 X6 out a_n10_148# vdda vdda sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.25
@@ -27,7 +27,7 @@ def lines(text):
 def test_zero_switch_gets_its_own_ports():
     words = lines(observer(EXTRACTION))
     assert words[1][:2] == [".subckt", "ensora_comparator_observer"]
-    assert words[1][2:] == ["in", "out", "vbp", "vbn", "zero", "en", "pre", "vdda", "vssa",
+    assert words[1][2:] == ["in", "out", "vbp", "run", "zero", "en", "pre", "vdda", "vssa",
                             "gate", "first", "switch_gate", "switch_source", "switch_body"]
     switch = next(line for line in words if line[0] == "X1")
     assert switch[1:5] == ["gate", "switch_gate", "switch_source", "switch_body"]

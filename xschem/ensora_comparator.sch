@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -260 -300 0 1 {name=p3 lab=vbp}
-C {iopin.sym} -260 -270 0 1 {name=p4 lab=vbn}
+C {iopin.sym} -260 -270 0 1 {name=p4 lab=run}
 C {iopin.sym} -260 -240 0 1 {name=p5 lab=zero}
 C {iopin.sym} -260 -210 0 1 {name=p6 lab=en}
 C {iopin.sym} -260 -180 0 1 {name=p7 lab=pre}
@@ -44,7 +44,7 @@ N 490 -220 680 -220 {lab=first}
 N 680 -220 680 0 {lab=first}
 C {ensora_starved_stage.sym} 400 0 0 0 {name=xfirst}
 C {lab_pin.sym} 300 -60 0 0 {name=lfirstp lab=vbp}
-C {lab_pin.sym} 300 60 0 0 {name=lfirste lab=vbn}
+C {lab_pin.sym} 300 60 0 0 {name=lfirste lab=run}
 C {lab_pin.sym} 400 -120 0 1 {name=lfirstd lab=vdda}
 C {lab_pin.sym} 400 120 0 1 {name=lfirsts lab=vssa}
 C {lab_pin.sym} 500 60 0 1 {name=lfoot1 lab=foot1}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 680 60 0 0 {name=lmn7g lab=pre}
 C {lab_pin.sym} 720 60 0 1 {name=lmn7b lab=vssa}
 N 720 90 720 120 {lab=vssa}
 C {lab_pin.sym} 720 120 0 1 {name=lmn7s lab=vssa}
-T {xfirst: foot switch on vbn, on while the bias runs} 360 180 0 0 0.2 0.2 {}
+T {xfirst: foot switch on run, which is VDDA while the core runs, so it only enables the stage} 360 180 0 0 0.2 0.2 {}
 T {MN8: ties source1 to the held stage output in power-down and
 through the first ns of wake, while vbp falls fast and would
 otherwise pull the isolated node below VSSA} 360 210 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 220 -60 0 1 {name=l6 lab=vdda}
 C {lab_pin.sym} 220 180 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 220 120 0 1 {name=l9 lab=vssa}
-C {iopin.sym} 360 60 0 0 {name=p4 lab=vbn}
+C {iopin.sym} 360 60 0 0 {name=p4 lab=run}
 C {sky130_fd_pr/pfet_01v8.sym} 580 0 0 0 {name=MP3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -60 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 600 0 0 1 {name=l11 lab=vdda}
@@ -30,13 +30,16 @@ C {lab_pin.sym} 740 120 0 1 {name=l15 lab=vdda}
 C {lab_pin.sym} 740 60 0 1 {name=l16 lab=vdda}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 120 0 0 {name=R1 L=1120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 580 120 0 0 {name=l17 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 240 0 0 {name=R2 L=1120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 240 0 0 {name=R2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 580 240 0 0 {name=l18 lab=vssa}
-C {lab_wire.sym} 600 300 0 0 {name=w19 lab=divider_bottom}
-C {sky130_fd_pr/nfet_01v8.sym} 580 360 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 420 0 1 {name=l20 lab=vssa}
-C {lab_pin.sym} 600 360 0 1 {name=l21 lab=vssa}
-C {lab_pin.sym} 560 360 0 0 {name=l22 lab=en}
+C {lab_wire.sym} 600 285 0 0 {name=w19 lab=divider_diode}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 330 0 0 {name=MN13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 600 330 0 1 {name=l74 lab=vssa}
+C {lab_wire.sym} 600 375 0 0 {name=w75 lab=divider_bottom}
+C {sky130_fd_pr/nfet_01v8.sym} 580 420 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 480 0 1 {name=l20 lab=vssa}
+C {lab_pin.sym} 600 420 0 1 {name=l21 lab=vssa}
+C {lab_pin.sym} 560 420 0 0 {name=l22 lab=en}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 210 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 260 0 1 {name=l23 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MP4 W=0.42 L=0.15}
@@ -50,14 +53,19 @@ C {lab_pin.sym} 1200 0 0 1 {name=l28 lab=vdda}
 C {lab_wire.sym} 1200 60 0 0 {name=w29 lab=replica_source}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 120 0 0 {name=MP6 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1200 120 0 1 {name=l30 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 240 0 0 {name=MN6 W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1200 240 0 1 {name=l31 lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 240 0 0 {name=R5 L=340 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 240 0 0 {name=l31 lab=vssa}
 C {lab_wire.sym} 1200 300 0 0 {name=w32 lab=replica_foot}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 360 0 0 {name=MN5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 420 0 1 {name=l33 lab=vssa}
 C {lab_pin.sym} 1200 360 0 1 {name=l34 lab=vssa}
-C {lab_pin.sym} 1160 360 0 0 {name=l35 lab=vbn}
+C {lab_pin.sym} 1160 360 0 0 {name=l35 lab=run}
 C {lab_wire.sym} 1300 180 0 0 {name=w36 lab=replica}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 300 0 0 {name=MN14 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 240 0 1 {name=l76 lab=replica}
+C {lab_pin.sym} 1320 300 0 0 {name=l77 lab=vref}
+C {lab_pin.sym} 1360 300 0 1 {name=l78 lab=vssa}
+C {lab_pin.sym} 1360 360 0 1 {name=l79 lab=divider_diode}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 0 0 0 {name=R3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 0 0 0 {name=l37 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 150 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
@@ -130,11 +138,11 @@ N 160 0 180 0 {lab=enable_b}
 N 160 0 160 60 {lab=enable_b}
 N 160 60 160 120 {lab=enable_b}
 N 160 120 180 120 {lab=enable_b}
-N 220 30 220 60 {lab=vbn}
-N 220 60 220 90 {lab=vbn}
+N 220 30 220 60 {lab=run}
+N 220 60 220 90 {lab=run}
 N 220 -60 220 -30 {lab=vdda}
 N 220 150 220 180 {lab=vssa}
-N 220 60 360 60 {lab=vbn}
+N 220 60 360 60 {lab=run}
 N 600 -60 600 -30 {lab=vdda}
 N 600 30 600 60 {lab=divider_top}
 N 600 60 600 90 {lab=divider_top}
@@ -148,26 +156,28 @@ N 600 180 800 180 {lab=vref}
 N 800 180 920 180 {lab=vref}
 N 920 180 1000 180 {lab=vref}
 N 1000 180 1120 180 {lab=vref}
-N 600 270 600 300 {lab=divider_bottom}
-N 600 300 600 330 {lab=divider_bottom}
-N 600 390 600 420 {lab=vssa}
+N 600 270 600 300 {lab=divider_diode}
+N 560 300 600 300 {lab=divider_diode}
+N 560 300 560 330 {lab=divider_diode}
+N 600 360 600 390 {lab=divider_bottom}
+N 600 450 600 480 {lab=vssa}
 N 800 240 800 260 {lab=vssa}
 N 920 60 920 90 {lab=vdda}
 N 920 150 920 180 {lab=vref}
 N 1000 180 1000 300 {lab=vref}
 N 1120 120 1120 180 {lab=vref}
-N 1120 180 1120 240 {lab=vref}
 N 1200 -60 1200 -30 {lab=vdda}
 N 1200 30 1200 60 {lab=replica_source}
 N 1200 60 1200 90 {lab=replica_source}
 N 1120 120 1160 120 {lab=vref}
 N 1200 150 1200 180 {lab=replica}
 N 1200 180 1200 210 {lab=replica}
-N 1120 240 1160 240 {lab=vref}
 N 1200 270 1200 300 {lab=replica_foot}
 N 1200 300 1200 330 {lab=replica_foot}
 N 1200 390 1200 420 {lab=vssa}
 N 1200 180 1300 180 {lab=replica}
+N 1360 240 1360 270 {lab=replica}
+N 1360 330 1360 360 {lab=divider_diode}
 N 1300 180 1440 180 {lab=replica}
 N 1440 180 1620 180 {lab=replica}
 N 1620 180 1960 180 {lab=replica}
@@ -240,18 +250,27 @@ T {Replica stage} 1100 -300 0 0 0.3 0.3 {}
 T {Error amplifier and bias} 1840 -300 0 0 0.3 0.3 {}
 T {MP1, MN1: enable inverter
 
-MP2: vbn follows en, full on for the foot switches
+MP2: run follows en, full on for the foot switches
 
-MN2: vbn to vssa in power-down} -200 460 0 0 0.2 0.2 {}
+MN2: run to vssa in power-down} -200 580 0 0 0.2 0.2 {}
 T {MP3: divider switch, W 4 to match the drop of MN3; L 0.5
 keeps its leakage at fast and 85 C under 10 nA
 
 MP17: about 0.2 pF on the divider top: the switch's gate
 edge lifted it 0.3 V above VDDA when EN fell
 
-R1, R2: res_high_po 0.35 um, about 1 MOhm each, matched:
-about 0.85 uA in the divider at tt, since vref now serves
-only the replica loop
+R1, R2: res_high_po 0.35 um, about 1.1 MOhm and 0.2 MOhm:
+about 0.9 uA in the divider at tt
+
+MN13: diode, lvt 0.42 / 0.15 as the stage's input NMOS: its
+gate voltage sits near the stages' trip point at every corner.
+R2 adds 0.15 of the supply left above that voltage, so that vref is about
+0.81 V at tt and 1.8 V and rises 9 % from 1.62 to 1.98 V, where
+a plain divider rises 22 %. The starving current then rises
+less than the supply, which makes up for the phase logic and
+output inverter, whose delays fall as it rises. R2 also keeps
+the amplifier input high enough for its output to reach vbp
+at fast and 85 C
 
 MN3: divider switch, matched on-resistance to MP3
 
@@ -260,8 +279,25 @@ C1: about 0.15 pF: divider noise to kT/C, settles in
 
 MP4: vref to vdda in power-down, which turns the amplifier
 input pair off; to VSSA it would let MP12 feed the pair
-through vbp} 500 460 0 0 0.2 0.2 {}
-T {MP5, MP6, MN6, MN5: replica of the comparator unit
+through vbp} 500 580 0 0 0.2 0.2 {}
+T {MP5, MP6, MN5: replica of a comparator stage
+
+MP6: lvt 1 / 0.35, wider than the stage's input PMOS, so that
+the replica still reaches vref at slow, 1.62 V and -20 C
+
+MN14: wake pull-down. Its gate is R2's drop, about 0.16 V, above
+its source once vref has settled, so that it is off. At wake
+vref is still high and it pulls the replica down, so that vbp
+falls through the Miller capacitor while the preset still holds
+the comparators' inner nodes; W 2, beyond which vbp falls no
+faster. Without it, vbp still stood at 1.4 to 1.8 V when the
+preset ended, and its fall pulled the stages' source nodes 0.21
+to 0.25 V below VSSA
+
+R5: res_high_po 0.35 um, about 340 kOhm: the loop holds the
+replica at vref, so that the replica's current is vref/R5, about
+2.4 uA at tt; a long NMOS at a gate of vref gave a current that
+more than doubled over the supply range
 
 R3: nulling resistor, about 145 kOhm: its zero holds the
 phase margin near 60 degrees at slow, where the replica
@@ -274,7 +310,7 @@ dumps the starving PMOS channel charge into the comparator
 units and lifts their inner nodes 0.4 V above VDDA at slow
 
 MP14: replica output to vdda in power-down, so that both
-amplifier inputs are off} 1100 460 0 0 0.2 0.2 {}
+amplifier inputs are off} 1100 580 0 0 0.2 0.2 {}
 T {MP10, MP11: input pair, large for flicker noise
 
 MN10, MN11: mirror load
@@ -285,7 +321,7 @@ MP13: tail and its well to vdda in power-down: with vbp at
 vdda and the tail floating, MP11's drain junction would conduct
 
 MN12: mirror off in power-down; otherwise MP12 feeds the
-input pair backwards through vbp} 1840 460 0 0 0.2 0.2 {}
+input pair backwards through vbp} 1840 580 0 0 0.2 0.2 {}
 T {MP7: bias mirror, long for matching
 
 MP8: bias off in power-down
@@ -296,7 +332,7 @@ above vdda when EN rose
 
 R4: about 0.73 MOhm sets about 1.4 uA for the amplifier.
 A 16 um NMOS here gave a drain spike of tens of volts in
-simulation when its source was switched} 2360 460 0 0 0.2 0.2 {}
+simulation when its source was switched} 2360 580 0 0 0.2 0.2 {}
 T {The amplifier drives vbp_drive, which the core ties to vbp. The port lets a bench
 break the loop at the amplifier output, where both the main loop and the Miller
 path pass.} 1840 -240 0 0 0.2 0.2 {}

@@ -17,9 +17,9 @@ T {vbp} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbp_drive dir=inout}
 L 4 -100 40 -80 40 {}
 T {vbp_drive} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vbn dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=run dir=inout}
 L 4 -100 60 -80 60 {}
-T {vbn} -75 54 0 0 0.2 0.2 {}
+T {run} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vref dir=inout}
 L 4 -100 80 -80 80 {}
 T {vref} -75 74 0 0 0.2 0.2 {}

@@ -10,9 +10,9 @@ vsupply supply 0 {supply_volts}
 rsupply supply vdda 2
 
 xenable en rst wk pre en_bias vdda 0 ensora_enable
-xbias en_bias vbp vbp vbn vref vdda 0 ensora_replica_bias
-xcomparator_a ta open_a vbp vbn zero_a con_a pre vdda 0 ensora_comparator
-xcomparator_b tb open_b vbp vbn zero_b con_b pre vdda 0 ensora_comparator
+xbias en_bias vbp vbp run vref vdda 0 ensora_replica_bias
+xcomparator_a ta open_a vbp run zero_a con_a pre vdda 0 ensora_comparator
+xcomparator_b tb open_b vbp run zero_b con_b pre vdda 0 ensora_comparator
 xphase ca cb rst wk pre osc chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 + chg_b_b clr_b gnd_b shr_b shr_b_b stk_b stk_b_b con_b con_b_b zero_a zero_b
 + settle_a settle_a_b settle_b settle_b_b vdda 0 ensora_phase
@@ -22,7 +22,7 @@ xboost sns ta tb chg_a_b clr_a gnd_a shr_a shr_a_b stk_a stk_a_b con_a con_a_b
 
 * wiring as in the core
 cwire_vbp vbp 0 20f
-cwire_vbn vbn 0 20f
+cwire_run run 0 20f
 cwire_sns sns 0 50f
 copen_a open_a 0 10f
 copen_b open_b 0 10f

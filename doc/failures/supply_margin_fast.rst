@@ -23,3 +23,9 @@ Three attempts were made, each on the supply bench at fast:
 The next step is the layout. first reaches the zero switch, the source tie and the preset's hold device
 on a metal 2 track three device pitches long along the top of row C, and those devices would have to
 stand beside the first stage, out of the dummies' places.
+
+The zero switch has since taken the dummy's place west of the first stage, which shortened that track to
+a device pitch and a half and took first's extracted capacitance from 4.5 to 4.2 fF, worth about
+0.01 %/V. The margin came from the replica bias (the note on the starving current and the supply): the
+figure at fast is 0.88 %/V, and 0.83 to 0.95 %/V over five mismatch samples (supply bench, fast, 27 C,
+extracted boost network and comparator).

@@ -62,15 +62,52 @@ latch gate.
 | the second stage sees a mid-rail input while zeroing | its foot switch and the pull-up on its output follow en, so it draws nothing while idle |
 | noise is frozen on the gate | the input capacitor is 1.5 pF, and the jitter bench adds the sampled noise |
 | T falls to VSSA in power-down | the preset holds the first stage and its gate at VSSA, and ties the node above the input PMOS to them, so vbp's fall at wake cannot pull it below VSSA |
+| vbp falls after the preset ends at wake | a pull-down in the replica bias, on only while vref settles, starts vbp falling through the Miller capacitor while the preset still holds the stages, so the source nodes stay within 0.21 V of VSSA |
 
 The first stage runs during both halves, where each comparator of the first cut ran only while its half
 stacked. Its input devices are small (0.42 / 0.15 um lvt NMOS, 0.42 / 0.35 um lvt PMOS), so that the
-starved stage output carries little capacitance and the loop delay moves little with the supply. The
-replica bias sets the starving current, and each stage draws 1.35 of the replica's, its head being
-2.7 um wide against the replica's 2 um, since the drawn stage output needs that current to hold the
-supply row at slow. The replica no longer sets the threshold, so its divider output vref only serves the
-replica loop, and the divider runs at half the first cut's current (two 1 MOhm resistors, 0.85 uA at tt)
-with half its filter capacitor.
+starved stage output carries little capacitance. Its foot switch takes run, which the replica bias holds
+at VDDA whenever the core runs, so that the switch only enables the stage; the second stage's foot takes
+en. The replica bias sets the starving current through vbp, and each stage's starving source is 2.7 um
+wide against the replica's 2 um.
+
+| Port | Comparator | Replica bias |
+|---|---|---|
+| vbp | gates of the two starving sources | amplifier output, through vbp_drive, which the core joins to vbp |
+| run | gate of the first stage's foot switch | VDDA while EN is high, VSSA in power-down |
+| vref | | the replica loop's reference |
+
+The replica bias holds a replica of a stage at vref with its amplifier, and the replica's load is a poly
+resistor of about 340 kOhm, so that the replica's current is vref over that resistor. vref comes from a
+divider whose lower leg is a diode-connected copy of the stage's lvt input NMOS below 0.2 MOhm, under
+1.1 MOhm from VDDA (about 0.9 uA at tt). vref therefore sits near the stages' trip point, about 0.81 V at
+tt and 1.8 V, and rises 9 % from 1.62 to 1.98 V, where VDDA/2 rises 22 %. Each stage draws about 2.9 uA
+at tt and 1.8 V, and 11 to 19 % more at 1.98 V than at 1.62 V over the three corners at 27 C. The first
+cut's replica load, a long lvt NMOS at a gate of VDDA/2, gave 2.2 to 2.6 times as much over the same
+range (operating point of one zeroed comparator with its replica bias, schematic).
+
+The current rises less than the supply on purpose. The loop delay runs from T passing the threshold to
+the end of the half, through the two starved stages, the output inverter and the phase logic, and the
+last two run from the supply and get faster as it rises. A current in proportion to the supply (the same
+load with vref at VDDA/2) still left the supply figure at 1.34 %/V at slow (the note on the starving
+current and the supply). The table splits the loop delay at each end of the supply range, from the
+comparator bench of `signoff run signoff/ensora_comparator.toml`, which wakes the core at 100 kOhm at each
+supply and corner, with the comparator extracted and the boost network's schematic with its estimated
+loads. Each share ends where the next node passes half supply: the second stage's output, the comparator
+output, and con at the end of the half.
+
+| Share of the loop delay | tt, 1.62 V | tt, 1.98 V | slow (-20 C), 1.62 V | slow, 1.98 V | fast (85 C), 1.62 V | fast, 1.98 V |
+|---|---|---|---|---|---|---|
+| starved stages, T past the threshold to the second stage's output | 5.77 ns | 5.83 ns | 5.33 ns | 5.05 ns | 7.37 ns | 7.05 ns |
+| output inverter | 1.29 ns | 0.92 ns | 2.05 ns | 1.10 ns | 0.99 ns | 0.82 ns |
+| phase logic, to the end of the half | 1.28 ns | 0.87 ns | 1.50 ns | 0.96 ns | 1.13 ns | 0.81 ns |
+| loop delay | 8.34 ns | 7.62 ns | 8.88 ns | 7.10 ns | 9.49 ns | 8.68 ns |
+
+The starved stages' share moves by about 0.3 ns at most, and the loop delay falls by 0.7 to 1.8 ns, most of
+it in the inverter and the phase logic, where the comparator of the first cut fell by 4.1 ns (the note on
+the comparator delay and the supply). The supply figure is 0.70 %/V at slow and 0.88 %/V at fast, and
+0.47 to 0.81 %/V and 0.83 to 0.95 %/V over five mismatch samples (supply bench, 27 C, extracted boost
+network and comparator).
 
 The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
 observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
@@ -112,14 +149,49 @@ raised A's figure by 0.103 mV and left B's alone, and the resistor's current ove
 on about 0.9 pF. The step is 0.2 to 0.5 mV and the same in both comparators within 0.01 mV. At wake both zero
 switches close once the wake pulse has taken each half through CHARGE and SHARE, and each stays closed
 until its own half begins, so neither comparator decides unzeroed, and each is zeroed longer before its
-first decision than in a steady idle half. At slow, though, A's switch opens 0.92 us after EN while the
-replica bias settles 1.23 us after EN (the bias_startup row), so A's first half runs on a zero taken while
-the bias still moved. The wake row is met at slow all the same.
+first decision than in a steady idle half. At slow, though, A's switch opened 0.92 us after EN while the
+replica bias then settled 1.23 us after EN (the bias_startup row), so A's first half ran on a zero taken
+while the bias still moved. The wake row was met at slow all the same. The replica bias described above
+settles 0.86 us after EN at slow (bias_startup bench, schematic); the zeroing figures have not been taken
+again with it.
 
 The replica loop is compensated by a Miller capacitor of about 0.6 pF with a nulling resistor of about
 90 kOhm. The amplifier's current is set by a 0.73 MOhm resistor and switched by a short NMOS below it.
 In power-down vbp is pulled to VDDA slowly through a PMOS 4 um long, and vref, the replica output and the
 amplifier tail go to VDDA, so that nothing conducts and no junction is forward biased.
+
+The resistor load discharges the replica output at wake through 340 kOhm, where the long NMOS did so at
+once, and vbp, which follows it through the Miller capacitor, still stood at 1.4 to 1.8 V when the preset
+ended. Its fall then pulled the stages' source nodes 0.21 to 0.25 V below VSSA (comparator bench, slow,
+tt and fast). An NMOS from the replica output to the diode's drain, with its gate on vref, now pulls the
+output down while vref is still high; once vref has settled its gate stands only the 0.16 V across the
+0.2 MOhm resistor above its source, and it is off. The excursion is 0.21 V at slow and 0.19 V at tt and
+fast. vref sits lower than VDDA/2, and the amplifier's PMOS input pair leaves its output less room above
+it: at fast and 85 C the loop gain is 33 dB, against 50 dB at tt and 44 dB at slow and -20 C, with phase
+margins of 102, 102 and 91 degrees at tt, fast and slow (bias_loop bench, schematic).
+
+The starving current now follows vref over the poly resistor in temperature as well, and the longer loop
+delay moves the period with it: the drift figure is 32.8, 44.5 and 78.9 ppm/C at tt, slow and fast, where
+the sign-off run of 85ee764 gave 12.4, 35.5 and 64.2 ppm/C against the limit of 150 ppm/C.
+
+Each figure below comes from `signoff sim signoff/ensora.toml BENCH --corner CORNER --samples 0`, with
+five samples for the mismatch row, or for the comparator bench from `signoff run
+signoff/ensora_comparator.toml`. Each runs at the corner's own temperature, the supply rows at 27 C, on
+the extracted comparator and boost network (the boost network's schematic with its estimated loads in
+the comparator bench) and the schematics of the other blocks.
+
+| Figure | Bench | tt | slow | fast |
+|---|---|---|---|---|
+| Loop delay, 1.62 V to 1.98 V | comparator | 8.34 to 7.62 ns | 8.88 to 7.10 ns | 9.49 to 8.68 ns |
+| Excursion beyond the rails, any comparator node | comparator | 0.19 V | 0.21 V | 0.19 V |
+| Supply figure, 27 C | supply | | 0.70 %/V | 0.88 %/V |
+| Supply figure, 27 C, five mismatch samples | supply | | 0.47 to 0.81 %/V | 0.83 to 0.95 %/V |
+| Replica loop gain and phase margin | bias_loop | 50 dB, 102 deg | 44 dB, 91 deg | 33 dB, 102 deg |
+| Active current, 100 kOhm | active | 49.9 uA | | |
+| Period jitter, 100 kOhm | jitter | 0.032 % | 0.021 % | 0.033 % |
+| Period drift, -20 to 85 C | drift | 32.8 ppm/C | 44.5 ppm/C | 78.9 ppm/C |
+| Nonlinearity, 50 to 200 kOhm | linearity | | 0.37 % | |
+| Replica bias settled within 1 % after EN | bias_startup | 0.40 us | 0.86 us | 0.16 us |
 
 ## Phase logic
 
@@ -247,18 +319,21 @@ network's script. Its devices stand in four rows, each device in its own guard r
 rows A and B and the NMOS in rows C and D. Rows B and D are mirrored, so that A and B share one VDDA rail
 over their rings' metal bars and C and D one VSSA rail. Each stage is a column from its starving source
 in A down to its foot in D. The two stages stand side by side in the same orientation between lvt
-dummies, and the two starving sources stand between dummies of their own. Every device has its gate
-contact only on the side away from its bar. The block is 1,740 um2 with its 1.5 pF input capacitor
-(1,295 um2 with the 1 pF it first had), where the first layout, which ran
-every net on buses above and below one row of devices, took 5,906 um2.
+devices of their own size, and the two starving sources stand between dummies of their own. In row C the
+device west of the first stage is the zero switch, an lvt NMOS of the input's size, in the place of a
+dummy. Every device has its gate contact only on the side away from its bar. The block is 1,669 um2 with
+its 1.5 pF input capacitor (1,740 um2 while the zero switch stood further west, 1,295 um2 with the 1 pF
+the capacitor first had), where the first layout, which ran every net on buses above and below one row
+of devices, took 5,906 um2.
 
 ![Comparator layout: input capacitor to the west, threshold step below the gate's metal 4, four device rows to the east](ensora_comparator_layout.png)
 
 The small nodes stay in the gap between rows B and C. Each stage's output drops on metal 1 from its PMOS
 to its NMOS, beside the wire that joins their gates, and runs straight on to the next stage's gates. The
-zero switch and the source tie stand west of the first stage's dummy in row C and the preset switch below
-that dummy in row D, and first reaches all three on one metal 2 track along the gap. source1 and the gate
-have tracks of their own there. The gate leaves the devices at the west end of its track through a via
+zero switch stands west of the first stage in row C, the source tie west of it and the preset switch
+below it in row D, and first reaches all three on one metal 2 track along the gap, a device pitch and a
+half long, where it ran three pitches to the same devices west of a dummy. source1 and the gate have
+tracks of their own there. The gate leaves the devices at the west end of its track through a via
 stack, from which metal 4 reaches the top plates of the input capacitor and the threshold step. Both
 capacitors are mirrored so that their top plates face the devices. The threshold step's bottom plate
 meets the en bus on metal 3 away from the gate's wiring, so that en reaches the gate through that
@@ -284,7 +359,9 @@ metal 3 term inside the kit's MIM cell, as in the boost network. About 1.8 fF of
 rings, as an extraction of the cells alone shows.
 
 The table was taken before the preset's hold device on first was narrowed from 2 um to 0.5 um, which
-took about 1.2 fF of device load off first.
+took about 1.2 fF of device load off first, and before the zero switch took the dummy's place, which took
+first's extracted capacitance from 4.5 to 4.2 fF (the sum of Magic's capacitances on the net, in the
+sign-off extraction before and after).
 
 The supply row turns on first's load. With the starving sources at 0.9 of the replica's current and the
 wide hold device, the drawn comparator put the supply figure at slow at 1.91 %/V and at up to 2.08 %/V
@@ -310,12 +387,23 @@ first, and that figure misses the 1.8 %/V aimed at for margin under mismatch (th
 at fast). The jitter falls because the heavier first node narrows the bandwidth of the comparator's noise
 and of the noise that zeroing freezes on the gate.
 
+The replica bias now sets a starving current that rises less than the supply (the section on the
+comparators and replica bias), and the drawn comparator gives 0.70 %/V at slow and 0.88 %/V at fast
+(supply bench, 27 C, extracted boost network and comparator), and 0.47 to 0.81 %/V and 0.83 to 0.95 %/V
+over five mismatch samples. The shorter track on first is worth little: a copy of the supply bench's two
+runs with the new replica bias and the previous layout gave 0.70 and 0.89 %/V. The starving current is
+about half what it was, and the active current at tt fell from 57.0 to 49.9 uA.
+
 The block's own configuration (`signoff run signoff/ensora_comparator.toml`) finds DRC clean and LVS
 matched, but its headroom row reads 0.30 V at tt and 0.76 V at fast, on foot2. That is the integrator,
 not the circuit. At the bench's default reltol of 1e-3 the steps around en's fall are about 0.5 ns long,
 and the 1.8 fF foot node, isolated once en is low, is left at up to 2.7 V. With reltol 1e-4, as the wake,
 supply and drift benches use, a copy of the bench gives 0.14, 0.15 and 0.14 V at tt, slow and fast, worst
-on the T nodes, and foot2 peaks at 1.50 V at fast. The first layout's 12 fF on foot2 hid this.
+on the T nodes, and foot2 peaks at 1.50 V at fast. The first layout's 12 fF on foot2 hid this. The bench
+runs at 1e-4 since. With the replica bias above, the configuration ends SIGNOFF PASS, and the headroom
+row reads 0.19, 0.21 and 0.19 V at tt, slow and fast, on a stage's source1 at wake. Its bench also wakes
+the core at 100 kOhm at 1.62 and at 1.98 V, for the loop delay and its shares. The two runs save only
+the nodes that time the delay, and added about a minute to the 3.5 minutes that the bench took at tt.
 
 ## Model
 
@@ -394,6 +482,13 @@ pair. It divides their sum by the slope of T fitted over the 20 ns that end 10 n
 For the open-loop run the zero switch's gate is stepped a few tenths of a volt above the zeroed level,
 where the switch holds the operating point through weak inversion, and the post fails on a gain that
 shows the loop still closed.
+
+The comparator bench times the loop delay with the model bench's own function, `loop_halves` in
+`ensora/model.py`. In each whole half after a comparator's first, it finds where the gate passes the
+level at which it was zeroed, takes T's level at that moment as the threshold, and ends the delay where
+con falls through half supply. In the core, T and the gate kick back above the threshold for about
+0.2 ns as the switches end the half, after the decision, so the comparator bench drops any crossing pair
+narrower than 1 ns. The model bench's T nodes are ideal and have no kick, and it drops none.
 
 Every bench finds the edges of osc with one function, at half supply with 10% of the supply as
 hysteresis, and drops any pulse narrower than 50 ns, so a wake pulse on osc is never taken for a period.
