@@ -10,9 +10,11 @@ cen en 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(osc) v(en) v(supply) v(xcore.rst) i(vsupply)
+save v(osc) v(en) v(supply) v(xcore.rst) i(vsupply) i(v.xcore.vmeter_enable) i(v.xcore.vmeter_bias)
++ i(v.xcore.vmeter_comparator_a) i(v.xcore.vmeter_comparator_b) i(v.xcore.vmeter_phase) i(v.xcore.vmeter_boost)
 tran 1n 8u
-wrdata active.dat v(osc) v(en) v(supply) v(xcore.rst) i(vsupply)
+wrdata active.dat v(osc) v(en) v(supply) v(xcore.rst) i(vsupply) i(v.xcore.vmeter_enable) i(v.xcore.vmeter_bias)
++ i(v.xcore.vmeter_comparator_a) i(v.xcore.vmeter_comparator_b) i(v.xcore.vmeter_phase) i(v.xcore.vmeter_boost)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc
 .end

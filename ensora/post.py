@@ -393,30 +393,42 @@ def drift():
     }
 
 
+# The core's blocks, each drawing through its own meter
+BLOCKS = ("enable", "bias", "comparator_a", "comparator_b", "phase", "boost")
+METERS = [f"i(v.xcore.vmeter_{block})" for block in BLOCKS]
+# The blocks' currents must add up to the supply's within this, or the record is not one circuit's
+SHARE_TOLERANCE = 0.01
+
+
+def block_currents(data, start, stop, total):
+    """Each block's mean current over a window, which must add up to the supply's."""
+    found = {block: measure.mean_current(data["time"], data[meter], start, stop) for block, meter in zip(BLOCKS, METERS)}
+    together = sum(found.values())
+    if abs(together - total) > SHARE_TOLERANCE * abs(total):
+        raise measure.MeasureError(f"the blocks draw {together:.4g} A together and the supply gives {total:.4g} A")
+    return found
+
+
 def active():
     check_log()
     check_temperature(corner("TEMP"))
-    period, data, volts, chosen = woken("active.dat", columns=["i(vsupply)"])
+    period, data, volts, chosen = woken("active.dat", columns=["i(vsupply)", *METERS])
     current = -measure.mean_current(data["time"], data["i(vsupply)"], chosen[0], chosen[-1])
     if current <= 0:
         raise measure.MeasureError(f"the supply delivers {current * 1e6:.4g} uA, and a running core draws current")
+    shares = block_currents(data, chosen[0], chosen[-1], current)
     return {
         "supply_current_ua": current * 1e6,
         "energy_per_cycle_pj": measure.energy_per_cycle(volts, current, period) * 1e12,
+        **{f"{block}_ua": value * 1e6 for block, value in shares.items()},
+        "comparators_ua": (shares["comparator_a"] + shares["comparator_b"]) * 1e6,
     }
-
-
-# The core's blocks, each drawing through its own meter
-BLOCKS = ("enable", "bias", "comparator_a", "comparator_b", "phase", "boost")
-# The blocks' currents must add up to the supply's within this, or the record is not one circuit's
-SHARE_TOLERANCE = 0.01
 
 
 def powerdown():
     check_log()
     check_temperature(corner("TEMP"))
-    meters = [f"i(v.xcore.vmeter_{block})" for block in BLOCKS]
-    data = record("powerdown.dat", ["i(vsupply)", "v(en)", "v(supply)", *meters])
+    data = record("powerdown.dat", ["i(vsupply)", "v(en)", "v(supply)", *METERS])
     supply(data, corner("VDD"))
     enable(data, corner("VDD"), 0, 0)
     time = data["time"]
@@ -424,13 +436,8 @@ def powerdown():
     current = -measure.mean_current(time, data["i(vsupply)"], start, time[-1])
     if current < 0:
         raise measure.MeasureError(f"the supply takes in {-current * 1e9:.4g} nA in power-down")
-    figures = {"supply_current_na": current * 1e9}
-    for block, meter in zip(BLOCKS, meters):
-        figures[f"{block}_na"] = measure.mean_current(time, data[meter], start, time[-1]) * 1e9
-    total = sum(figures[f"{block}_na"] for block in BLOCKS)
-    if abs(total - figures["supply_current_na"]) > SHARE_TOLERANCE * figures["supply_current_na"]:
-        raise measure.MeasureError(f"the blocks draw {total:.4g} nA together and the supply gives {figures['supply_current_na']:.4g} nA")
-    return figures
+    shares = block_currents(data, start, time[-1], current)
+    return {"supply_current_na": current * 1e9, **{f"{block}_na": value * 1e9 for block, value in shares.items()}}
 
 
 # The headroom bench's EN: high at 0.2 us, then three falls, each followed 2 us later by a rise

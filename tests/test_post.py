@@ -383,12 +383,17 @@ def test_drift_fails_at_another_supply(run):
         post.figures("drift")
 
 
-def write_active(folder, current, stop=8e-6):
+ACTIVE_SHARES = {"enable": 0.01, "bias": 0.09, "comparator_a": 0.06, "comparator_b": 0.05, "phase": 0.09, "boost": 0.70}
+
+
+def write_active(folder, current, stop=8e-6, shares=ACTIVE_SHARES):
     columns, rises = woken_columns(stop)
     for name in ("v(xcore.stk_a)", "v(xcore.stk_b)", "v(xcore.xphase.r)", "v(xcore.xphase.s)"):
         columns.pop(name)
     ripple = 20e-6 * np.sin(2 * np.pi * (columns["time"] - rises[0]) / STEADY)
     columns["i(vsupply)"] = -(current + ripple)
+    for block, share in shares.items():
+        columns[f"i(v.xcore.vmeter_{block})"] = share * (current + ripple)
     write_record(folder, "active.dat", columns)
     write_run(folder, [f"tran 1n {stop * 1e6:g}u", "wrdata active.dat v(osc)"], [27])
     return rises
@@ -400,6 +405,20 @@ def test_active_current_and_energy(run):
     period = SPANS[1:4].mean()
     assert found["supply_current_ua"] == pytest.approx(58, rel=2e-3)
     assert found["energy_per_cycle_pj"] == pytest.approx(VOLTS * 58e-6 * period * 1e12, rel=2e-3)
+
+
+def test_active_prints_each_block_and_the_comparators(run):
+    write_active(run, 50e-6)
+    found = post.figures("active")
+    assert found["boost_ua"] == pytest.approx(35, rel=2e-3)
+    assert found["comparator_a_ua"] == pytest.approx(3, rel=2e-3)
+    assert found["comparators_ua"] == pytest.approx(5.5, rel=2e-3)
+
+
+def test_active_fails_when_the_blocks_do_not_add_up(run):
+    write_active(run, 50e-6, shares={**ACTIVE_SHARES, "boost": 0.35})
+    with pytest.raises(measure.MeasureError, match="blocks draw"):
+        post.figures("active")
 
 
 def test_active_fails_on_a_current_of_the_wrong_sign(run):
