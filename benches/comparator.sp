@@ -17,24 +17,24 @@ cen en 0 20f
 * of 1e-3 the integrator left one at 2.7 V, so the bench runs at 1e-4 as the wake bench does.
 .option reltol=1e-4
 
-* Each run at the corner's supply lasts the wake and about four periods, and writes every node. Two runs at
-* 100 kOhm, at each end of the supply range, last the wake and about three periods, and write the nodes that
-* time the loop delay of each comparator.
+* Each run at the corner's supply lasts the wake and three stacks of each half at slow, and writes every
+* node. Two runs at 100 kOhm, at each end of the supply range, last the wake and about three periods, and
+* write the nodes that time the loop delay of each comparator.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alterparam rsense=50k
 reset
-tran 1n 4u
+tran 1n 3.2u
 wrdata comparator_50k.dat allv
 alterparam rsense=100k
 reset
-tran 1n 6u
+tran 1n 4.5u
 wrdata comparator_100k.dat allv
 alterparam rsense=200k
 reset
-tran 1n 10u
+tran 1n 7.5u
 wrdata comparator_200k.dat allv
 save v(supply) v(xcore.ta) v(xcore.tb) v(xcore.con_a) v(xcore.con_b) v(xcore.zero_a) v(xcore.zero_b) v(xcore.ca) v(xcore.cb) v(xcore.xcomparator_a.gate) v(xcore.xcomparator_b.gate) v(xcore.xcomparator_a.second) v(xcore.xcomparator_b.second)
 alterparam rsense=100k

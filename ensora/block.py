@@ -10,7 +10,7 @@ import numpy as np
 from . import measure, model, post, waveform
 
 # Each run's sensor and the time that the deck simulates
-RUNS = {"50k": 4e-6, "100k": 6e-6, "200k": 10e-6}
+RUNS = {"50k": 3.2e-6, "100k": 4.5e-6, "200k": 7.5e-6}
 # Each block: the core's nets on its ports, its instances, and the inner nodes that must be in the record
 BLOCKS = {
     "boost": {
