@@ -241,3 +241,21 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        and 2.8 nA the phase logic (powerdown bench at fast, ``signoff sim`` on commit be43c6e).
      - powerdown row at fast with each block's share printed; headroom row at every corner, with EN
        falling in CHARGE, in SHARE (found at its gate) and in STACK.
+   * - V2. With the threshold auto-zeroed, the comparator's delay sets the supply row: 13.9 ns at
+       1.62 V and 9.8 ns at 1.98 V, and supply at fast 1.80 %/V, up to 1.91 %/V under mismatch.
+     - high
+     - The replica's load is a poly resistor, and vref comes from a diode-connected copy of the stage's
+       input NMOS under 0.2 MOhm, so the starving current rises only a little with the supply and
+       makes up for the output inverter and phase logic, which still speed up. The first stage's output
+       track is half as long, with the zero switch beside the stage. Loop delay 8.3 to 7.6 ns at tt,
+       8.9 to 7.1 ns at slow, 9.5 to 8.7 ns at fast over 1.62 to 1.98 V; supply 0.70 %/V at slow and
+       0.88 %/V at fast, 0.47 to 0.95 %/V under mismatch; active 49.9 uA at tt (the note on the
+       starving current).
+     - supply and supply_mismatch at slow and fast; the comparator bench prints the delay at 1.62 and
+       1.98 V at every corner; active and comparator_current at tt; jitter at every corner.
+   * - V4. The comparator port vbn is VDDA whenever the core runs: the NMOS foot is an enable switch,
+       not a starving source.
+     - low
+     - The port and its net are named run, in the comparator, the replica bias, the core and the
+       benches.
+     - reading the schematic.
