@@ -20,11 +20,11 @@ set wr_vecnames
 save v(osc) v(en) v(supply)
 reset
 option temp=-20
-tran 1n 7u
+tran 1n 8.5u
 wrdata drift_cold.dat v(osc) v(en) v(supply)
 reset
 option temp=85
-tran 1n 7u
+tran 1n 8.5u
 wrdata drift_hot.dat v(osc) v(en) v(supply)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc

@@ -5,7 +5,8 @@ Ensora node excursions through wake, run, power-down entry in CHARGE, SHARE and 
 * EN sequencer, part of the bench only: EN rises at 0.2 us and falls three times, each time at a set delay
 * after the first rising edge of osc past an arming time, and rises again 2 us later, the controller's
 * shortest EN-low time. 10 ns after an edge lands in the CHARGE pulse of the half that has just ended,
-* 250 ns in its SHARE, and 400 ns late in the other half's STACK; the other half stacks throughout.
+* 38 ns in its SHARE at every corner, and 400 ns late in the other half's STACK; the other half stacks
+* throughout.
 vstart start_level 0 pwl(0 0 0.2u 0 0.201u 1)
 varm1 arm1_level 0 pwl(0 0 5u 0 5.001u 1)
 varm2 arm2_level 0 pwl(0 0 10.5u 0 10.501u 1)
@@ -16,7 +17,7 @@ aedge1 osc_logic edge1 charge_offset
 aedge2 osc_logic edge2 share_offset
 aedge3 osc_logic edge3 stack_offset
 .model charge_offset d_buffer rise_delay=10n fall_delay=10n
-.model share_offset d_buffer rise_delay=250n fall_delay=250n
+.model share_offset d_buffer rise_delay=38n fall_delay=38n
 .model stack_offset d_buffer rise_delay=400n fall_delay=400n
 aflop1 arm1 edge1 zero zero fall1 unused1 flop
 aflop2 arm2 edge2 zero zero fall2 unused2 flop

@@ -19,11 +19,11 @@ set wr_vecnames
 save v(osc) v(en) v(supply)
 alterparam supply_volts=1.62
 reset
-tran 1n 7u
+tran 1n 8.5u
 wrdata supply_low.dat v(osc) v(en) v(supply)
 alterparam supply_volts=1.98
 reset
-tran 1n 7u
+tran 1n 8.5u
 wrdata supply_high.dat v(osc) v(en) v(supply)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc

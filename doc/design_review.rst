@@ -61,7 +61,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Power-down enters through the normal sequence: a CHARGE pulse in progress ends, SHARE follows with
        C1's bottom held at VSSA, and only then does the preset clear C2's top. The SHARE gate is kept small
        (about 2 kOhm) so that the sharing current cannot lift C1's bottom switch.
-     - headroom bench with EN falling 10 ns (CHARGE), 250 ns (SHARE) and 400 ns (STACK) after an
+     - headroom bench with EN falling 10 ns (CHARGE), 38 ns (SHARE) and 400 ns (STACK) after an
        oscillator edge.
    * - F7. Corner and mismatch runs at 3 min of CPU each would take CI past its time.
      - medium
@@ -183,12 +183,16 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - Z3. The ready timer stretches the shortest half: at ss with low capacitors and 50 kOhm the trip
        comes at 203 ns against a 240 ns timer, for 4.25 % nonlinearity.
      - high
-     - Seen in the built circuit as 1.32 % at that crossing. Chain delays of about 20 ns instead of 40 ns
-       cured it (0.07 % there, 0.04 % at ss, 1.62 V, -20 C) but left SHARE and the settling gate too
-       little time at 1.62 V, and the supply figure at slow went to 4.7 %/V. With 40 ns of CHARGE and
-       23 ns for SHARE and the zeroing it was still 2.1 %/V. The delays stay at 40 ns, and the crossing
-       stays a listed miss, at 1.70 % with the drawn comparator, until the SHARE gates settle faster.
-     - linearity row at every corner; ``make crossings``; ``crossing_linearity`` in pending.
+     - Seen in the built circuit as 1.32 % at that crossing, and 1.70 % with the drawn comparator.
+       Chain delays of about 20 ns instead of 40 ns cured it but left SHARE and the settling gate too
+       little time at 1.62 V. Now the delays are about 17 ns at tt and 27 ns at slow, and the switches
+       are faster: a CHARGE switch of two fingers, an lvt SHARE gate of 8 and 24 um with its own C1
+       bottom switch of 90 um, and an lvt settling gate of 16 and 32 um. Each half is ready 131 ns after
+       its crossing at slow, where the shortest half lasts 232 ns, and the crossing reads 0.035 %. T
+       now settles at every corner, and that lifted the supply figure at slow from 1.66 to 2.14 %/V:
+       the earlier figure rested on T left 1.8 mV above C2's top plate at 1.62 V and 27 C.
+     - linearity row at every corner; ``make crossings``; the wake bench's ready time; supply row at
+       slow, a miss (the note on the supply figure once SHARE settles).
    * - Z4. A shorted sensor gives valid codes, because the held decision makes its period twice the
        ready time, 8 to 16 reference cycles.
      - high
@@ -197,8 +201,12 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        open again. The shorted period is then twice the ready time, above the controller's 8 cycles, and
        at slow it reaches the shortest legal period, so no cycle count separates them. The fix, a flag
        when the stacking comparator has already decided as the other half becomes ready, needs a port
-       to the controller and is not built.
-     - row ``short_sensor_period`` (1 Ohm and 10 kOhm, at most 7 cycles) at every corner, a listed miss.
+       to the controller and is not built. With the shorter chain of Z3 the shorted period is 3.5, 5.8
+       and 3.0 cycles at tt, slow and fast (short bench), under the controller's 8 cycles. The model's
+       parameters, and with them the controller bench, still come from the model bench's run on the
+       longer chain.
+     - row ``short_sensor_period`` (1 Ohm and 10 kOhm, at most 7 cycles) at every corner, met in the
+       short bench at tt, slow and fast; the controller bench's shorted cases are listed misses.
    * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,
        about 2.45 V at 3 sigma.
      - medium

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform, zeroing
+from . import measure, ready, waveform, zeroing
 
 REFERENCE_HZ = 32e6
 # The conversion bench sets window 2
@@ -21,9 +21,9 @@ SLOPE_WINDOW = 20e-9
 # Typical values: the series pair of 12 and 10 MIM units of 1.07 pF, and the bench sensor's capacitance.
 SERIES_PAIR_FARADS = 12 * 10 / 22 * 1.07e-12
 SENSOR_FARADS = 2e-12
-# An osc pulse narrower than this is not a period. The shortest half, at 50 kOhm and the fast corner, lasts
-# about 250 ns, and a wake pulse about 40 ns.
-SHORTEST_PULSE = 50e-9
+# An osc pulse narrower than this is not a period. The shortest half, with the sensor shorted at the fast
+# corner, lasts the logic's ready time, about 41 ns, and osc stays low through the wake pulse.
+SHORTEST_PULSE = 30e-9
 SUPPLY_TOLERANCE_VOLTS = 1e-3
 TEMPERATURE_TOLERANCE = 0.01
 # The supply and drift benches take their figure from periods that agree this closely, half window to half window.
@@ -231,10 +231,44 @@ def woken(name, columns=(), skip=1, count=3):
     return measure.mean_period(rises, skip, count), data, volts, chosen
 
 
+# Each half's records for its ready time
+READY_NETS = {"top": "xcore.t{h}", "plate": "xcore.xboost.m{h}", "zero": "xcore.zero_{h}", "gate": "xcore.xcomparator_{h}.gate"}
+# A half's ready time is judged from the end of the first period after the release on, and on this many halves at least.
+READY_HALVES = 4
+
+
+def ready_columns():
+    return [f"v({net.format(h=half)})" for half in "ab" for net in READY_NETS.values()]
+
+
+def ready_figures(data, volts, rises):
+    """The longest ready time of the halves that end after the first period, and its parts.
+
+    A half's crossing is the edge of osc that ends it: falling for A, rising for B."""
+    time = data["time"]
+    falls = measure.edges(time, data["v(osc)"], volts / 2, "fall", 0.1 * volts, SHORTEST_PULSE)
+    ends = {"a": falls[falls >= rises[1]], "b": rises[1:]}
+    found = []
+    for half, other in (("a", "b"), ("b", "a")):
+        records = {name: data[f"v({net.format(h=half)})"] for name, net in READY_NETS.items()}
+        for name in ("settle", "share"):
+            records[name] = [data[f"v(xcore.{net.format(h=half)})"] for net in SWITCHES[name]]
+        found += ready.ready_times(time, ends[half], ends[other], records, volts)
+    measure.require(found, READY_HALVES, "halves timed for their ready time")
+    return {
+        "ready_ns": 1e9 * max(half["ready"] for half in found),
+        "ready_settling_ns": 1e9 * max(half["settling"] for half in found),
+        "ready_zeroing_ns": 1e9 * max(half["zeroing"] for half in found),
+        "settled_offset_mv": 1e3 * max(abs(half["offset"]) for half in found),
+        "halves_timed": len(found),
+    }
+
+
 def wake():
     check_log()
     check_temperature(corner("TEMP"))
-    data = record("wake.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(xcore.xphase.r)", "v(xcore.xphase.s)", *switch_columns()])
+    data = record("wake.dat", ["v(osc)", "v(en)", "v(supply)", "v(xcore.rst)", "v(xcore.xphase.r)", "v(xcore.xphase.s)",
+                               *switch_columns(), *ready_columns()])
     volts = supply(data, corner("VDD"))
     time, level, hysteresis = data["time"], volts / 2, 0.1 * volts
     (rise,), _ = enable(data, volts, 1, 0)
@@ -263,6 +297,7 @@ def wake():
         "first_halves_alternate": measure.alternates(order),
         "set_reset_overlap_ns": overlap * 1e9,
         **switch_overlaps(data, volts, released),
+        **ready_figures(data, volts, rises),
     }
 
 
@@ -330,7 +365,7 @@ def settled(name, intended_volts, intended_temperature, skip, count):
 
 
 # Periods skipped and averaged by the supply and drift benches, which start near the operating cycle
-SETTLED_SKIP, SETTLED_COUNT = 1, 4
+SETTLED_SKIP, SETTLED_COUNT = 2, 4
 
 
 def supply_sweep():

@@ -8,17 +8,20 @@ set c1_units 12
 set c2_units 10
 set active_rows 4
 set charge_width 30
+set charge_fingers 2
 set charge_length 0.25
 set clear_width 10
-set ground_width 10
-set share_n_width 0.5
-set share_p_width 1
+set ground_width 30
+set share_ground_width 30
+set share_ground_fingers 3
+set share_n_width 8
+set share_p_width 24
 set stack_n_width 20
 set stack_p_width 40
 set sense_n_width 20
 set sense_p_width 40
-set settle_n_width 4
-set settle_p_width 8
+set settle_n_width 16
+set settle_p_width 32
 set switch_length 0.15
 set lvt_p_length 0.35
 
@@ -137,15 +140,22 @@ dict for {column reached} $bottom_reach {
     }
 }
 
-# Switches east of the array, one finger each, in a row above the buses
+# Switches east of the array, one finger each, in a row above the buses. A wide switch is drawn as
+# several devices side by side, so that no finger is longer than the tallest one.
 set switches {}
 foreach side {a b} {
+    for {set finger 0} {$finger < $charge_fingers} {incr finger} {
+        lappend switches [list pfet_01v8 $charge_width $charge_length chg_${side}_b vdda t$side]
+    }
     lappend switches \
-        [list pfet_01v8 $charge_width $charge_length chg_${side}_b vdda t$side] \
         [list nfet_01v8 $clear_width $switch_length clr_$side m$side vssa] \
-        [list nfet_01v8 $ground_width $switch_length gnd_$side b$side vssa] \
-        [list nfet_01v8 $share_n_width $switch_length shr_$side t$side m$side] \
-        [list pfet_01v8 $share_p_width $switch_length shr_${side}_b t$side m$side] \
+        [list nfet_01v8 $ground_width $switch_length gnd_$side b$side vssa]
+    for {set finger 0} {$finger < $share_ground_fingers} {incr finger} {
+        lappend switches [list nfet_01v8 $share_ground_width $switch_length shr_$side b$side vssa]
+    }
+    lappend switches \
+        [list nfet_01v8_lvt $share_n_width $switch_length shr_$side t$side m$side] \
+        [list pfet_01v8_lvt $share_p_width $lvt_p_length shr_${side}_b t$side m$side] \
         [list nfet_01v8_lvt $settle_n_width $switch_length settle_$side t$side m$side] \
         [list pfet_01v8_lvt $settle_p_width $lvt_p_length settle_${side}_b t$side m$side] \
         [list nfet_01v8_lvt $stack_n_width $switch_length stk_$side b$side m$side] \
@@ -185,11 +195,16 @@ foreach switch $switches {
         land $lane $bus [dict get $bus_layers $net]
     }
 
-    # Gate up to its pin
+    # Gate up to its pin, joined to the finger before it on the same gate
     set pad [dict get $pins pad]
     rect m2 [expr {$pad - 0.16}] [expr {[dict get $pins base] + 0.03}] [expr {$pad + 0.16}] $switch_top
+    if {$index > 0 && $gate eq $previous_gate} {
+        rect m2 [expr {$previous_pad - 0.16}] [expr {$switch_top - 0.5}] [expr {$pad + 0.16}] $switch_top
+    }
     box values [expr {$pad - 0.16}] [expr {$switch_top - 0.5}] [expr {$pad + 0.16}] $switch_top
     label $gate c m2
+    set previous_gate $gate
+    set previous_pad $pad
     incr index
 }
 set switch_right [expr {$switch_left + $index * $switch_pitch}]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ensora import measure, post, waveform
+from ensora import measure, post, ready, waveform
 
 VOLTS = 1.8
 STEP = 1e-9
@@ -65,7 +65,7 @@ def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, gl
     osc = [(0, 0.203e-6), (0.247e-6, RELEASE + first_half)] + [(rise, fall) for rise, fall in zip(rises, falls)]
     osc = high(time, osc)
     if glitch is not None:
-        osc[(time >= glitch) & (time < glitch + 30e-9)] = VOLTS - osc[(time >= glitch) & (time < glitch + 30e-9)]
+        osc[(time >= glitch) & (time < glitch + 20e-9)] = VOLTS - osc[(time >= glitch) & (time < glitch + 20e-9)]
     columns = {
         "time": time,
         "v(osc)": osc,
@@ -73,6 +73,7 @@ def woken_columns(stop, spans=SPANS, first_half=0.39e-6, second_half=0.51e-6, gl
         "v(supply)": np.full_like(time, VOLTS),
         "v(xcore.rst)": high(time, [(0, RELEASE)]),
         **switch_columns(time, a, b, shift_a, shift_b),
+        **ready_columns(time, a, b),
         "v(xcore.xphase.r)": high(time, [(0.2027e-6, 0.2472e-6)]),
         "v(xcore.xphase.s)": high(time, [(0, RELEASE)]),
     }
@@ -124,6 +125,30 @@ def switch_columns(time, a, b, shift_a=None, shift_b=None):
     return columns
 
 
+# Each half's zero switch closes 110 ns after its crossing, with the settling gate, and its comparator's gate
+# is then 10 mV off and settles with a 30 ns time constant. T sits on C2's top plate.
+ZERO_CLOSE = 110e-9
+GATE_ERROR = 10e-3
+GATE_TAU = 30e-9
+
+
+def ready_columns(time, a, b):
+    columns = {}
+    for half, stacks in (("a", a), ("b", b)):
+        stacks = [(on_grid(start), on_grid(stop)) for start, stop in stacks]
+        starts, ends = [start for start, _ in stacks] + [time[-1] + 1], [stop for _, stop in stacks]
+        zero = [(0, starts[0])] + [(end + ZERO_CLOSE, start) for end, start in zip(ends, starts[1:])]
+        gate = np.full_like(time, 0.75)
+        for end, start in zip(ends, starts[1:]):
+            inside = (time >= end + ZERO_CLOSE) & (time < start)
+            gate[inside] += GATE_ERROR * np.exp(-(time[inside] - end - ZERO_CLOSE) / GATE_TAU)
+        columns[f"v(xcore.zero_{half})"] = high(time, zero)
+        columns[f"v(xcore.xcomparator_{half}.gate)"] = gate
+        columns[f"v(xcore.t{half})"] = np.full_like(time, 0.98)
+        columns[f"v(xcore.xboost.m{half})"] = np.full_like(time, 0.98)
+    return columns
+
+
 def write_wake(folder, stop=13e-6, **options):
     columns, rises = woken_columns(stop, **options)
     write_record(folder, "wake.dat", columns)
@@ -140,6 +165,30 @@ def test_wake_takes_the_third_true_period(run):
     assert found["frequency_mhz"] == pytest.approx(1e-6 / steady, rel=1e-6)
     assert found["first_halves_alternate"] == 1
     assert found["set_reset_overlap_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_wake_times_each_half_ready(run):
+    _, rises = write_wake(run)
+    found = post.figures("wake")
+    # Crossings lie up to one sample before the grid on which the synthetic switches move
+    zeroing = (ZERO_CLOSE + GATE_TAU * np.log(GATE_ERROR / (ready.TOLERANCE * VOLTS))) * 1e9
+    assert found["ready_zeroing_ns"] == pytest.approx(zeroing + 0.5, abs=0.5)
+    assert found["ready_ns"] == found["ready_zeroing_ns"]
+    # SHARE and the settling gate open 160 ns after the crossing, and their 2 ns ramps pass a tenth of the
+    # supply 0.8 ns later
+    assert found["ready_settling_ns"] == pytest.approx(160.8 + 0.5, abs=0.5)
+    assert found["settled_offset_mv"] == pytest.approx(0, abs=1e-9)
+    # The halves that end from the second true rising edge of osc on and have a following crossing
+    assert found["halves_timed"] == 2 * len(rises) - 3
+
+
+def test_wake_fails_when_t_leaves_the_settling_gate_off_vc(run):
+    columns, _ = woken_columns(13e-6)
+    columns["v(xcore.tb)"] = columns["v(xcore.tb)"] + 2e-3
+    write_record(run, "wake.dat", columns)
+    write_run(run, ["tran 1n 13u", "wrdata wake.dat v(osc)"], [27])
+    with pytest.raises(measure.MeasureError, match="never completed"):
+        post.figures("wake")
 
 
 def test_wake_ignores_a_narrow_osc_pulse_after_the_release(run):
@@ -212,6 +261,8 @@ def test_wake_fails_when_osc_stays_in_the_threshold_band(run):
     (lambda columns: columns.update({"v(xcore.rst)": np.full_like(columns["time"], VOLTS)}), "rst fell 0"),
     (lambda columns: columns.pop("v(xcore.stk_b)"), "stk_b"),
     (lambda columns: columns.pop("v(xcore.settle_a_b)"), "settle_a_b"),
+    (lambda columns: columns.pop("v(xcore.xcomparator_b.gate)"), "xcomparator_b.gate"),
+    (lambda columns: columns.pop("v(xcore.xboost.ma)"), "xboost.ma"),
 ])
 def test_wake_fails_on_a_broken_record(run, damage, message):
     columns, _ = woken_columns(13e-6)
@@ -294,7 +345,7 @@ def test_conversion_fails_when_en_falls_during_the_count(run):
         post.figures("conversion")
 
 
-def settled_columns(period, volts, stop=6e-6, first=1.3e-6):
+def settled_columns(period, volts, stop=7.5e-6, first=1.3e-6):
     time = grid(stop)
     rises = 0.4e-6 + np.concatenate([[0, first], first + period * np.arange(1, 10)])
     rises = rises[rises < stop]
@@ -310,7 +361,7 @@ def write_two_runs(folder, bench, names, periods, volts, temperatures):
     commands = []
     for name, period, supply in zip(names, periods, volts):
         write_record(folder, f"{bench}_{name}.dat", settled_columns(period, supply))
-        commands += ["reset", "tran 1n 6u", f"wrdata {bench}_{name}.dat v(osc) v(en) v(supply)"]
+        commands += ["reset", "tran 1n 7.5u", f"wrdata {bench}_{name}.dat v(osc) v(en) v(supply)"]
     write_run(folder, commands, temperatures)
 
 

@@ -4,17 +4,21 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -80 0 0 {name=MPA1 W=30 L=0.25}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -80 0 0 {name=MPA1 W=30 L=0.25 mult=2}
 C {lab_pin.sym} -200 -140 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -200 -80 0 1 {name=l2 lab=vdda}
 C {lab_pin.sym} -240 -80 0 0 {name=l3 lab=chg_a_b}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=ta}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -80 30 0 0 {name=C1A W=23 L=23 MF=12}
 C {lab_wire.sym} -20 120 0 0 {name=w4 lab=ba}
-C {sky130_fd_pr/nfet_01v8.sym} -220 150 0 0 {name=MNA2 W=10 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} -220 150 0 0 {name=MNA2 W=30 L=0.15}
 C {lab_pin.sym} -200 220 0 1 {name=l5 lab=vssa}
 C {lab_pin.sym} -200 150 0 1 {name=l6 lab=vssa}
 C {lab_pin.sym} -240 150 0 0 {name=l7 lab=gnd_a}
+C {sky130_fd_pr/nfet_01v8.sym} -380 150 0 0 {name=MNA7 W=30 L=0.15 mult=3}
+C {lab_pin.sym} -360 220 0 1 {name=l57 lab=vssa}
+C {lab_pin.sym} -360 150 0 1 {name=l58 lab=vssa}
+C {lab_pin.sym} -400 150 0 0 {name=l59 lab=shr_a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 210 0 0 {name=MNA4 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 100 210 0 1 {name=l8 lab=vssa}
 C {lab_pin.sym} 60 210 0 0 {name=l9 lab=stk_a}
@@ -28,16 +32,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 330 0 0 {name=MNA1 W=10 L=0.15}
 C {lab_pin.sym} 440 380 0 1 {name=l14 lab=vssa}
 C {lab_pin.sym} 440 330 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 400 330 0 0 {name=l16 lab=clr_a}
-C {sky130_fd_pr/nfet_01v8.sym} 520 150 0 0 {name=MNA3 W=0.5 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 150 0 0 {name=MNA3 W=8 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 540 150 0 1 {name=l17 lab=vssa}
 C {lab_pin.sym} 500 150 0 0 {name=l18 lab=shr_a}
-C {sky130_fd_pr/pfet_01v8.sym} 720 150 0 0 {name=MPA3 W=1 L=0.15}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 150 0 0 {name=MPA3 W=24 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 740 150 0 1 {name=l19 lab=vdda}
 C {lab_pin.sym} 700 150 0 0 {name=l20 lab=shr_a_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 150 0 0 {name=MNA6 W=4 L=0.15 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 150 0 0 {name=MNA6 W=16 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 940 150 0 1 {name=l21 lab=vssa}
 C {lab_pin.sym} 900 150 0 0 {name=l22 lab=settle_a}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 150 2 1 {name=MPA6 W=8 L=0.35 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 150 2 1 {name=MPA6 W=32 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1140 150 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} 1100 150 0 0 {name=l24 lab=settle_a_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 150 0 0 {name=MNA5 W=20 L=0.15 model=nfet_01v8_lvt}
@@ -46,17 +50,21 @@ C {lab_pin.sym} 1300 150 0 0 {name=l26 lab=con_a}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 150 0 0 {name=MPA5 W=40 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1540 150 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 1500 150 0 0 {name=l28 lab=con_a_b}
-C {sky130_fd_pr/pfet_01v8.sym} -220 760 0 0 {name=MPB1 W=30 L=0.25}
+C {sky130_fd_pr/pfet_01v8.sym} -220 760 0 0 {name=MPB1 W=30 L=0.25 mult=2}
 C {lab_pin.sym} -200 700 0 1 {name=l29 lab=vdda}
 C {lab_pin.sym} -200 760 0 1 {name=l30 lab=vdda}
 C {lab_pin.sym} -240 760 0 0 {name=l31 lab=chg_b_b}
 C {iopin.sym} -400 840 0 1 {name=p2 lab=tb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -80 870 0 0 {name=C1B W=23 L=23 MF=12}
 C {lab_wire.sym} -20 960 0 0 {name=w32 lab=bb}
-C {sky130_fd_pr/nfet_01v8.sym} -220 990 0 0 {name=MNB2 W=10 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} -220 990 0 0 {name=MNB2 W=30 L=0.15}
 C {lab_pin.sym} -200 1060 0 1 {name=l33 lab=vssa}
 C {lab_pin.sym} -200 990 0 1 {name=l34 lab=vssa}
 C {lab_pin.sym} -240 990 0 0 {name=l35 lab=gnd_b}
+C {sky130_fd_pr/nfet_01v8.sym} -380 990 0 0 {name=MNB7 W=30 L=0.15 mult=3}
+C {lab_pin.sym} -360 1060 0 1 {name=l60 lab=vssa}
+C {lab_pin.sym} -360 990 0 1 {name=l61 lab=vssa}
+C {lab_pin.sym} -400 990 0 0 {name=l62 lab=shr_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 1050 0 0 {name=MNB4 W=20 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 100 1050 0 1 {name=l36 lab=vssa}
 C {lab_pin.sym} 60 1050 0 0 {name=l37 lab=stk_b}
@@ -70,16 +78,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 1170 0 0 {name=MNB1 W=10 L=0.15}
 C {lab_pin.sym} 440 1220 0 1 {name=l42 lab=vssa}
 C {lab_pin.sym} 440 1170 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 400 1170 0 0 {name=l44 lab=clr_b}
-C {sky130_fd_pr/nfet_01v8.sym} 520 990 0 0 {name=MNB3 W=0.5 L=0.15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 990 0 0 {name=MNB3 W=8 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 540 990 0 1 {name=l45 lab=vssa}
 C {lab_pin.sym} 500 990 0 0 {name=l46 lab=shr_b}
-C {sky130_fd_pr/pfet_01v8.sym} 720 990 0 0 {name=MPB3 W=1 L=0.15}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 990 0 0 {name=MPB3 W=24 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 740 990 0 1 {name=l47 lab=vdda}
 C {lab_pin.sym} 700 990 0 0 {name=l48 lab=shr_b_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 990 0 0 {name=MNB6 W=4 L=0.15 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 990 0 0 {name=MNB6 W=16 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 940 990 0 1 {name=l49 lab=vssa}
 C {lab_pin.sym} 900 990 0 0 {name=l50 lab=settle_b}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 990 2 1 {name=MPB6 W=8 L=0.35 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 990 2 1 {name=MPB6 W=32 L=0.35 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1140 990 0 1 {name=l51 lab=vdda}
 C {lab_pin.sym} 1100 990 0 0 {name=l52 lab=settle_b_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 990 0 0 {name=MNB5 W=20 L=0.15 model=nfet_01v8_lvt}
@@ -125,6 +133,8 @@ N 1140 0 1340 0 {lab=ta}
 N 1340 0 1540 0 {lab=ta}
 N -80 60 -80 120 {lab=ba}
 N -200 120 -80 120 {lab=ba}
+N -360 120 -200 120 {lab=ba}
+N -360 180 -360 220 {lab=vssa}
 N -80 120 -20 120 {lab=ba}
 N -20 120 100 120 {lab=ba}
 N 100 120 340 120 {lab=ba}
@@ -169,6 +179,8 @@ N 1140 840 1340 840 {lab=tb}
 N 1340 840 1540 840 {lab=tb}
 N -80 900 -80 960 {lab=bb}
 N -200 960 -80 960 {lab=bb}
+N -360 960 -200 960 {lab=bb}
+N -360 1020 -360 1060 {lab=vssa}
 N -80 960 -20 960 {lab=bb}
 N -20 960 100 960 {lab=bb}
 N 100 960 340 960 {lab=bb}
@@ -213,14 +225,23 @@ T {Stack gate and C2} 60 -260 0 0 0.3 0.3 {}
 T {Share gate} 500 -260 0 0 0.3 0.3 {}
 T {Settling gate} 900 -260 0 0 0.3 0.3 {}
 T {Sensor gate} 1300 -260 0 0 0.3 0.3 {}
-T {MPA1: charges C1 (12.9 pF) in about 5 ns at slow;
-L 0.25 because it holds VDDA off in power-down and
-a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C
+T {MPA1: two 30 um fingers charge C1 (12.9 pF) to
+within 5e-4 of VDDA in about 18 ns at slow, inside
+the CHARGE slot; L 0.25 because it holds VDDA off in
+power-down and a 0.15 um PMOS leaks about 50 nA/um
+at fast and 85 C
 
 C1A: 12 units of 1.07 pF; C1:C2 = 12:10 gives
 2 Vc = 1.09 VDDA
 
-MNA2: holds C1 bottom while C1 charges} -400 450 0 0 0.2 0.2 {}
+MNA2: holds C1 bottom while C1 charges; no wider
+than 30 um, since its gate must fall before STACK
+closes at the crossing
+
+MNA7: holds C1 bottom during SHARE, on SHARE's own
+gate, away from the crossing; three 30 um fingers
+carry the sharing current with C1 bottom within
+about 0.06 V of VSSA} -400 450 0 0 0.2 0.2 {}
 T {MNA4, MPA4: the STACK gate carries the sensor
 current; lvt, because at 1.62 V and slow standard
 devices near mid-rail add a resistance that moves
@@ -229,14 +250,15 @@ with VDDA
 C2A: 10 units; bottom plate on VSSA
 
 MNA1: clears C2 within the CHARGE pulse} 60 450 0 0 0.2 0.2 {}
-T {MNA3, MPA3: SHARE gate kept small: it
-limits the sharing current while C1 is at
-VDDA, so C1 bottom stays near VSSA} 500 450 0 0 0.2 0.2 {}
-T {MNA6, MPA6: settling gate, lvt and wide,
-closed 40 ns into SHARE once little charge
-is left to move: the small SHARE gate alone
-leaves T millivolts off Vc at 1.62 V, and the
-comparator is zeroed on T} 900 450 0 0 0.2 0.2 {}
+T {MNA3, MPA3: SHARE gate, lvt, 8 and 24 um:
+it brings T within about 10 mV of Vc in one
+delay at 1.62 V and slow, and its current
+while C1 is at VDDA flows through MNA7} 500 450 0 0 0.2 0.2 {}
+T {MNA6, MPA6: settling gate, lvt, 16 and
+32 um, closed one delay into SHARE once
+little charge is left to move: it takes T
+to Vc near mid-rail, where SHARE is weakest,
+before the comparator is zeroed on T} 900 450 0 0 0.2 0.2 {}
 T {MNA5, MPA5: sensor gate, in series with
 the sensor; lvt as the STACK gate, PMOS
 the wider since T runs from VDDA/2 to

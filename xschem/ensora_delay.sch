@@ -8,7 +8,7 @@ C {iopin.sym} -120 0 0 1 {name=p0 lab=a}
 C {iopin.sym} 640 0 0 0 {name=p1 lab=y}
 C {iopin.sym} -120 -220 0 1 {name=p2 lab=vdda}
 C {iopin.sym} -120 -190 0 1 {name=p3 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=M1 W=0.42 L=8}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=M1 W=0.42 L=2.75}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=M2 W=1 L=0.15}
 C {lab_pin.sym} 120 -60 0 1 {name=lm1b lab=vdda}
 C {lab_pin.sym} 120 60 0 1 {name=lm2b lab=vssa}
@@ -26,7 +26,8 @@ C {lab_pin.sym} 520 90 0 1 {name=lm5s lab=vssa}
 T {Falling-edge delay} 40 -160 0 0 0.3 0.3 {}
 T {Delay load} 240 280 0 0 0.3 0.3 {}
 T {Output stage} 440 -160 0 0 0.3 0.3 {}
-T {M1: weak pull-up sets the falling-edge delay, about 40 ns with the load below} 740 -110 0 0 0.2 0.2 {}
+T {M1: weak pull-up sets the falling-edge delay, about 17 ns at tt and 28 ns at slow with the load below:
+one delay charges C1, and one lets SHARE bring T near Vc at 1.62 V and slow} 740 -110 0 0 0.2 0.2 {}
 T {M2: fast reset of the slow node} 740 40 0 0 0.2 0.2 {}
 T {M3: gate capacitance as the delay load, about 0.15 pF} 740 190 0 0 0.2 0.2 {}
 T {M4, M5: L 0.5 limits crowbar current on the slow edge and still holds the output

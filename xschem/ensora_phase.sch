@@ -38,7 +38,7 @@ C {iopin.sym} -1800 300 0 1 {name=p24 lab=vdda}
 C {iopin.sym} -1800 340 0 1 {name=p25 lab=vssa}
 T {Latch: qa high while half A stacks. A comparator can end only its own half, and only once the other half is ready, its timer run out and its SHARE gate open again,
 so ca and cb are gated by their own STACK phases and the other half's readiness. osc stays low until the latch is released.} -1800 -200 0 0 0.25 0.25 {}
-T {Each half runs from its active signal act through lag, lag, 40 ns delay, lag, 40 ns delay, 40 ns delay (x1..x6). Rising act: the C1 ground opens, STACK closes at x1 once that ground's gate has fallen,
+T {Each half runs from its active signal act through lag, lag, delay, lag, delay, delay (x1..x6, each delay about 17 ns at tt). Rising act: the C1 ground opens, STACK closes at x1 once that ground's gate has fallen,
 T joins SNS at x2 once the other half's SNS gate has fallen. Falling act: SNS and STACK open, the C1 ground closes a break after their gates have fallen, CHARGE runs from then to x3,
 SHARE from x4 a break after the CHARGE gate has risen, the settling gate and zeroing from x5. SHARE and the settling gate open at x6 on a timer, well before the shortest half.} -1800 -100 0 0 0.25 0.25 {}
 T {Input buffers} -1600 560 0 0 0.3 0.3 {}

@@ -24,3 +24,10 @@ node down by most of a volt's share. A PMOS of 1 um by 1 um with its gate on tha
 the node sits near VSSA, now adds about 9 fF to every NAND, as the NOR already had on its own stack node.
 The excursion at ff, 1.98 V and -20 C fell to 0.233 V (headroom bench, `signoff sim` at fast_cold_high,
 drawn comparator and boost network).
+
+The linearity miss is mended by a shorter chain and a faster SHARE path (the design notes, phase logic):
+each half is now ready about 130 ns after its crossing at slow, well before the 232 ns of the shortest
+half, and the nonlinearity with ss transistors, low passives, 1.62 V and -20 C is 0.035 % (linearity
+bench, `signoff sim` of the crossings configuration at that corner, extracted boost network and
+comparators). The supply figure at slow rose to 2.14 %/V with it (the note on the supply figure once
+SHARE settles).

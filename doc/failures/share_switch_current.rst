@@ -7,3 +7,7 @@ the bottom plate to -0.29 V at tt (whole-core transient, schematic), at the head
 
 Fix: the SHARE gate was cut to 0.5 um and 1 um, about 2 kOhm. The sharing settles in about 12 ns,
 well inside the half period, and the bottom plate now stays within about 0.1 V of VSSA.
+
+For the ready time the SHARE gate later grew to lvt devices of 8 and 24 um. Its current now returns
+through a second C1 bottom switch of three 30 um fingers on SHARE's own gate (the note on the settling
+gate closed with SHARE).

@@ -8,13 +8,14 @@ three phases:
 
 | Phase | C1 top (T) | C1 bottom | C2 top | Lasts |
 |---|---|---|---|---|
-| CHARGE | VDDA | VSSA | VSSA (cleared) | about 40 ns after the half ends |
-| SHARE | joined to C2 top | VSSA | joined to C1 top | the rest of the other half |
+| CHARGE | VDDA | VSSA | VSSA (cleared) | one delay after the half ends, 16 ns at tt |
+| SHARE | joined to C2 top | VSSA | joined to C1 top | two delays more, 34 ns at tt |
 | STACK | T, then SNS | joined to C2 top | C1 bottom | until the comparator trips |
 
-After SHARE both capacitors hold Vc = (1 - x) VDDA = 0.545 VDDA, whatever the earlier cycles did. The
-restack lifts T to 2 Vc = 1.09 VDDA (2.16 V at 1.98 V, 0.18 V above the rail) before T joins the sensor,
-which then shares its charge with the 2 pF of the sensor model. With the series capacitance
+After SHARE both capacitors hold Vc = (1 - x) VDDA = 0.545 VDDA, whatever the earlier cycles did, and
+T floats on C1, whose bottom stays on VSSA, until the half stacks again. The restack lifts T to
+2 Vc = 1.09 VDDA (2.16 V at 1.98 V, 0.18 V above the rail) before T joins the sensor, which then shares
+its charge with the 2 pF of the sensor model. With the series capacitance
 Cs = C1 C2/(C1 + C2) = 5.85 pF and the sensor node left near VDDA/2 by the previous half, the start is
 S0 = 0.94 VDDA and the threshold a = VDDA/2. The half lasts R Ctot ln(S0/a) plus the loop delay, with
 Ctot = Cs + 2 pF.
@@ -32,13 +33,28 @@ noise of the two crossings in a period, so every volt per microsecond of slope d
 same comparator noise. A plain RC oscillator of the same period starts at 0.88 VDDA and has about 11% less
 slope. Within the rails that is all the boost can give, and the datasheet says so.
 
-The CHARGE switch is a 30 um PMOS of 0.25 um length, since it blocks VDDA from a grounded plate in
-power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C. The SHARE gate is kept small
-(0.5 um NMOS, 1 um PMOS), which limits the sharing current while C1 is still at VDDA and keeps C1's
-bottom plate near VSSA. Near mid-rail at 1.62 V that gate is weak, and it left T millivolts above Vc at
-the end of a short half. Since the comparators are zeroed on T at that moment, a wide lvt settling gate
-(4 um NMOS, 8 um PMOS) joins T to C2's top plate 40 ns after SHARE starts, once little charge is left to
-move. The STACK and sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS, both lvt,
+The CHARGE switch is two 30 um PMOS fingers of 0.25 um length, since it blocks VDDA from a grounded
+plate in power-down and a 0.15 um PMOS leaks about 50 nA/um at fast and 85 C. It charges C1 within the
+first delay after the crossing at every corner. SHARE joins C1 at VDDA to a cleared C2, and their current
+returns through C1's bottom switch, which it pulls below VSSA. The bottom switch on its own gate, 30 um,
+carries the CHARGE current and opens at the crossing, where its gate must fall before STACK closes, so
+it cannot grow much. A second bottom switch of three 30 um fingers on SHARE's own gate carries the
+sharing current, away from the crossing. SHARE is an lvt gate of 8 um NMOS and 24 um PMOS, which
+brings T within about 10 mV of Vc in one delay at 1.62 V and slow, where both devices are weak near
+mid-rail. One delay into SHARE an lvt settling gate (16 um NMOS, 32 um PMOS) joins T to C2's top plate
+as well, once little charge is left to move, and finishes the sharing before the comparator is zeroed
+on T.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| C1 bottom plate below VSSA, worst of both halves, EN falling in CHARGE, SHARE and STACK | 0.041 V | 0.033 V | 0.055 V | headroom |
+| T from C2's top plate as the settling gate begins to open, worst half | 0.026 mV | 0.036 mV | 0.027 mV | wake |
+
+Both come from `signoff sim signoff/ensora.toml BENCH --corner CORNER --samples 0` on the extracted boost
+network and comparators. With the earlier small SHARE gate T was still 5.8 mV from C2's top plate at
+slow and 1.3 mV at tt as the settling gate opened (wake bench, the circuit before this change).
+
+The STACK and sensor gates carry the sensor current and are 20 um NMOS with 40 um PMOS, both lvt,
 because standard devices near mid-rail at 1.62 V and the slow corner add a series resistance that moves
 with the supply.
 
@@ -125,47 +141,89 @@ amplifier tail go to VDDA, so that nothing conducts and no junction is forward b
 
 A NOR latch holds qa high while half A stacks. Comparator outputs are gated by their own STACK phase
 before the latch, so a comparator can end only its own half. Each half's active signal runs through a
-chain: two long-channel lag stages (x1, x2), a 40 ns delay (x3), one more lag (x4) and two more 40 ns
-delays (x5, x6). Every switch that closes after another opens waits for that switch's own gate to move,
-and the closes away from the crossing wait a further break of 1 to 3 ns:
+chain: two long-channel lag stages (x1, x2), a delay (x3), one more lag (x4) and two more delays (x5,
+x6). Each delay is a 0.42 um PMOS, 2.75 um long, charging a gate of 4 by 4 um, and between the switch
+edges that it times it lasts 16 to 18 ns at tt, 27 to 29 ns at slow and 12 to 14 ns at fast (the table
+below). Every switch that closes after another
+opens waits for that switch's own gate to move, and the closes away from the crossing wait a further
+break of 1 to 3 ns:
 
 | Active rises (the crossing) | Active falls (the crossing) |
 |---|---|
 | the comparator's zero switch and the C1 bottom switch open at once | SNS and STACK open at once |
 | STACK closes at x1, once the C1 bottom switch's gate has fallen | C1 bottom closes a break after the STACK and SNS gates have fallen |
 | T joins SNS at x2, once the other half's SNS gate has fallen | CHARGE runs from C1 bottom's close to x3 |
-| | SHARE closes at x4, a break after the CHARGE gate has risen |
+| | SHARE and its C1 bottom switch close at x4, a break after the CHARGE gate has risen |
 | | the settling gate closes and zeroing starts at x5 |
 | | SHARE and the settling gate open at x6 |
 
-SHARE ends on a timer, 130 ns after the crossing at tt and about 240 ns at slow, and a comparator's
-decision reaches the latch only once the other half is ready: its timer has run out (x6 low) and its
-SHARE gate has opened again. Both are needed, since SHARE's gate is also open before SHARE starts. STACK therefore never
-meets SHARE at a crossing, and the only breaks there are the old T leaving SNS and the new half's C1
-bottom switch, both sensed at the gates. The settling gate opens two gates before SHARE from the same
-timer. After x6 T floats on C1, whose bottom stays grounded until the crossing, so the zeroing
-continues on a T held by 12.9 pF against the comparator's 1.5 pF. No fixed delay is added at the crossing:
-STACK and SNS close at x1 and x2 as before, behind one more gate each. The switch gates are sensed where
-they leave the phase cell, and the wake bench measures every pair that must not conduct together on the
-drawn core (rows ``overlap_*``), from the release on. Before the release both halves run their
-wake pulse with every plate at VSSA, and power-down clears T through SHARE and the clear switch together
-on purpose.
+One delay charges C1, one lets SHARE bring T near Vc, and one lets the settling gate finish while the
+comparator zeroes on a T held by both capacitors. A comparator's decision reaches the latch only once
+the other half is ready: its timer has run out (x6 low) and its SHARE gate has opened again. Both are
+needed, since SHARE's gate is also open before SHARE starts. STACK therefore never meets SHARE at a
+crossing, and the only breaks there are the old T leaving SNS and the new half's C1 bottom switch, both
+sensed at the gates. The settling gate opens two gates before SHARE from the same timer. After x6 T
+floats on C1, whose bottom stays grounded until the crossing, so the zeroing continues on a T held by
+12.9 pF against the comparator's 1.5 pF. No fixed delay is added at the crossing: STACK and SNS close
+at x1 and x2, behind one more gate each. The switch gates are sensed where they leave the phase cell,
+and the wake bench measures every pair that must not conduct together on the drawn core (rows
+``overlap_*``), from the release on. Before the release both halves run their wake pulse with every
+plate at VSSA, and power-down clears T through SHARE and the clear switch together on purpose.
 
-| Corner | Smallest break, ns | Run |
-|---|---|---|
-| tt | 0.23 | wake, sign-off run of 2a9fe19, extracted boost network and comparators |
-| slow | 0.38 | the same |
-| fast | 0.16 | the same |
+| Moment after the crossing | tt | slow | fast |
+|---|---|---|---|
+| C1 bottom switch closes | 2.5 ns | 3.5 ns | 2.1 ns |
+| CHARGE opens (x3) | 18.5 ns | 29.9 ns | 14.2 ns |
+| SHARE closes (x4) | 20.7 ns | 32.8 ns | 16.0 ns |
+| zero switch and settling gate close (x5) | 35.8 ns | 58.4 ns | 27.3 ns |
+| SHARE and the settling gate open (x6) | 54.6 ns | 88.5 ns | 41.7 ns |
+| the half is ready | 92.4 ns | 130.7 ns | 75.2 ns |
+| smallest break between switches that must not conduct together | 0.18 ns | 0.32 ns | 0.12 ns |
 
-The same gate keeps the zeroing in time. The zeroing loop is slewed by the starved first stage, so it
-must start from a settled T and have time to finish. At 50 kOhm and slow a half without this gate could
-end before the other comparator had zeroed, which then tripped early and shortened the next idle half
-in turn. In steady operation the gate never waits, since the shortest steady half at slow is about
-280 ns.
+These come from the wake bench, `signoff sim signoff/ensora.toml wake --corner CORNER --samples 0`, on
+the extracted boost network and comparators, each switch taken at half supply on its gate. The earlier
+chain of 40 ns delays opened SHARE 154 ns after the crossing at tt and 247 ns at slow (wake bench, the
+circuit before this change). The smallest break is at the crossing, between the C1 bottom switch
+opening and STACK closing. A sensing gate sees the switch gate pass its own threshold, so a slower or
+longer gate line delays the close with it; the 30 um bottom switch's gate falls more slowly than the
+10 um one did, and the break at fast went from 0.16 to 0.12 ns.
 
-The smallest break is at the crossing, between the C1 bottom switch opening and STACK closing. A
-sensing gate sees the switch gate pass its own threshold, so a slower or longer gate line delays the
-close with it.
+### Ready time
+
+The wake bench times each half's readiness on its record (`ensora/ready.py`). It runs from the half's
+crossing, the edge of osc that ends the half, until both its settling and its zeroing are complete:
+
+| Part | Complete when |
+|---|---|
+| settling | SHARE and the settling gate have closed after the crossing and opened again, each below a tenth of the supply of gate drive, with T within 5e-4 of the supply of C2's top plate 1 ns before the first of the settling gate's two gates leaves 0.9 of full drive; otherwise the half never becomes ready and the post fails |
+| zeroing | the zero switch has closed, and from then on the comparator's gate stays within 5e-4 of the supply of its level 20 ns before the next crossing |
+
+The other comparator's decision moves the gate through the shared bias within about 15 ns of the next
+crossing, hence the 20 ns. A residual of 5e-4 of the supply on the gate moves the 50 kOhm period by
+about 0.1 %, a tenth of the linearity row. The bench prints the longest ready time of the halves that
+end after the first period (``ready_ns``) and the longest of each part.
+
+The zeroing sets the ready time. Its loop is slewed by the starved first stage and settles with a time
+constant of about 35 ns at slow. Each idle half it starts 5 to 6 mV off, since T drifts down by about
+6 mV over an idle half, coupled from the other half's falling nodes, and the next SHARE takes it back
+to Vc. The zero switch therefore closes at x5, as soon as T is near Vc: at slow T is then still about
+10 mV above Vc, and its last fall takes the gate back towards its zeroed level. By this measure the
+circuit before this change was ready 192 ns after the crossing at tt and 128 ns at fast, and at slow
+its T was still 5.8 mV from C2's top plate as the settling gate opened, so it never became ready
+(wake bench).
+
+The same readiness keeps the zeroing in time: a half without the gate could end before the other
+comparator had zeroed, which then tripped early and shortened the next idle half in turn. With ss
+transistors, low passives, 1.62 V and -20 C the 50 kOhm half lasts 232 ns, against 116 ns of
+ready time at that corner, and the nonlinearity there is 0.035 %, where it was 1.70 % (linearity and
+wake benches of the crossings configuration, `signoff sim signoff/crossings/ensora.toml BENCH --corner
+slow_passives_low --samples 0`). A shorted sensor's period is twice the logic's ready time (x6 low and
+SHARE open): 3.5, 5.8 and 3.0 reference cycles at tt, slow and fast (short bench, 1 Ohm and 10 kOhm),
+under the controller's 8-cycle fault.
+
+Settling the SHARE raised the supply figure at slow from 1.66 to 2.14 %/V, over its 2 %/V row, since
+the earlier figure rested on T being left 1.8 mV above C2's top plate at 1.62 V and 27 C (the note on
+the supply figure once SHARE settles).
 
 osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
@@ -193,7 +251,7 @@ through ngspice's d_cosim.
 
 The boost network is drawn by one Magic script, `layout/ensora_boost.tcl`, from the kit's MIM and
 transistor generators, and `make build` writes its GDS under `build/layout`. Its device sizes and unit
-counts are variables at the top of the script. The block is 83,252 um2.
+counts are variables at the top of the script. The block is 90,536 um2.
 
 ![Boost network layout: MIM array with its dummy ring, buses below, switches to the east](ensora_boost_layout.png)
 
@@ -216,8 +274,9 @@ Top plates (metal 4) reach metal 5 tracks that run down each column, one track f
 column. Bottom plates (metal 3) reach metal 2 tracks below the array through a tab at each unit's lower
 edge, since the rules keep via2 out from under the MIM. Both sets of tracks end on buses below the
 array, metal 4 for the top plates and metal 3 for the bottom plates, with VSSA on both. Dummy units have
-both plates on VSSA. The 22 switches are single-finger devices, each in its own guard ring, in a row east
-of the array. Their sources and drains leave on metal 2 lanes that end on the same buses, and each gate
+both plates on VSSA. The switches are 30 single-finger devices, each in its own guard ring, in a row
+east of the array. A switch wider than the row's tallest finger, 40 um, is drawn as fingers side by
+side, whose gates join above the row. Their sources and drains leave on metal 2 lanes that end on the same buses, and each gate
 rises to a labelled metal 2 pin above the row.
 
 The schematic no longer holds the estimated wire and bottom-plate loads, since LVS compares it with the
@@ -229,10 +288,13 @@ not part of the block, so its 50 fF estimate moved into the core netlist, where 
 
 | Load | Estimate | Extracted |
 |---|---|---|
-| C1 bottom plate to VSSA, per half | 220 fF | 334 fF |
-| T node to VSSA, per half | 30 fF | 199 to 217 fF |
-| C2 top plate to VSSA, per half | 20 fF | 647 to 694 fF |
-| C1 top to C1 bottom, in parallel with C1 | none | 571 fF |
+| C1 bottom plate to VSSA, per half | 220 fF | 385 to 389 fF |
+| T node to VSSA, per half | 30 fF | 209 to 227 fF |
+| C2 top plate to VSSA, per half | 20 fF | 655 to 702 fF |
+| C1 top to C1 bottom, in parallel with C1 | none | 571 to 574 fF |
+
+The extracted column is the netlist that the wake bench at tt simulated, with the switches as they now
+stand; the first drawing had 334 fF on the C1 bottom plate and 199 to 217 fF on T.
 
 The C2 top plate's load and the load between the plates of C1 come mostly from Magic's metal 4 over
 metal 3 overlap term (0.084 fF/um2) inside each unit, about 48 fF a unit, which adds to the kit's MIM
@@ -396,7 +458,8 @@ where the switch holds the operating point through weak inversion, and the post 
 shows the loop still closed.
 
 Every bench finds the edges of osc with one function, at half supply with 10% of the supply as
-hysteresis, and drops any pulse narrower than 50 ns, so a wake pulse on osc is never taken for a period.
+hysteresis, and drops any pulse narrower than 30 ns. The shortest true half, with the sensor shorted
+at fast, lasts the logic's ready time, about 41 ns.
 Periods are counted from the first true rising edge after the latch is released. The wake bench takes
 the order of the halves from the last moment before the release at which neither half stacks, because
 half A's STACK rises with the release itself.
@@ -410,7 +473,7 @@ bench intends. Initial conditions on a node that no longer exists fail the run a
 | Bench | Start | Tolerance | Periods averaged |
 |---|---|---|---|
 | wake | power-down, EN at 0.2 us | reltol 1e-4 | 5th period on, against the 3rd |
-| supply, drift | the operating cycle, EN held high | reltol 1e-4 | 2nd to 5th, settled within 1e-4 |
+| supply, drift | the operating cycle, EN held high | reltol 1e-4 | 3rd to 6th, settled within 1e-4 |
 | linearity, active, jitter | power-down, EN at 0.1 us | default | 2nd to 4th |
 
 The hold and auto-zero benches start from power-down with EN at 0.1 us and run at reltol 1e-4. They
@@ -421,8 +484,10 @@ steady zeroing.
 At the default reltol of 1e-3 the integrator steps over the comparator's decision, so single periods
 scatter by about 1 ns and read about 2 ns short. At 1e-4 they repeat within 0.03 ns, for about a third
 more time steps. The supply and drift benches start from the initial conditions in
-`benches/operating_cycle.spice`, half A stacking at 0.75 VDDA and half B shared, and their first period
-already equals the steady period of a wake within 0.03 ns. Both benches were run twice, once with an
+`benches/operating_cycle.spice`, half A stacking at 0.75 VDDA and half B shared. With the earlier chain
+their first period already equalled the steady period of a wake within 0.03 ns; with the present one the
+first period at slow and -20 C is 3.4 ns short and the second 0.2 ns, since comparator A's gate starts
+at a level fitted at tt, so the benches skip two periods. Both benches were run twice, once with an
 unused source and resistor added to the deck (schematic, `signoff sim`). The supply figure read
 1.5229 and 1.5221 %/V at tt and 1.8748 and 1.8749 %/V at fast, and the drift figure 29.10 and
 29.19 ppm/C at tt and 64.43 and 64.47 ppm/C at slow, so the benches repeat within 0.001 %/V and
