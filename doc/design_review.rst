@@ -61,7 +61,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - Power-down enters through the normal sequence: a CHARGE pulse in progress ends, SHARE follows with
        C1's bottom held at VSSA, and only then does the preset clear C2's top. The SHARE gate is kept small
        (about 2 kOhm) so that the sharing current cannot lift C1's bottom switch.
-     - headroom bench with EN falling 10 ns (CHARGE), 250 ns (SHARE) and 400 ns (STACK) after an
+     - headroom bench with EN falling 10 ns (CHARGE), 38 ns (SHARE) and 400 ns (STACK) after an
        oscillator edge.
    * - F7. Corner and mismatch runs at 3 min of CPU each would take CI past its time.
      - medium
@@ -183,12 +183,17 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - Z3. The ready timer stretches the shortest half: at ss with low capacitors and 50 kOhm the trip
        comes at 203 ns against a 240 ns timer, for 4.25 % nonlinearity.
      - high
-     - Seen in the built circuit as 1.32 % at that crossing. Chain delays of about 20 ns instead of 40 ns
-       cured it (0.07 % there, 0.04 % at ss, 1.62 V, -20 C) but left SHARE and the settling gate too
-       little time at 1.62 V, and the supply figure at slow went to 4.7 %/V. With 40 ns of CHARGE and
-       23 ns for SHARE and the zeroing it was still 2.1 %/V. The delays stay at 40 ns, and the crossing
-       stays a listed miss, at 1.70 % with the drawn comparator, until the SHARE gates settle faster.
-     - linearity row at every corner; ``make crossings``; ``crossing_linearity`` in pending.
+     - Seen in the built circuit as 1.32 % at that crossing, and 1.70 % with the drawn comparator.
+       Chain delays of about 20 ns instead of 40 ns cured it but left SHARE and the settling gate too
+       little time at 1.62 V. Now the delays are about 17 ns at tt and 27 ns at slow, and the switches
+       are faster: a CHARGE switch of two fingers, an lvt SHARE gate of 8 and 24 um with its own C1
+       bottom switch of 90 um, and an lvt settling gate of 16 and 32 um. Each half is ready 131 ns after
+       its crossing at slow, where the shortest half lasts 232 ns, and the crossing reads 0.035 %. T
+       now settles at every corner, and that lifted the supply figure at slow from 1.66 to 2.14 %/V:
+       the earlier figure rested on T left 1.8 mV above C2's top plate at 1.62 V and 27 C. With the
+       comparator of V2 it reads 1.13 %/V.
+     - linearity row at every corner; ``make crossings``; the wake bench's ready time; supply row at
+       slow.
    * - Z4. A shorted sensor gives valid codes, because the held decision makes its period twice the
        ready time, 8 to 16 reference cycles.
      - high
@@ -198,13 +203,12 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        at slow it reaches the shortest legal period, so no cycle count separates them. The phase logic
        therefore flags a decision made while the other half is not yet ready, holds the flag until
        power-down and brings it out as ``shorted``, and the controller ends the conversion on it with
-       fault set. In the short bench both conversions end on the flag at tt, slow and fast. A legal
-       sensor must decide after the other half is ready: at slow the 50 kOhm decision comes 34 ns after
-       it, but at the crossing with low passives it comes before and the flag rises, until the ready
-       time is shorter.
+       fault set. In the short bench both conversions end on the flag at tt, slow and fast. With the
+       shorter ready time of V3 the shorted period itself is 3.5, 5.8 and 3.0 cycles at tt, slow and
+       fast, and a legal 50 kOhm sensor decides well after the other half is ready at every crossing.
      - row ``short_sensor_fault`` (a conversion with 1 Ohm and one at 10 kOhm, both ending on the flag)
        and ``legal_sensor_unflagged`` (50, 100 and 200 kOhm) at every corner; row
-       ``short_sensor_period`` (at most 7 cycles) stays a listed miss.
+       ``short_sensor_period`` (at most 7 cycles) at every corner.
    * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,
        about 2.45 V at 3 sigma.
      - medium
@@ -259,3 +263,14 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The port and its net are named run, in the comparator, the replica bias, the core and the
        benches.
      - reading the schematic.
+   * - V3. At slow a half is ready about 240 ns after its crossing, and the 50 kOhm half at ss with low
+       capacitors, 1.62 V and -20 C is about 203 ns: nonlinearity 1.70 % there, and the shorted period
+       is twice the ready time.
+     - medium
+     - The switches that carry SHARE's current were widened (the rows of Z3), and the chain's delays
+       shortened to about 17 ns at tt. The wake bench prints the ready time, from the crossing to both
+       the settling (T within 0.05 % of the supply of C2's top plate as the settling gate opens) and
+       the zeroing (the gate within 0.05 % of the supply of its final level) complete: 92 ns at tt,
+       131 ns at slow and 75 ns at fast in the runs of the boost network's repair.
+     - ready time from the wake bench at every corner; linearity at every corner and every crossing of
+       ``make crossings``; supply at slow; short_sensor_period.
