@@ -295,13 +295,24 @@ under the controller's 8-cycle fault.
 
 Settling the SHARE raised the supply figure at slow from 1.66 to 2.14 %/V, over its 2 %/V row, since
 the earlier figure rested on T being left 1.8 mV above C2's top plate at 1.62 V and 27 C (the note on
-the supply figure once SHARE settles).
+the supply figure once SHARE settles). With the replica bias whose current follows the stage's trip
+point it is 1.13 %/V (supply bench at slow, 27 C, on the merged circuit).
+
+The break cells delay the closes away from the crossing. In each, a weak NMOS 2 um long pulls a slow
+node down when the input rises, and a PMOS resets it when the input falls, so a falling input passes at
+once. In power-down the inputs of all four are high, so the reset PMOS holds VDDA off. It is 0.5 um
+long, since at 0.15 um each leaked 57 nA at fast and 85 C. The load on the slow node is a PMOS gate to
+VDDA, 2 by 2 um, because a PMOS stays inverted with the slow node low: as the input falls, the NMOS's
+channel charge lands on that node before the weaker reset turns on, and the PMOS load holds it within
+0.15 V of VSSA, where an NMOS load to VSSA, depleted there, let it go 0.3 V below (the note on break
+cell leakage). Power-down at fast is 9.5 nA, and the powerdown bench prints each block's share.
 
 osc is the latch output gated by the release, so it stays low through the wake pulse and the hold.
 
 A shorted sensor is flagged by the phase logic itself. Its comparator decides as soon as T joins SNS,
-but the half ends only once the other half is ready, so the shorted period is twice the ready time, above
-the controller's 8-cycle fault and at slow as long as the shortest legal period. The flag is set when a
+but the half ends only once the other half is ready, so the shorted period is twice the ready time. With
+the shorter ready time that is under the controller's 8-cycle fault at every corner, but a count alone
+would leave a sensor of a few kOhm to chance, and the flag does not. The flag is set when a
 comparator has decided while its half stacks and the other half is not yet ready, a decision that had to
 wait for readiness. A NAND latch holds it until the preset clears it at power-down, and it cannot be set
 while rst is high, so the wake pulse, in which both halves stack with their second stages off, leaves it
