@@ -203,10 +203,13 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        at slow it reaches the shortest legal period, so no cycle count separates them. The phase logic
        therefore flags a decision made while the other half is not yet ready, holds the flag until
        power-down and brings it out as ``shorted``, and the controller ends the conversion on it with
-       fault set. In the short bench both conversions end on the flag at tt, slow and fast. With the
+       fault set. In the short bench the shorted conversion ends on the flag at tt, slow and fast, and
+       the 10 kOhm one ends with fault, on the flag at slow and on the controller's count at tt and
+       fast, where its half outlasts the other half's readiness. With the
        shorter ready time of V3 the shorted period itself is 3.5, 5.8 and 3.0 cycles at tt, slow and
        fast, and a legal 50 kOhm sensor decides well after the other half is ready at every crossing.
-     - row ``short_sensor_fault`` (a conversion with 1 Ohm and one at 10 kOhm, both ending on the flag)
+     - row ``short_sensor_fault`` (a conversion with 1 Ohm ending on the flag, one at 10 kOhm ending
+       with fault)
        and ``legal_sensor_unflagged`` (50, 100 and 200 kOhm) at every corner; row
        ``short_sensor_period`` (at most 7 cycles) at every corner.
    * - Z5. The gate's restack peak breaks the 0.3 V rule under mismatch: 2.261 V worst of eight seeds,

@@ -25,7 +25,7 @@ PARAMETERS = [
     ("Replica bias phase margin", "each corner", ["bias_stability"], None),
     ("Replica bias start-up", "to 1 % after EN, each corner", ["bias_startup"], None),
     ("Model period against the core", "50, 100 and 200 kOhm, each corner", ["model_agreement"], "model against the core"),
-    ("Controller bench failures", "17 cases around the model", ["logic_bench"], "RTL and model, Icarus"),
+    ("Controller bench failures", "18 cases around the model", ["logic_bench"], "RTL and model, Icarus"),
     ("Unknown outputs after reset", "Icarus", ["logic_reset"], "RTL, Icarus"),
     ("Routing and DRC violations", "stock flow, sky130_fd_sc_hd", ["flow_violations"], "routed controller"),
     ("Setup slack", "32 MHz, slow and fast, 5 % derate", ["flow_setup_slack"], "routed controller"),

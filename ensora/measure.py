@@ -355,5 +355,17 @@ def ended_on_flag(time, flag, fault, valid, released, stopped, end, level, hyste
     return int(low_at_release and rose and fault[after].min() > level and valid[after].max() < level)
 
 
+def ended_with_fault(time, fault, valid, stopped, end, level, settle=10e-9):
+    """1 if fault was high and valid low from settle after EN's fall to settle before end, whatever set it, else 0."""
+    time, fault = _record(time, fault)
+    _, valid = _record(time, valid)
+    if not (time[0] <= stopped < stopped + settle < end - settle and end <= time[-1]):
+        raise MeasureError(f"EN's fall {stopped:g} s and end {end:g} s are out of order or outside the record")
+    after = (time >= stopped + settle) & (time <= end - settle)
+    if after.sum() < 2:
+        raise MeasureError("too few samples after EN's fall")
+    return int(fault[after].min() > level and valid[after].max() < level)
+
+
 def code_error_counts(code, period_seconds, count_periods, reference_hz):
     return abs(code - count_periods * period_seconds * reference_hz)

@@ -378,12 +378,19 @@ def short():
         periods.append(period)
     figures["longest_period_cycles"] = max(periods) * REFERENCE_HZ
 
+    # A shorted sensor must end on the flag. At 10 kOhm the half may outlast the other half's readiness, and
+    # then the controller's period count ends the conversion instead, so any fault will do there.
     flags = measure.edges(time, data["v(shorted)"], level, "rise", hysteresis)
     for kilohms, part in SHORT_CONVERSIONS.items():
         start = released(part)
-        figures[f"fault_{kilohms}k"] = measure.ended_on_flag(time, data["v(shorted)"], data["v(fault)"], data["v(valid)"],
-                                                            start, falls[part], rises[part + 1], level, hysteresis)
+        if kilohms == 0:
+            figures["fault_0k"] = measure.ended_on_flag(time, data["v(shorted)"], data["v(fault)"], data["v(valid)"],
+                                                        start, falls[part], rises[part + 1], level, hysteresis)
+        else:
+            figures[f"fault_{kilohms}k"] = measure.ended_with_fault(time, data["v(fault)"], data["v(valid)"], falls[part],
+                                                                  rises[part + 1], level)
         raised = flags[(flags > start) & (flags < falls[part])]
+        figures[f"flag_{kilohms}k"] = int(len(raised) > 0)
         if len(raised):
             figures[f"flag_{kilohms}k_after_release_ns"] = (raised[0] - start) * 1e9
     figures["both_faulted"] = min(figures[f"fault_{kilohms}k"] for kilohms in SHORT_CONVERSIONS)

@@ -331,3 +331,14 @@ def test_ended_on_flag_fails_on_moments_out_of_order_or_outside(moments):
     flag = square(FLAG_TIME, [1.5e-6], 10)
     with pytest.raises(measure.MeasureError):
         measure.ended_on_flag(FLAG_TIME, flag, flag, flag, *moments, VOLTS / 2)
+
+
+def test_ended_with_fault_needs_fault_high_and_valid_low_after_the_fall():
+    time = np.linspace(0, 4e-6, 4001)
+    fault = np.where(time > 2e-6, VOLTS, 0.0)
+    low = np.zeros_like(time)
+    assert measure.ended_with_fault(time, fault, low, 2e-6, 3e-6, VOLTS / 2) == 1
+    assert measure.ended_with_fault(time, low, low, 2e-6, 3e-6, VOLTS / 2) == 0
+    assert measure.ended_with_fault(time, fault, fault, 2e-6, 3e-6, VOLTS / 2) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.ended_with_fault(time, fault, low, 3e-6, 2e-6, VOLTS / 2)

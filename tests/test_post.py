@@ -753,10 +753,18 @@ def test_short_takes_both_conversions_ending_on_the_flag(run):
     assert found["flag_10k_after_release_ns"] == pytest.approx(200, abs=0.01)
 
 
+def test_short_takes_a_10k_fault_from_the_count_without_the_flag(run):
+    write_short(run, (0.18e-6, 0.21e-6), flags=SHORT_FLAGS[:2] + SHORT_FLAGS[3:])
+    found = post.figures("short")
+    assert (found["fault_10k"], found["flag_10k"], found["both_faulted"]) == (1, 0, 1)
+    assert "flag_10k_after_release_ns" not in found
+
+
 @pytest.mark.parametrize("changed, failing", [
-    ({"flags": SHORT_FLAGS[:2] + SHORT_FLAGS[3:]}, "fault_10k"),
     ({"flags": [(1.2e-6, 6.5e-6)] + SHORT_FLAGS[2:]}, "fault_0k"),
+    ({"flags": SHORT_FLAGS[:1] + SHORT_FLAGS[2:]}, "fault_0k"),
     ({"fault": SHORT_FAULT[1:]}, "fault_0k"),
+    ({"fault": SHORT_FAULT[:1]}, "fault_10k"),
     ({"valid": [(9.4e-6, SHORT_STOP + 1)]}, "fault_10k"),
 ])
 def test_short_counts_a_conversion_that_did_not_end_on_the_flag(run, changed, failing):

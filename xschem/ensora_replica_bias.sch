@@ -41,6 +41,9 @@ C {lab_pin.sym} 600 480 0 1 {name=l20 lab=vssa}
 C {lab_pin.sym} 600 420 0 1 {name=l21 lab=vssa}
 C {lab_pin.sym} 560 420 0 0 {name=l22 lab=en}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 210 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 405 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 355 0 0 {name=l90 lab=divider_bottom}
+C {lab_pin.sym} 700 455 0 1 {name=l91 lab=vssa}
 C {lab_pin.sym} 800 260 0 1 {name=l23 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MP4 W=0.42 L=0.15}
 C {lab_pin.sym} 920 60 0 1 {name=l24 lab=vdda}
@@ -162,6 +165,8 @@ N 560 300 560 330 {lab=divider_diode}
 N 600 360 600 390 {lab=divider_bottom}
 N 600 450 600 480 {lab=vssa}
 N 800 240 800 260 {lab=vssa}
+N 700 355 700 375 {lab=divider_bottom}
+N 700 435 700 455 {lab=vssa}
 N 920 60 920 90 {lab=vdda}
 N 920 150 920 180 {lab=vref}
 N 1000 180 1000 300 {lab=vref}
@@ -276,6 +281,10 @@ MN3: divider switch, matched on-resistance to MP3
 
 C1: about 0.15 pF: divider noise to kT/C, settles in
 0.6 us with the divider
+
+C3: about 70 fF on the divider's foot, which rests near
+VDDA in power-down, so that MN3's gate does not kick it
+past the rails as EN moves
 
 MP4: vref to vdda in power-down, which turns the amplifier
 input pair off; to VSSA it would let MP12 feed the pair

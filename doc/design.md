@@ -318,8 +318,10 @@ wait for readiness. A NAND latch holds it until the preset clears it at power-do
 while rst is high, so the wake pulse, in which both halves stack with their second stages off, leaves it
 clear. It leaves the core as `shorted`. With the sensor shorted the first half after the release ends
 within a few nanoseconds, since the other half has been ready since the wake, and the flag rises in the
-second half, 8 ns after the release at tt; at 10 kOhm it rises 99 ns after the release (short bench at
-tt, extracted boost network and comparators). A legal sensor decides after the other half is ready, so
+second half, 10 ns after the release at tt. At 10 kOhm a half lasts about 57 ns at tt, longer than the
+logic's readiness, so the flag rises only at slow, and at tt and fast the controller's period count ends
+that conversion with fault instead (short bench in the sign-off run of commit 0036730, extracted boost
+network and comparators). A legal sensor decides after the other half is ready, so
 it must never raise the flag: the linearity bench counts the runs at 50, 100 and 200 kOhm in which it
 rose, none at tt, slow and fast. At slow the 50 kOhm decision comes 34 ns after the other half is ready.
 At the crossing with ss transistors, low passives, 1.62 V and -20 C it comes before, and the flag rises
