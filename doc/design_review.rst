@@ -244,8 +244,9 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - high
      - The reset PMOS is 0.5 um long, and the break load is a PMOS gate to VDDA instead of an NMOS gate
        to VSSA, since a PMOS stays inverted with the slow node low and holds that node within 0.15 V of
-       VSSA as the weaker reset takes over. Power-down at fast is 9.5 nA, 6.1 nA of it the replica bias
-       and 2.8 nA the phase logic (powerdown bench at fast, ``signoff sim`` on commit be43c6e).
+       VSSA as the weaker reset takes over. Power-down at fast is 9.7 nA, 6.1 nA of it the replica bias
+       and 2.9 nA the phase logic (sign-off run of 240abef). The headroom row reads 0.230, 0.243 and
+       0.289 V at tt, slow and fast in that run, the last on a comparator gate as EN falls.
      - powerdown row at fast with each block's share printed; headroom row at every corner, with EN
        falling in CHARGE, in SHARE (found at its gate) and in STACK.
    * - V2. With the threshold auto-zeroed, the comparator's delay sets the supply row: 13.9 ns at
@@ -254,10 +255,10 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The replica's load is a poly resistor, and vref comes from a diode-connected copy of the stage's
        input NMOS under 0.2 MOhm, so the starving current rises only a little with the supply and
        makes up for the output inverter and phase logic, which still speed up. The first stage's output
-       track is half as long, with the zero switch beside the stage. Loop delay 8.3 to 7.6 ns at tt,
-       8.9 to 7.1 ns at slow, 9.5 to 8.7 ns at fast over 1.62 to 1.98 V; supply 0.70 %/V at slow and
-       0.88 %/V at fast, 0.47 to 0.95 %/V under mismatch; active 49.9 uA at tt (the note on the
-       starving current).
+       track is half as long, with the zero switch beside the stage. In the sign-off run of 240abef the
+       loop delay is 8.45 to 7.65 ns at tt, 9.04 to 7.14 ns at slow and 9.57 to 8.72 ns at fast over
+       1.62 to 1.98 V; supply 0.79, 1.12 and 0.81 %/V at tt, slow and fast, 0.78 to 1.19 %/V under
+       mismatch; active 51.0 uA at tt; jitter 0.021 to 0.034 % (the note on the starving current).
      - supply and supply_mismatch at slow and fast; the comparator bench prints the delay at 1.62 and
        1.98 V at every corner; active and comparator_current at tt; jitter at every corner.
    * - V4. The comparator port vbn is VDDA whenever the core runs: the NMOS foot is an enable switch,
@@ -273,7 +274,9 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The switches that carry SHARE's current were widened (the rows of Z3), and the chain's delays
        shortened to about 17 ns at tt. The wake bench prints the ready time, from the crossing to both
        the settling (T within 0.05 % of the supply of C2's top plate as the settling gate opens) and
-       the zeroing (the gate within 0.05 % of the supply of its final level) complete: 92 ns at tt,
-       131 ns at slow and 75 ns at fast in the runs of the boost network's repair.
+       the zeroing (the gate within 0.05 % of the supply of its final level) complete: 130 ns at tt,
+       124 ns at slow and 126 ns at fast in the sign-off run of 240abef, the zeroing of the repaired
+       comparator setting it (92, 131 and 75 ns with the earlier comparator). Linearity 0.12, 0.05 and
+       0.06 % at tt, slow and fast; 0.0004 % at ss with low passives, 1.62 V and -20 C.
      - ready time from the wake bench at every corner; linearity at every corner and every crossing of
        ``make crossings``; supply at slow; short_sensor_period.

@@ -24,7 +24,7 @@ to 85 C, and nothing in it is trimmed.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 85ee764, on eight
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 240abef, on eight
 cores, and is untrimmed. The whole-circuit benches simulate the extractions of the drawn boost network and
 comparators and the schematics of the replica bias, phase logic and enable, with junction areas; the
 model's figures compare the real-number model, with parameters from block benches at each corner, against
@@ -34,53 +34,46 @@ typical corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Frequency | 100 kOhm, each corner; tt under mismatch (limit at tt only) | 0.8803 | 0.9807 | 1.093 | MHz | min 0.9 max 1.1 | transistors, boost and comparators extracted |
-| Code against the measured period | 100 kOhm, window 2, each corner | 0.09822 | 0.5218 | 0.5218 | counts | max 1 | transistors, boost and comparators extracted |
-| Third period after wake against the steady period | 100 kOhm, each corner; tt under mismatch | 0.001304 | 0.004383 | 0.009018 | % | max 1 | transistors, boost and comparators extracted |
-| Nonlinearity | 50, 100 and 200 kOhm, each corner | 0.01312 | 0.03779 | 0.421 | % | max 1 | transistors, boost and comparators extracted |
-| Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 1.62 | 1.701 | 1.874 | %/V | max 2 | transistors, boost and comparators extracted |
-| Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 10.6 | 12.43 | 64.21 | ppm/C | max 150 | transistors, boost and comparators extracted |
-| Period jitter, rms (estimate from .noise) | 100 kOhm, each corner | 0.02208 | 0.03323 | 0.03766 | % | max 0.05 | transistors, boost and comparators extracted |
-| Active current | 1.8 V, 27 C, 100 kOhm, sensor included | 57.03 | 57.03 | 57.03 | uA | max 60 | transistors, boost and comparators extracted |
-| Energy per cycle (stretch row) | 1.8 V, 27 C, 100 kOhm | 104.4 | 104.4 | 104.4 | pJ | max 40 | transistors, boost and comparators extracted |
-| Power-down current | fast, 1.98 V, 85 C, clock stopped | 218.1 | - | 218.1 | nA | max 500 | transistors, boost and comparators extracted |
-| Excursion beyond the rails | 100 kOhm, through wake and power-down, each corner | 0.2254 | 0.2302 | 0.2428 | V | max 0.3 | transistors, boost and comparators extracted |
-| Replica bias phase margin | each corner | 96.98 | 107.5 | 111.1 | deg | min 45 | transistors, boost and comparators extracted |
-| Replica bias start-up | to 1 % after EN, each corner | 0.4385 | 0.6896 | 1.28 | us | max 1.5 | transistors, boost and comparators extracted |
-| Boost network nodes beyond the rails | its extraction alone, driven by the core, each corner | 0.1329 | 0.1722 | 0.2217 | V | max 0.3 | extracted boost network |
-| Comparator nodes beyond the rails | its extraction alone, driven by the core, each corner | 0.1195 | 0.1454 | 0.1497 | V | max 0.3 | extracted comparator |
-| Model period against the core | 50, 100 and 200 kOhm, each corner | 0.1418 | 0.2772 | 0.5884 | % | max 1 | model against the core |
-| Controller bench failures | 17 cases around the model | 2 | 2 | 2 | count | max 0 | RTL and model, Icarus |
+| Frequency | 100 kOhm, each corner; tt under mismatch (limit at tt only) | 0.8747 | 0.9759 | 1.089 | MHz | min 0.9 max 1.1 | transistors, boost and comparators extracted |
+| Code against the measured period | 100 kOhm, window 2, each corner | 0.1643 | 0.1643 | 0.5073 | counts | max 1 | transistors, boost and comparators extracted |
+| Third period after wake against the steady period | 100 kOhm, each corner; tt under mismatch | 0.0006236 | 0.005343 | 0.01279 | % | max 1 | transistors, boost and comparators extracted |
+| Nonlinearity | 50, 100 and 200 kOhm, each corner | 0.05392 | 0.1214 | 0.1214 | % | max 1 | transistors, boost and comparators extracted |
+| Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 0.7844 | 0.7869 | 1.188 | %/V | max 2 | transistors, boost and comparators extracted |
+| Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 1.647 | 21.66 | 29.69 | ppm/C | max 150 | transistors, boost and comparators extracted |
+| Period jitter, rms (estimate from .noise) | 100 kOhm, each corner | 0.02106 | 0.03259 | 0.03385 | % | max 0.05 | transistors, boost and comparators extracted |
+| Active current | 1.8 V, 27 C, 100 kOhm, sensor included | 50.97 | 50.97 | 50.97 | uA | max 60 | transistors, boost and comparators extracted |
+| Energy per cycle (stretch row) | 1.8 V, 27 C, 100 kOhm | 93.64 | 93.64 | 93.64 | pJ | max 40 | transistors, boost and comparators extracted |
+| Power-down current | fast, 1.98 V, 85 C, clock stopped | 9.674 | - | 9.674 | nA | max 500 | transistors, boost and comparators extracted |
+| Excursion beyond the rails | 100 kOhm, through wake and power-down, each corner | 0.2299 | 0.2299 | 0.2892 | V | max 0.3 | transistors, boost and comparators extracted |
+| Replica bias phase margin | each corner | 90.79 | 102.1 | 102.1 | deg | min 45 | transistors, boost and comparators extracted |
+| Replica bias start-up | to 1 % after EN, each corner | 0.1556 | 0.3972 | 0.8602 | us | max 1.5 | transistors, boost and comparators extracted |
+| Model period against the core | 50, 100 and 200 kOhm, each corner | 0.1709 | 0.2556 | 0.6685 | % | max 1 | model against the core |
+| Controller bench failures | 18 cases around the model | 0 | 0 | 0 | count | max 0 | RTL and model, Icarus |
 | Unknown outputs after reset | Icarus | 0 | 0 | 0 | count | max 0 | RTL, Icarus |
 | Routing and DRC violations | stock flow, sky130_fd_sc_hd | 0 | 0 | 0 | count | max 0 | routed controller |
-| Setup slack | 32 MHz, slow and fast, 5 % derate | 21.17 | 21.17 | 21.17 | ns | min 0 | routed controller |
-| Hold slack | 32 MHz, slow and fast, 5 % derate | 0.1599 | 0.1599 | 0.1599 | ns | min 0 | routed controller |
+| Setup slack | 32 MHz, slow and fast, 5 % derate | 20.96 | 20.96 | 20.96 | ns | min 0 | routed controller |
+| Hold slack | 32 MHz, slow and fast, 5 % derate | 0.1556 | 0.1556 | 0.1556 | ns | min 0 | routed controller |
 
-Every row of the specification is met apart from one: the controller bench fails two of its 17 cases,
-both listed misses. A shorted and a 10 kOhm sensor end with valid set and no fault, because the shortest
-half is the core's ready time and gives about 10 reference cycles a period against the controller's
-8-cycle fault (design review Z4). The project's own row on the shorted-sensor period is missed for the
-same reason, 15.9 cycles at slow against 7. The frequency at slow, 0.880 MHz, lies outside 0.9 to 1.1 MHz,
-which the specification binds at the typical corner only. The stretch rows are missed, and the supply row
-at fast and the active current stand short of the 10 % margin aimed at. All of these are listed in
-`signoff/pending`, and one corner crossing (linearity 1.70 % at ss transistors with low passives, 1.62 V
-and -20 C, from `make crossings`) too. The jitter row is an estimate from `.noise`, as ngspice has no
+All three configurations end SIGNOFF PASS, and every row of the specification is met apart from the two
+stretch rows. Power-down at fast is 9.7 nA, 6.1 nA of it the replica bias and 2.9 nA the phase logic.
+The supply figure is 0.79 %/V at tt, 1.12 %/V at slow and 0.81 %/V at fast, and at most 1.19 %/V over
+the mismatch samples, since the comparator's loop delay now moves only 0.8 to 1.9 ns from 1.62 to
+1.98 V. A half is ready 124 to 130 ns after its crossing at every corner (wake bench), so a shorted
+sensor runs at 3.3 to 5.8 reference cycles a period, and its conversion ends with fault on the phase
+logic's flag. The frequency at slow, 0.875 MHz, lies outside 0.9 to 1.1 MHz, which the specification
+binds at the typical corner only. The jitter row is an estimate from `.noise`, as ngspice has no
 periodic noise analysis.
 
-On the model (`make records` on the same commit, whose model bench runs gave the same parameters), the
-code noise at 100 kOhm is about half a count, the reference clock's step, up to window 8, and 14 to 20 ppm
-of the code at window 10; the resolution at window 10 is 1.3 to 2.9 Ohm rms over 50 to 200 kOhm. The
-Ensora datasheet gives the tables and the curves.
-
-The sign-off run took 39.5 minutes on eight cores, against the 30 minutes aimed at. The model bench, which
-runs the core and its block benches at three resistances at each corner, takes about 15 minutes of wall
-clock under that load and is the longest path.
+The sign-off run took 43.0 minutes on eight cores, against the 30 minutes aimed at, and 278 CPU-minutes,
+so a two-core machine would need at least 139 minutes; no two-core run was made. This and the headroom
+at fast, 0.289 V against 0.3 V, stand in `signoff/pending`. The records on the model in the Ensora
+datasheet (`make records`) come from commit 85ee764, before the repairs, and were not run again.
 
 ## How it works
 
 Each half of the boost network holds two MIM capacitors, C1 (12 units) above C2 (10 units). After a
-crossing the half runs a 40 ns CHARGE (C1 to VDDA, C2 cleared), then SHARE (C1 and C2 in parallel at
-(1 - x) VDDA with x = 10/22), and when its turn comes it restacks them in series, which lifts its T node
+crossing the half runs a CHARGE of about 16 ns at tt (C1 to VDDA, C2 cleared), then SHARE (C1 and C2
+in parallel at (1 - x) VDDA with x = 10/22), and when its turn comes it restacks them in series, which lifts its T node
 to 2 (1 - x) VDDA = 1.09 VDDA, and only then joins T to the sensor. The sensor discharges the stack
 until its comparator trips, and the other half takes over. Because SHARE sets the same voltage every
 cycle, no period remembers the one before, and the third period after EN is already steady.
@@ -88,9 +81,10 @@ cycle, no period remembers the one before, and the third period after EN is alre
 Each comparator is a current-starved inverter behind a 1.5 pF input capacitor. While the other half
 stacks and its own T node rests at Vc, the comparator is auto-zeroed against that node, and a small
 capacitor stepped by VDDA then moves its trip to about 0.53 VDDA. The threshold is therefore ratiometric
-to VDDA and does not rest on matching: under mismatch the supply figure stays within 1.6 to 1.9 %/V in
-the sign-off run, where the first cut reached 4 %/V. The replica bias sets the comparators' starving
-current.
+to VDDA and does not rest on matching. The replica bias sets the comparators' starving current through
+a poly resistor, from a reference that follows the stage's trip point, so that the loop delay hardly
+moves with the supply: under mismatch the supply figure stays within 0.8 to 1.2 %/V in the sign-off
+run, where the first cut reached 4 %/V.
 
 A real-number SystemVerilog model carries the sensor node's memory from half to half, and takes its
 capacitances, stacked voltage, thresholds, loop delay and threshold noise from block benches at each
@@ -105,8 +99,8 @@ network is a common-centroid array of its 44 MIM units in a ring of dummies, wit
 The comparator's two stages stand side by side between dummies, beside its input capacitor. Each has its
 own configuration (`signoff/ensora_boost.toml`, `signoff/ensora_comparator.toml`), which holds DRC, LVS
 and its headroom row on its extraction, driven by the rest of the core. The main configuration simulates
-both extractions in every whole-circuit bench. The boost network takes 83,252 um2 and each comparator
-1,740 um2 (LVS of the sign-off run); the controller takes 4,890 um2 of standard cells after the stock flow
+both extractions in every whole-circuit bench. The boost network takes 90,536 um2 and each comparator
+1,669 um2 (LVS of the sign-off run); the controller takes 5,066 um2 of standard cells after the stock flow
 (its flow bench in the same run). The replica bias, phase logic and enable are not drawn.
 
 ## Ports

@@ -2,7 +2,7 @@
 
 Ensora converts a 50 to 200 kOhm sensor into a 20-bit code with a swing-boosted RC relaxation
 oscillator and a 32 MHz reference counter. Every figure here is untrimmed, and each one names its source
-and its run. The rows come from the sign-off run of `.ci/run` on a clean clone of commit 85ee764, on eight
+and its run. The rows come from the sign-off run of `.ci/run` on a clean clone of commit 240abef, on eight
 cores. Its whole-circuit benches simulate the extracted boost network and comparators with the schematics
 of the replica bias, phase logic and enable (xschem netlists with junction areas), which the sign-off tool
 labels "schematic" because not every block is extracted. The drawn blocks' own rows come from the
@@ -25,30 +25,30 @@ The specification's rows, worst value at each corner. Stretch rows gate nothing.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typical | min 0.9 max 1.1 | 0.9807 | - | - | MHz | schematic |
-| function | max 1 | 0.5218 | 0.3982 | 0.09822 | counts | schematic |
-| function_mismatch | min 0.9 max 1.1 | 0.9793 to 0.9804 | - | - | MHz | schematic |
-| wake | max 1 | 0.004383 | 0.001304 | 0.009018 | % | schematic |
-| linearity | max 1 | 0.03779 | 0.421 | 0.01312 | % | schematic |
-| supply | max 2 | 1.701 | 1.657 | 1.803 | %/V | schematic |
-| wake_mismatch | max 1 | 0.003604 to 0.005319 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.62 to 1.849 | 1.801 to 1.874 | %/V | schematic |
-| drift_mismatch | max 150 | 10.6 to 16.22 | - | - | ppm/C | schematic |
-| drift | max 150 | 12.43 | 35.46 | 64.21 | ppm/C | schematic |
-| jitter | max 0.05 | 0.03323 | 0.02208 | 0.03766 | % | schematic |
-| active_current | max 60 | 57.03 | - | - | uA | schematic |
-| powerdown_current | max 500 | - | - | 218.1 | nA | schematic |
-| headroom | max 0.3 | 0.2302 | 0.2428 | 0.2254 | V | schematic |
-| bias_stability | min 45 | 107.5 | 96.98 | 111.1 | deg | schematic |
-| bias_startup | max 1.5 | 0.6896 | 1.28 | 0.4385 | us | schematic |
-| model_agreement | max 1 | 0.2772 | 0.5884 | 0.1418 | % | model against the core |
-| logic_bench | max 0 | 2 | - | - | count | RTL and model, Icarus |
+| function_typical | min 0.9 max 1.1 | 0.9759 | - | - | MHz | schematic |
+| function | max 1 | 0.1643 | 0.328 | 0.5073 | counts | schematic |
+| function_mismatch | min 0.9 max 1.1 | 0.9733 to 0.9766 | - | - | MHz | schematic |
+| wake | max 1 | 0.005343 | 0.0006236 | 0.01279 | % | schematic |
+| linearity | max 1 | 0.1214 | 0.05392 | 0.06021 | % | schematic |
+| supply | max 2 | 0.7869 | 1.123 | 0.8052 | %/V | schematic |
+| wake_mismatch | max 1 | 0.004125 to 0.006746 | - | - | % | schematic |
+| supply_mismatch | max 2 | - | 1.061 to 1.188 | 0.7844 to 0.9177 | %/V | schematic |
+| drift_mismatch | max 150 | 20.11 to 23.75 | - | - | ppm/C | schematic |
+| drift | max 150 | 21.66 | 1.647 | 29.69 | ppm/C | schematic |
+| jitter | max 0.05 | 0.03259 | 0.02106 | 0.03385 | % | schematic |
+| active_current | max 60 | 50.97 | - | - | uA | schematic |
+| powerdown_current | max 500 | - | - | 9.674 | nA | schematic |
+| headroom | max 0.3 | 0.2299 | 0.2431 | 0.2892 | V | schematic |
+| bias_stability | min 45 | 102.1 | 90.79 | 101.7 | deg | schematic |
+| bias_startup | max 1.5 | 0.3972 | 0.8602 | 0.1556 | us | schematic |
+| model_agreement | max 1 | 0.2556 | 0.6685 | 0.1709 | % | model against the core |
+| logic_bench | max 0 | 0 | - | - | count | RTL and model, Icarus |
 | logic_reset | max 0 | 0 | - | - | count | RTL, Icarus |
 | flow_violations | max 0 | 0 | - | - | count | routed controller |
-| flow_setup_slack | min 0 | 21.17 | - | - | ns | routed controller |
-| flow_hold_slack | min 0 | 0.1599 | - | - | ns | routed controller |
-| jitter_stretch (stretch) | max 0.02 | 0.03323 | 0.02208 | 0.03766 | % | schematic |
-| energy_stretch (stretch) | max 40 | 104.4 | - | - | pJ | schematic |
+| flow_setup_slack | min 0 | 20.96 | - | - | ns | routed controller |
+| flow_hold_slack | min 0 | 0.1556 | - | - | ns | routed controller |
+| jitter_stretch (stretch) | max 0.02 | 0.03259 | 0.02106 | 0.03385 | % | schematic |
+| energy_stretch (stretch) | max 40 | 93.64 | - | - | pJ | schematic |
 
 The project's own rows, from the same run:
 
@@ -61,27 +61,33 @@ The project's own rows, from the same run:
 | overlap_share_stack | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_charge_share | max 0 | 0 | 0 | 0 | ns | schematic |
 | overlap_sns_sns | max 0 | 0 | 0 | 0 | ns | schematic |
-| short_sensor_period | max 7 | 9.86 | 15.9 | 7.578 | cycles | schematic |
-| offset_hold | max 1 | - | - | 0.00866 | mV | schematic |
-| switch_step_match | max 0.1 | 0.007191 | 0.000506 | 0.01007 | mV | schematic |
+| short_sensor_period | max 7 | 3.637 | 5.767 | 3.264 | cycles | schematic |
+| short_sensor_fault | min 1 | 1 | 1 | 1 | flag | schematic |
+| legal_sensor_unflagged | max 0 | 0 | 0 | 0 | count | schematic |
+| offset_hold | max 1 | - | - | 0.01725 | mV | schematic |
+| switch_step_match | max 0.1 | 0.004626 | 0.0006147 | 0.004194 | mV | schematic |
+| comparator_current | max 6 | 5.549 | - | - | uA | schematic |
 
 The drawn blocks' own rows, on their extraction alone, driven as the core drives them, from the same run:
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| boost_headroom | max 0.3 | 0.1722 | 0.1329 | 0.2217 | V | extracted boost network, `signoff/ensora_boost.toml` |
-| comparator_headroom | max 0.3 | 0.1454 | 0.1497 | 0.1195 | V | extracted comparator, `signoff/ensora_comparator.toml` |
+| boost_headroom | max 0.3 | 0.1628 | 0.1487 | 0.219 | V | extracted boost network, `signoff/ensora_boost.toml` |
+| comparator_headroom | max 0.3 | 0.2215 | 0.1946 | 0.2455 | V | extracted comparator, `signoff/ensora_comparator.toml` |
 
 Further figures, from the benches' printouts in the same run:
 
 | Quantity | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at 100 kOhm | 0.981 MHz | 0.880 MHz | 1.093 MHz | wake bench, schematic as above |
-| Model period error at 50 / 100 / 200 kOhm | -0.15 / -0.25 / -0.28 % | -0.50 / -0.59 / -0.58 % | -0.14 / -0.14 / -0.09 % | model bench |
-| Shortest half, the core's ready time | 154 ns | 247 ns | 119 ns | model bench, loop bench with a 1 kOhm sensor |
-| Threshold noise drawn at each crossing, rms | 0.31 mV | 0.20 mV | 0.38 mV | model bench, from `.noise` (estimate) |
-| Controller cell area | 4,890 um2 | | | flow bench, sky130_fd_sc_hd |
-| Controller slack at 32 MHz | setup 21.17 ns, hold 0.16 ns (worst of slow and fast, 5 % derate) | | | flow bench |
+| Frequency at 100 kOhm | 0.976 MHz | 0.875 MHz | 1.089 MHz | wake bench, schematic as above |
+| Ready time after a crossing (settling, zeroing) | 55, 130 ns | 89, 124 ns | 42, 126 ns | wake bench |
+| Comparator loop delay at 1.62 / 1.98 V | 8.45 / 7.65 ns | 9.04 / 7.14 ns | 9.57 / 8.72 ns | comparator bench, extracted comparator |
+| Supply current by block, 100 kOhm, 1.8 V | boost 35.4 uA, phase 5.2 uA, bias 4.8 uA, comparators 2.8 uA each | | | active bench |
+| Power-down current by block, 1.98 V, 85 C | | | bias 6.1 nA, phase 2.9 nA, enable 0.5 nA, boost 0.14 nA, comparators 0.02 nA each | powerdown bench |
+| Model period error at 50 / 100 / 200 kOhm | -0.16 / -0.23 / -0.26 % | -0.67 / -0.60 / -0.57 % | -0.10 / -0.17 / -0.17 % | model bench |
+| Threshold noise drawn at each crossing, rms | 0.31 mV | 0.18 mV | 0.34 mV | model bench, from `.noise` (estimate) |
+| Controller cell area | 5,066 um2 | | | flow bench, sky130_fd_sc_hd |
+| Controller slack at 32 MHz | setup 20.96 ns, hold 0.16 ns (worst of slow and fast, 5 % derate) | | | flow bench |
 
 ![Period against sensor resistance at the three corners](period_vs_resistance.png)
 
@@ -90,8 +96,8 @@ Further figures, from the benches' printouts in the same run:
 ## Records on the model
 
 `make records` runs the model bench at the three corners and then the model in Icarus with each corner's
-parameters. These records come from its run on commit 85ee764, whose model bench gave the same
-parameters as the sign-off run. Each figure is the spread of 64 conversions, back to back, with the
+parameters. These records come from its run on commit 85ee764, before the power-down, delay and
+ready-time repairs, and were not run again on the repaired core. Each figure is the spread of 64 conversions, back to back, with the
 reference clock's phase drawn at random; the noise without the clock's step is the spread of the exact
 time over the window. The white threshold noise gives period jitter that adds up over the window, so the
 code noise in ppm falls as one over the square root of the periods once the clock's half-count step no
@@ -133,20 +139,15 @@ the resolution from `make records`.
 
 ## Misses and open items
 
-The controller bench fails two of its 17 cases, both listed misses: a shorted and a 10 kOhm sensor end
-with valid set and no fault. The shortest half is the core's ready time, 154 ns at tt, so both run at
-about 10 reference cycles a period, and the controller's 8-cycle fault does not see them. The project's
-row on the shorted-sensor period is missed for the same reason, 15.9 cycles at slow against 7 (design
-review Z4). One corner crossing, linearity 1.70 % with ss transistors, low passives, 1.62 V and -20 C,
-from `make crossings`, is missed. Two margins stand short of the 10 % aimed at: the active current, 57.0 uA
-against 54 uA, and the supply figure at fast, 1.80 %/V and up to 1.87 %/V under mismatch against 1.8 %/V;
-both meet their limits. The stretch rows are missed: the jitter is above 0.02 % at every corner, and the
-energy per cycle is about 2.6 times the 40 pJ, most of it the boost network's charge. All of these stand
-in `signoff/pending`. The model agrees with the core within 0.6 % at every corner, within the 1 % limit,
-but only at tt within the 0.3 % aimed at.
+Every row of the specification and every row of the project is met at every corner. The stretch rows
+are missed: the jitter is above 0.02 % at every corner, and the energy per cycle is about 2.3 times the
+40 pJ, most of it the boost network's charge. The headroom row at fast, 0.289 V, stands short of the
+10 % margin aimed at, and the sign-off run took 43.0 minutes on eight cores against the 30 aimed at;
+both stand in `signoff/pending`. The model agrees with the core within 0.67 % at every corner, within the
+1 % limit, but only at tt and fast within the 0.3 % aimed at.
 
-Power-down draws 218 nA at fast, most of it the short PMOS of four break cells in the phase logic, within
-the 500 nA limit.
+Power-down draws 9.7 nA at fast, within the 500 nA limit. The break cells of the phase logic reset their
+slow node through a 0.5 um long PMOS, which holds VDDA off in power-down with little leakage.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the bench adds, in power, the comparator's open-loop noise from `.noise`, the noise frozen
@@ -157,9 +158,9 @@ the sensor node and of the sampled boost pair, and divides by the slope of T bef
 
 | Block | Area | Source |
 |---|---|---|
-| ensora_boost | 83,252 um2 | drawn, LVS in `signoff run signoff/ensora_boost.toml` of the sign-off run |
-| ensora_comparator (two in the core) | 1,740 um2 each | drawn, LVS in `signoff run signoff/ensora_comparator.toml` of the sign-off run |
-| ensora_ctrl | 4,890 um2 of standard cells | stock OpenROAD flow, flow bench of the sign-off run |
+| ensora_boost | 90,536 um2 | drawn, LVS in `signoff run signoff/ensora_boost.toml` of the sign-off run |
+| ensora_comparator (two in the core) | 1,669 um2 each | drawn, LVS in `signoff run signoff/ensora_comparator.toml` of the sign-off run |
+| ensora_ctrl | 5,066 um2 of standard cells | stock OpenROAD flow, flow bench of the sign-off run |
 | replica bias, phase logic, enable | not drawn | |
 
 ![The drawn boost network](ensora_boost_layout.png)
