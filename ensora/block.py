@@ -52,11 +52,15 @@ def network(data, block):
     return {f"v({name})": data[name] for name in names}
 
 
-def cycled(data, volts, stop):
+def reaches(time, stop, path):
+    if time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"{path}: the record stops at {time[-1]:g} s, short of {stop:g} s")
+
+
+def cycled(data, volts, stop, path):
     """Check that the record reaches its stop time and that both halves stacked again and again."""
     time = data["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise measure.MeasureError(f"the record stops at {time[-1]:g} s, short of {stop:g} s")
+    reaches(time, stop, path)
     for half in ("a", "b"):
         rises = measure.edges(time, data[f"xcore.stk_{half}"], volts / 2, "rise")
         if len(rises) < STACKS:
@@ -65,7 +69,7 @@ def cycled(data, volts, stop):
 
 def excursion(path, stop, volts, block):
     data = waveform.read(path, ["en", "xcore.stk_a", "xcore.stk_b"])
-    cycled(data, volts, stop)
+    cycled(data, volts, stop, path)
     nodes = network(data, block)
     worst, where = measure.excursion(nodes, volts)
     if not math.isfinite(worst):
@@ -82,8 +86,7 @@ def loop_delay(path, volts, stop):
     columns = ["v(supply)", *(f"v(xcore.{node})" for node in DELAY_NODES)]
     data = waveform.read(path, columns)
     time = data["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise measure.MeasureError(f"{path}: the record stops at {time[-1]:g} s, short of {stop:g} s")
+    reaches(time, stop, path)
     post.supply(data, volts)
     core = {"time": time, **{f"v({node})": data[f"v(xcore.{node})"] for node in DELAY_NODES}}
     halves = model.loop_halves(core, volts, KICK_SECONDS)

@@ -234,22 +234,17 @@ def test_loop_delay_record_that_stops_short_fails(folder):
         block.loop_delay(path, 1.62, 1e-6)
 
 
-def test_comparator_that_never_decides_fails(folder):
-    columns = delay_record(1.62, DELAYS["1v62"])
-    columns["v(xcore.con_b)"] = np.zeros_like(columns["time"])
-    path = folder / "comparator_1v62.dat"
+@pytest.mark.parametrize("run, volts, node, message", [
+    ("1v62", 1.62, "v(xcore.con_b)", "ends no whole half"),
+    ("1v98", 1.98, "v(xcore.ca)", "output"),
+])
+def test_comparator_node_that_never_switches_fails(folder, run, volts, node, message):
+    columns = delay_record(volts, DELAYS[run])
+    columns[node] = np.zeros_like(columns["time"])
+    path = folder / f"comparator_{run}.dat"
     write(path, columns)
-    with pytest.raises(measure.MeasureError, match="ends no whole half"):
-        block.loop_delay(path, 1.62, 1e-6)
-
-
-def test_output_that_never_rises_fails(folder):
-    columns = delay_record(1.98, DELAYS["1v98"])
-    columns["v(xcore.ca)"] = np.zeros_like(columns["time"])
-    path = folder / "comparator_1v98.dat"
-    write(path, columns)
-    with pytest.raises(measure.MeasureError, match="output"):
-        block.loop_delay(path, 1.98, 1e-6)
+    with pytest.raises(measure.MeasureError, match=message):
+        block.loop_delay(path, volts, 1e-6)
 
 
 def test_missing_delay_run_fails(folder):
