@@ -9,8 +9,9 @@ ren en_source en 1k
 cen en 0 20f
 
 * At the default reltol of 1e-3 the integrator steps over the comparator's decision, and single periods
-* scatter by about 1 ns. At 1e-4 they repeat within 0.02 ns.
-.option reltol=1e-4
+* scatter by about 1 ns. At 3e-4 they scatter by less than 0.1 ns and the mean of four within 0.02 ns of
+* the mean at 1e-4, for a quarter less CPU time.
+.option reltol=3e-4
 
 * reset restores the deck's temperature, so each temperature is set after it.
 .control

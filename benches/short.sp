@@ -4,9 +4,10 @@ Ensora with the sensor shorted and at 10 kOhm: the period, and the controller's 
 .include ../spice/ensora_ctrl_cosim.spice
 
 * One run in four parts, each EN rise at least 2 us after the fall before it: the period with the sensor
-* shorted, EN from a source from 0.1 to 3.1 us; the controller's conversion with the sensor shorted,
-* requested at 5.1 us; its conversion at 10 kOhm, requested at 7 us and started once EN has been low for
-* 64 cycles; the period at 10 kOhm, EN from the source from 11.8 us on. d_cosim runs only in the first
+* shorted, EN from a source from 0.1 to 2.1 us; the controller's conversion with the sensor shorted,
+* requested at 4.1 us; its conversion at 10 kOhm, requested at 6 us and started once EN has been low for
+* 64 cycles; the period at 10 kOhm, EN from the source from 10.8 us on. Each period part lasts the
+* release and four rising edges of osc at slow, with 0.4 us to spare. d_cosim runs only in the first
 * analysis of an ngspice session, so the four parts share one.
 
 * digital supply for the controller's bridges
@@ -20,7 +21,7 @@ cclock clk 0 20f
 * reset, two requests and window 0 (N = 1 period), single mode
 vreset reset_source 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rreset reset_source rst_n 1k
-vstart start_source 0 pwl(0 0 5.1u 0 5.102u {vdd} 5.2u {vdd} 5.202u 0 7u 0 7.002u {vdd} 7.1u {vdd} 7.102u 0)
+vstart start_source 0 pwl(0 0 4.1u 0 4.102u {vdd} 4.2u {vdd} 4.202u 0 6u 0 6.002u {vdd} 6.1u {vdd} 6.102u 0)
 rstart start_source start 1k
 rcontinuous continuous 0 1k
 rwindow0 window0 0 1k
@@ -34,13 +35,13 @@ xcontroller clk rst_n start continuous window0 window1 window2 window3 osc short
 + valid busy fault vdigital 0 ensora_ctrl_cosim
 
 * A shorted sensor is 1 Ohm, since ngspice takes no resistor of zero: a switch of 1 Ohm across the
-* 10 kOhm sensor, opened at 7 us while the core is powered down.
-vshort short_control 0 pwl(0 {vdd} 7u {vdd} 7.01u 0)
+* 10 kOhm sensor, opened at 6 us while the core is powered down.
+vshort short_control 0 pwl(0 {vdd} 6u {vdd} 6.01u 0)
 sshort sns 0 short_control 0 sensor_short
 .model sensor_short sw vt={vdd / 2} vh=0 ron=1 roff=1e12
 
 * EN reaches the core from the source or the controller, whichever is high
-ven en_source 0 pwl(0 0 0.1u 0 0.101u {supply_volts} 3.1u {supply_volts} 3.101u 0 11.8u 0 11.801u {supply_volts})
+ven en_source 0 pwl(0 0 0.1u 0 0.101u {supply_volts} 2.1u {supply_volts} 2.101u 0 10.8u 0 10.801u {supply_volts})
 ben en_drive 0 v = max(v(en_source), v(en_controller))
 ren en_drive en 1k
 cen en 0 20f
@@ -50,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(en) v(supply) v(xcore.rst) v(shorted) v(valid) v(fault)
-tran 1n 14.8u
+tran 1n 12.8u
 wrdata short.dat v(osc) v(en) v(supply) v(xcore.rst) v(shorted) v(valid) v(fault)
 shell python3 $ROOT/ensora/cpu_time.py
 .endc

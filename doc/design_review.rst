@@ -217,14 +217,19 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - medium
      - Not seen on the drawn comparator. Five mismatch samples of the headroom bench at fast, with the
        extracted core, gave 0.224 to 0.234 V beyond the rails over every node and 0.197 to 0.206 V on
-       the gates, which go furthest below VSSA as EN falls, not at the restack peak.
+       the gates, which go furthest below VSSA as EN falls, not at the restack peak. With the repairs of
+       V1 to V3 the same run gives 0.289 to 0.298 V, all of it on a gate as EN falls (Z6).
      - headroom row (gate excursion printed); the mismatch run at fast in ``make crossings``.
    * - Z6. EN falling can push the gate below VSSA by up to 0.4 V if the preset closes the zero switch
        before T is discharged.
      - medium
      - In the built circuit the gate goes at most 0.20 V below VSSA, 0.17 to 0.35 us after EN falls in
-       the headroom bench's three falls, within the 0.3 V rule, so the order was left as it is.
-     - headroom row, with EN falling in CHARGE, SHARE and STACK.
+       the headroom bench's three falls, within the 0.3 V rule, so the order was left as it is. After
+       the repairs of V1 to V3 it goes 0.289 V below VSSA at fast and 0.304 V at ff, 1.98 V, -20 C
+       (``make crossings`` on 2350af4), past the rule at that crossing. Open: the preset clears T in
+       about 5 ns with the zero switch closed, and the remedies change a drawn block (the note on the
+       misses at the corner crossings).
+     - headroom row, with EN falling in CHARGE, SHARE and STACK; ``make crossings``.
    * - Z7. The threshold step is VDDA Cx/Cin, about 0.021 VDDA, so the trip is 0.525 VDDA, not 0.53.
      - low
      - The step was sized in the core with the extraction of the boost network in place, and the
@@ -277,6 +282,8 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        the zeroing (the gate within 0.05 % of the supply of its final level) complete: 130 ns at tt,
        124 ns at slow and 126 ns at fast in the sign-off run of 240abef, the zeroing of the repaired
        comparator setting it (92, 131 and 75 ns with the earlier comparator). Linearity 0.12, 0.05 and
-       0.06 % at tt, slow and fast; 0.0004 % at ss with low passives, 1.62 V and -20 C.
+       0.06 % at tt, slow and fast, and at most 0.086 % over the five crossings of ``make crossings`` on
+       2350af4 (0.011 % at ss with low passives, 1.62 V and -20 C), where the ready time is 106 to
+       184 ns.
      - ready time from the wake bench at every corner; linearity at every corner and every crossing of
        ``make crossings``; supply at slow; short_sensor_period.

@@ -30,9 +30,13 @@ SHORTEST_CLOCKED_HALF = 250e-9
 # Clocked halves run in turn at these shares of R times the rough sensor node, around their length in the
 # core (about 0.5 at every corner), so that each half starts from three levels of memory.
 CLOCKED_SHARES = (0.42, 0.5, 0.58)
-CLOCKED_HALVES = 10
+CLOCKED_HALVES = 7
 # The longest half in the core at any corner, as a share of R times the rough sensor node
 LONGEST_HALF_SHARE = 0.7
+# The loop bench reads two whole halves of each comparator after its first, so it runs six halves past the
+# release. With the sensor shorted it needs four joins of half A.
+LOOP_HALVES = 6
+SHORT_HALVES = 4
 # The exponential is fitted from this long after the join, once the stack has finished, to this long
 # before the half ends, and only above this share of the supply.
 FIT_AFTER = 15e-9
@@ -422,7 +426,10 @@ def run_bench():
                 values[f"stacked_{half}"] = f"{np.mean([entry['stacked'] for entry in steady if entry['half'] == half]):.6g}"
             values["tau"] = f"{resistance * 0.5 * (boost['total_a_farads'] + boost['total_b_farads']):.6g}"
             values["resistance"] = f"{resistance:g}"
-            stop = 1.2e-6 + max(7 * LONGEST_HALF_SHARE * resistance * ROUGH_FARADS, 10 * SHORTEST_CLOCKED_HALF)
+            if resistance == SHORT_OHM:
+                stop = 1.2e-6 + SHORT_HALVES * SHORTEST_CLOCKED_HALF
+            else:
+                stop = 1.2e-6 + max(LOOP_HALVES * LONGEST_HALF_SHARE * resistance * ROUGH_FARADS, 10 * SHORTEST_CLOCKED_HALF)
             data = transient(folder, f"loop_{resistance / 1e3:g}k", DECKS / "loop.sp", values, header, netlist, stop)
             post.supply(data, volts)
             return data

@@ -40,7 +40,7 @@ ven en_source 0 pulse(0 {supply_volts} 0.2u 1n 1n 1 2)
 ren en_source en 1k
 cen en 0 20f
 
-.option reltol=1e-4
+.option reltol=3e-4
 .control
 set num_threads=1
 set wr_singlescale

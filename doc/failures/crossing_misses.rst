@@ -31,3 +31,14 @@ half, and the nonlinearity with ss transistors, low passives, 1.62 V and -20 C i
 bench, `signoff sim` of the crossings configuration at that corner, extracted boost network and
 comparators). The supply figure at slow rose to 2.14 %/V with it (the note on the supply figure once
 SHARE settles).
+
+After the repairs of the power-down current, the loop delay and the ready time, the headroom crossing
+at ff, 1.98 V and -20 C is missed again, 0.304 V (``make crossings`` on 2350af4), now on comparator B's
+gate as EN falls; at fast it reads 0.289 V, and 0.289 to 0.298 V over five mismatch samples. The zero
+switch closes about 20 ns before the preset, and the preset then clears T from about 1.08 V through
+SHARE and the clear switch in some 5 ns. The gate holds T's level less about 0.45 V on the 1 pF input
+capacitor, so it is carried to that much below VSSA, and only the zero switch in series with the
+preset's 0.5 um pull-down on the first stage's output draws it back, against some 0.2 mA through the
+input capacitor. Not yet mended. The remedies are a clear that discharges T over tens of nanoseconds at
+power-down only, or a wider path from the gate to VSSA during the preset; both change a drawn block,
+and the second adds junction leakage to the held gate.
