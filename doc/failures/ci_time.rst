@@ -14,7 +14,7 @@ The attempts, each on the wake bench at fast copied from a `signoff sim` run, or
 | the transient's largest step 3 ns instead of 1 ns | 45 % less CPU, but a 3.7 ns overlap of the C1 bottom switch and STACK and a 0.3 % shift in the period appeared, so not kept |
 | the drawn blocks' configurations beside the main one, the benches listed longest first, and the linearity, model core, headroom and block benches shortened to what their post steps read | kept; the block configurations now end while the main one runs, but the sign-off starts benches in the order of the rows, so the model and headroom benches still start late, and the shorted-sensor bench with the controller, the longer supply and drift runs and the comparator's delay runs added more than was saved |
 | the supply bench at tt with a largest step of 2 and 3 ns | 162 and 147 s of CPU against 175 s at 1 ns; at 3 ns the high-supply period still moved by 0.23 ns from its first to its second half, so the post step refused it; not kept |
-| reltol 3e-4 instead of 1e-4 in the supply, drift and model benches, the model's loop bench run for six halves past the release and its shorted-sensor run for four of the shortest, seven clocked halves instead of ten in its boost network runs, and each of the shorted-sensor bench's two period parts 1 us shorter | kept. The supply bench at tt took 133 s against 175 s and read 0.7874 against 0.7878 %/V; single periods scatter by up to 0.08 ns, and the mean of four stays within 0.02 ns. Drift at fast read 29.04 against 29.69 ppm/C. The model bench agreed within 0.289, 0.669 and 0.214 % at tt, slow and fast (`make records`), against 0.256, 0.669 and 0.171 % before, and at slow with the capacitances, stacked levels and thresholds within 0.3 %, the gap and the noise within 1 %, the loop delays within 0.06 ns, and the switch's resistance at 62.6 against 66.8 Ohm. The shorted-sensor bench at slow gave the same figures |
+| reltol 3e-4 instead of 1e-4 in the supply, drift and model benches, the model's loop bench run for six halves past the release and its shorted-sensor run for four of the shortest, seven clocked halves instead of ten in its boost network runs, and each of the shorted-sensor bench's two period parts 1 us shorter | kept. The supply bench at tt took 133 s against 175 s and read 0.7874 against 0.7878 %/V; single periods scatter by up to 0.08 ns, and the mean of four stays within 0.02 ns. Drift at fast read 29.04 against 29.69 ppm/C. The model bench agreed within 0.289, 0.669 and 0.214 % at tt, slow and fast (`make records`), against 0.256, 0.669 and 0.171 % before; at slow the capacitances, stacked levels and thresholds moved by less than 0.3 %, the gap and the noise by less than 1 % and the loop delays by less than 0.06 ns, and the switch's resistance read 62.6 against 66.8 Ohm. The shorted-sensor bench at slow gave the same figures |
 | reltol 3e-4 in the wake bench | 85 s against 185 s at slow, but the latch's edges were resolved in steps of 0.08 ns (median) to 0.42 ns against 0.03 to 0.06 ns, which the set-reset overlap row's 0.1 ns bound relies on; not kept, nor tried in the comparator bench, whose delays are read to the same resolution |
 
 One run of the core costs about 10 s of CPU for each microsecond simulated, and a run's steps are set

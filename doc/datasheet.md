@@ -96,8 +96,7 @@ Further figures, from the benches' printouts in the same run:
 ## Records on the model
 
 `make records` runs the model bench at the three corners and then the model in Icarus with each corner's
-parameters. These records come from its run on commit 85ee764, before the power-down, delay and
-ready-time repairs, and were not run again on the repaired core. Each figure is the spread of 64 conversions, back to back, with the
+parameters. These records come from its run on commit cd86138, the repaired core. Each figure is the spread of 64 conversions, back to back, with the
 reference clock's phase drawn at random; the noise without the clock's step is the spread of the exact
 time over the window. The white threshold noise gives period jitter that adds up over the window, so the
 code noise in ppm falls as one over the square root of the periods once the clock's half-count step no
@@ -108,27 +107,27 @@ Code noise at 100 kOhm, rms:
 
 | Window | Periods | tt (counts) | tt (ppm) | slow (counts) | slow (ppm) | fast (counts) | fast (ppm) |
 |---|---|---|---|---|---|---|---|
-| 0 | 1 | 0.500 | 15355.1 | 0.315 | 8711.8 | 0.380 | 13035.0 |
-| 1 | 2 | 0.294 | 4513.3 | 0.479 | 6617.2 | 0.500 | 8556.1 |
-| 2 | 4 | 0.406 | 3114.4 | 0.498 | 3442.9 | 0.406 | 3471.9 |
-| 3 | 8 | 0.484 | 1857.5 | 0.244 | 844.0 | 0.380 | 1626.2 |
-| 4 | 16 | 0.460 | 884.4 | 0.406 | 701.3 | 0.495 | 1059.1 |
-| 5 | 32 | 0.484 | 464.4 | 0.504 | 435.5 | 0.250 | 267.4 |
-| 6 | 64 | 0.393 | 188.9 | 0.406 | 175.3 | 0.393 | 210.2 |
-| 7 | 128 | 0.495 | 118.8 | 0.467 | 101.0 | 0.443 | 118.4 |
-| 8 | 256 | 0.397 | 47.7 | 0.467 | 50.5 | 0.511 | 68.3 |
-| 9 | 512 | 0.538 | 32.3 | 0.511 | 27.6 | 0.503 | 33.6 |
-| 10 | 1024 | 0.541 | 16.2 | 0.513 | 13.9 | 0.588 | 19.6 |
+| 0 | 1 | 0.467 | 14292.2 | 0.498 | 13666.6 | 0.417 | 14260.2 |
+| 1 | 2 | 0.492 | 7520.2 | 0.417 | 5724.9 | 0.488 | 8323.2 |
+| 2 | 4 | 0.393 | 3007.3 | 0.502 | 3449.4 | 0.417 | 3554.6 |
+| 3 | 8 | 0.495 | 1892.3 | 0.244 | 838.6 | 0.467 | 1993.8 |
+| 4 | 16 | 0.393 | 751.9 | 0.380 | 653.6 | 0.460 | 982.5 |
+| 5 | 32 | 0.484 | 462.2 | 0.484 | 415.6 | 0.453 | 483.5 |
+| 6 | 64 | 0.417 | 199.1 | 0.406 | 174.2 | 0.460 | 245.6 |
+| 7 | 128 | 0.503 | 120.2 | 0.495 | 106.4 | 0.504 | 134.3 |
+| 8 | 256 | 0.496 | 59.2 | 0.463 | 49.7 | 0.393 | 52.4 |
+| 9 | 512 | 0.549 | 32.8 | 0.495 | 26.6 | 0.498 | 33.2 |
+| 10 | 1024 | 0.597 | 17.8 | 0.475 | 12.8 | 0.541 | 18.0 |
 
 Resolution at window 10 (1024 periods), rms:
 
 | Sensor | tt (Ohm) | tt (ppm) | slow (Ohm) | slow (ppm) | fast (Ohm) | fast (ppm) |
 |---|---|---|---|---|---|---|
-| 50 kOhm | 1.27 | 25.3 | 1.34 | 26.7 | 1.34 | 26.9 |
-| 75 kOhm | 1.58 | 21.0 | 1.38 | 18.5 | 1.76 | 23.5 |
-| 100 kOhm | 1.78 | 17.8 | 1.30 | 13.0 | 1.97 | 19.7 |
-| 150 kOhm | 2.85 | 19.0 | 1.83 | 12.2 | 2.65 | 17.6 |
-| 200 kOhm | 2.42 | 12.1 | 1.93 | 9.6 | 2.82 | 14.1 |
+| 50 kOhm | 0.93 | 18.6 | 1.32 | 26.3 | 1.76 | 35.2 |
+| 75 kOhm | 1.61 | 21.4 | 1.51 | 20.2 | 1.48 | 19.7 |
+| 100 kOhm | 1.81 | 18.1 | 1.29 | 12.9 | 1.73 | 17.3 |
+| 150 kOhm | 2.56 | 17.0 | 1.81 | 12.1 | 2.41 | 16.1 |
+| 200 kOhm | 2.52 | 12.6 | 1.76 | 8.8 | 2.68 | 13.4 |
 
 ![Code noise against window length at 100 kOhm, model](code_noise.png)
 
