@@ -600,7 +600,7 @@ bench intends. Initial conditions on a node that no longer exists fail the run a
 | Bench | Start | Tolerance | Periods averaged |
 |---|---|---|---|
 | wake | power-down, EN at 0.2 us | reltol 1e-4 | 5th period on, against the 3rd |
-| supply, drift | the operating cycle, EN held high | reltol 1e-4 | 3rd to 6th, settled within 1e-4 |
+| supply, drift | the operating cycle, EN held high | reltol 3e-4 | 3rd to 6th, settled within 1e-4 |
 | linearity, active, jitter | power-down, EN at 0.1 us | default | 2nd to 4th |
 
 The short bench runs once, in four parts with EN low for at least 2 us between them, since d_cosim runs
@@ -616,7 +616,11 @@ steady zeroing.
 
 At the default reltol of 1e-3 the integrator steps over the comparator's decision, so single periods
 scatter by about 1 ns and read about 2 ns short. At 1e-4 they repeat within 0.03 ns, for about a third
-more time steps. The supply and drift benches start from the initial conditions in
+more time steps. At 3e-4 single periods scatter by up to 0.08 ns, but the mean of four stays within
+0.02 ns of the mean at 1e-4 (supply bench at tt: 0.7874 against 0.7878 %/V), for a quarter less CPU
+time, so the supply, drift and model benches run at 3e-4. The wake bench stays at 1e-4, since at 3e-4
+the latch's edges are resolved in steps of up to 0.42 ns, against the 0.1 ns that bounds the set-reset
+overlap row. The supply and drift benches start from the initial conditions in
 `benches/operating_cycle.spice`, half A stacking at 0.75 VDDA and half B shared. With the earlier chain
 their first period already equalled the steady period of a wake within 0.03 ns; with the present one the
 first period at slow and -20 C is 3.4 ns short and the second 0.2 ns, since comparator A's gate starts
