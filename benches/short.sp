@@ -7,7 +7,7 @@ Ensora with the sensor shorted and at 10 kOhm: the period, and the controller's 
 * shorted, EN from a source from 0.1 to 2.1 us; the controller's conversion with the sensor shorted,
 * requested at 4.1 us; its conversion at 10 kOhm, requested at 6 us and started once EN has been low for
 * 64 cycles; the period at 10 kOhm, EN from the source from 10.8 us on. Each period part lasts the
-* release and four rising edges of osc at slow, with 0.4 us to spare. d_cosim runs only in the first
+* release and four rising edges of osc at slow, with 0.5 us to spare. d_cosim runs only in the first
 * analysis of an ngspice session, so the four parts share one.
 
 * digital supply for the controller's bridges

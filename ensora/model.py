@@ -34,7 +34,8 @@ CLOCKED_HALVES = 7
 # The longest half in the core at any corner, as a share of R times the rough sensor node
 LONGEST_HALF_SHARE = 0.7
 # The loop bench reads two whole halves of each comparator after its first, so it runs six halves past the
-# release. With the sensor shorted it needs four joins of half A.
+# release. With the sensor shorted it needs four joins of half A, which come within four of the shortest
+# clocked halves.
 LOOP_HALVES = 6
 SHORT_HALVES = 4
 # The exponential is fitted from this long after the join, once the stack has finished, to this long
