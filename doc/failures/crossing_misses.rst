@@ -42,3 +42,18 @@ preset's 0.5 um pull-down on the first stage's output draws it back, against som
 input capacitor. Not yet mended. The remedies are a clear that discharges T over tens of nanoseconds at
 power-down only, or a wider path from the gate to VSSA during the preset; both change a drawn block,
 and the second adds junction leakage to the held gate.
+
+Three trials of the second remedy, each on a copy of that crossing's headroom run with the devices
+widened in the comparator's extracted netlist, not drawn:
+
+| Preset pull-down on the first stage's output | Zero switch | Largest excursion | On the gates |
+|---|---|---|---|
+| 0.5 um (as drawn) | 0.42 um (as drawn) | 0.304 V | 0.304 V |
+| 2 um | 0.42 um | 0.277 V | 0.277 V |
+| 4 um | 0.42 um | 0.273 V | 0.273 V |
+| 2 um | 0.84 um | 0.247 V, on comparator A's second-stage source | 0.225 V |
+
+The zero switch in series carries most of the drop once the pull-down is 2 um wide. A zero switch of
+twice the width also injects about twice the charge as it opens and leaks about twice as much on the
+held gate, so the threshold step, the auto-zero and hold rows and the frequency at tt would all have to
+be run again on a redrawn comparator before it can land.
