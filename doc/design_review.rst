@@ -139,8 +139,13 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
    * - A3. The sign-off run with the mismatch rows no longer fits CI.
      - high
      - Supply and drift start from the operating cycle; the main sign-off run took 7 min 48 s on
-       8 cores. No run on two cores has been timed.
-     - bench times printed in CI; the two-core run is pending.
+       8 cores. With the drawn blocks, mismatch, the model and the controller the whole run grew to
+       43.0 minutes on 8 cores (240abef). The supply, drift and model benches now run at reltol 3e-4 and
+       the model's and shorted-sensor runs are shorter, and `.ci/run` on a clean clone of ce01629,
+       limited to two cores, took 88.6 minutes with 173 CPU-minutes, within the 120 minutes allowed
+       there. That run was not timed on 8 cores, so the 30 minutes aimed at stays open (the note on the
+       sign-off run's time).
+     - bench times printed in CI; the two-core run of ce01629.
    * - A4. During zeroing the first stage rests at mid-rail and the next stage draws class-A current.
      - medium
      - The second stage's foot switch and the pull-up on its output follow en, so it draws nothing while
@@ -250,7 +255,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The reset PMOS is 0.5 um long, and the break load is a PMOS gate to VDDA instead of an NMOS gate
        to VSSA, since a PMOS stays inverted with the slow node low and holds that node within 0.15 V of
        VSSA as the weaker reset takes over. Power-down at fast is 9.7 nA, 6.1 nA of it the replica bias
-       and 2.9 nA the phase logic (sign-off run of 240abef). The headroom row reads 0.230, 0.243 and
+       and 2.9 nA the phase logic (sign-off runs of 240abef and ce01629). The headroom row reads 0.230, 0.243 and
        0.289 V at tt, slow and fast in that run, the last on a comparator gate as EN falls.
      - powerdown row at fast with each block's share printed; headroom row at every corner, with EN
        falling in CHARGE, in SHARE (found at its gate) and in STACK.
@@ -260,10 +265,11 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
      - The replica's load is a poly resistor, and vref comes from a diode-connected copy of the stage's
        input NMOS under 0.2 MOhm, so the starving current rises only a little with the supply and
        makes up for the output inverter and phase logic, which still speed up. The first stage's output
-       track is half as long, with the zero switch beside the stage. In the sign-off run of 240abef the
+       track is half as long, with the zero switch beside the stage. In the sign-off run of ce01629 the
        loop delay is 8.45 to 7.65 ns at tt, 9.04 to 7.14 ns at slow and 9.57 to 8.72 ns at fast over
-       1.62 to 1.98 V; supply 0.79, 1.12 and 0.81 %/V at tt, slow and fast, 0.78 to 1.19 %/V under
-       mismatch; active 51.0 uA at tt; jitter 0.021 to 0.034 % (the note on the starving current).
+       1.62 to 1.98 V; supply 0.78, 1.12 and 0.81 %/V at tt, slow and fast, 0.77 to 1.19 %/V under
+       mismatch (0.79, 1.12 and 0.81, and 0.78 to 1.19, at reltol 1e-4 in the run of 240abef); active
+       51.0 uA at tt; jitter 0.021 to 0.034 % (the note on the starving current).
      - supply and supply_mismatch at slow and fast; the comparator bench prints the delay at 1.62 and
        1.98 V at every corner; active and comparator_current at tt; jitter at every corner.
    * - V4. The comparator port vbn is VDDA whenever the core runs: the NMOS foot is an enable switch,
@@ -280,7 +286,7 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        shortened to about 17 ns at tt. The wake bench prints the ready time, from the crossing to both
        the settling (T within 0.05 % of the supply of C2's top plate as the settling gate opens) and
        the zeroing (the gate within 0.05 % of the supply of its final level) complete: 130 ns at tt,
-       124 ns at slow and 126 ns at fast in the sign-off run of 240abef, the zeroing of the repaired
+       124 ns at slow and 126 ns at fast in the sign-off runs of 240abef and ce01629, the zeroing of the repaired
        comparator setting it (92, 131 and 75 ns with the earlier comparator). Linearity 0.12, 0.05 and
        0.06 % at tt, slow and fast, and at most 0.086 % over the five crossings of ``make crossings`` on
        2350af4 (0.011 % at ss with low passives, 1.62 V and -20 C), where the ready time is 106 to

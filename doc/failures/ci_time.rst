@@ -17,6 +17,13 @@ The attempts, each on the wake bench at fast copied from a `signoff sim` run, or
 | reltol 3e-4 instead of 1e-4 in the supply, drift and model benches, the model's loop bench run for six halves past the release and its shorted-sensor run for four of the shortest, seven clocked halves instead of ten in its boost network runs, and each of the shorted-sensor bench's two period parts 1 us shorter | kept. The supply bench at tt took 133 s against 175 s and read 0.7874 against 0.7878 %/V; single periods scatter by up to 0.08 ns, and the mean of four stays within 0.02 ns. Drift at fast read 29.04 against 29.69 ppm/C. The model bench agreed within 0.289, 0.669 and 0.214 % at tt, slow and fast (`make records`), against 0.256, 0.669 and 0.171 % before; at slow the capacitances, stacked levels and thresholds moved by less than 0.3 %, the gap and the noise by less than 1 % and the loop delays by less than 0.06 ns, and the switch's resistance read 62.6 against 66.8 Ohm. The shorted-sensor bench at slow gave the same figures |
 | reltol 3e-4 in the wake bench | 85 s against 185 s at slow, but the latch's edges were resolved in steps of 0.08 ns (median) to 0.42 ns against 0.03 to 0.06 ns, which the set-reset overlap row's 0.1 ns bound relies on; not kept, nor tried in the comparator bench, whose delays are read to the same resolution |
 
+With the last change, `.ci/run` on a clean clone of ce01629, limited to two cores with taskset, took
+88.6 minutes and 173 CPU-minutes (user and system), within the two-core machine's 120 minutes. Each
+bench ran faster on two cores than on eight, for example the wake bench at tt in 137 s against 242 s,
+so the eight cores of this machine share more than their count suggests, and the 278 CPU-minutes of the
+eight-core run overstate what the benches need. The run was not repeated on eight cores, so whether it
+now fits the 30 minutes there is not known.
+
 One run of the core costs about 10 s of CPU for each microsecond simulated, and a run's steps are set
 by the core's switching rather than by the largest step, so what remains to cut is simulated time. The
 sign-off's corners and mismatch samples fix the number of runs, and each bench already stops soon after

@@ -24,7 +24,7 @@ to 85 C, and nothing in it is trimmed.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 240abef, on eight
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit ce01629, on two
 cores, and is untrimmed. The whole-circuit benches simulate the extractions of the drawn boost network and
 comparators and the schematics of the replica bias, phase logic and enable, with junction areas; the
 model's figures compare the real-number model, with parameters from block benches at each corner, against
@@ -38,8 +38,8 @@ typical corner.
 | Code against the measured period | 100 kOhm, window 2, each corner | 0.1643 | 0.1643 | 0.5073 | counts | max 1 | transistors, boost and comparators extracted |
 | Third period after wake against the steady period | 100 kOhm, each corner; tt under mismatch | 0.0006236 | 0.005343 | 0.01279 | % | max 1 | transistors, boost and comparators extracted |
 | Nonlinearity | 50, 100 and 200 kOhm, each corner | 0.05392 | 0.1214 | 0.1214 | % | max 1 | transistors, boost and comparators extracted |
-| Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 0.7844 | 0.7869 | 1.188 | %/V | max 2 | transistors, boost and comparators extracted |
-| Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 1.647 | 21.66 | 29.69 | ppm/C | max 150 | transistors, boost and comparators extracted |
+| Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 0.7738 | 0.782 | 1.186 | %/V | max 2 | transistors, boost and comparators extracted |
+| Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 2.247 | 22.26 | 29.75 | ppm/C | max 150 | transistors, boost and comparators extracted |
 | Period jitter, rms (estimate from .noise) | 100 kOhm, each corner | 0.02106 | 0.03259 | 0.03385 | % | max 0.05 | transistors, boost and comparators extracted |
 | Active current | 1.8 V, 27 C, 100 kOhm, sensor included | 50.97 | 50.97 | 50.97 | uA | max 60 | transistors, boost and comparators extracted |
 | Energy per cycle (stretch row) | 1.8 V, 27 C, 100 kOhm | 93.64 | 93.64 | 93.64 | pJ | max 40 | transistors, boost and comparators extracted |
@@ -47,7 +47,7 @@ typical corner.
 | Excursion beyond the rails | 100 kOhm, through wake and power-down, each corner | 0.2299 | 0.2299 | 0.2892 | V | max 0.3 | transistors, boost and comparators extracted |
 | Replica bias phase margin | each corner | 90.79 | 102.1 | 102.1 | deg | min 45 | transistors, boost and comparators extracted |
 | Replica bias start-up | to 1 % after EN, each corner | 0.1556 | 0.3972 | 0.8602 | us | max 1.5 | transistors, boost and comparators extracted |
-| Model period against the core | 50, 100 and 200 kOhm, each corner | 0.1709 | 0.2556 | 0.6685 | % | max 1 | model against the core |
+| Model period against the core | 50, 100 and 200 kOhm, each corner | 0.2138 | 0.2893 | 0.6686 | % | max 1 | model against the core |
 | Controller bench failures | 18 cases around the model | 0 | 0 | 0 | count | max 0 | RTL and model, Icarus |
 | Unknown outputs after reset | Icarus | 0 | 0 | 0 | count | max 0 | RTL, Icarus |
 | Routing and DRC violations | stock flow, sky130_fd_sc_hd | 0 | 0 | 0 | count | max 0 | routed controller |
@@ -56,7 +56,7 @@ typical corner.
 
 All three configurations end SIGNOFF PASS, and every row of the specification is met apart from the two
 stretch rows. Power-down at fast is 9.7 nA, 6.1 nA of it the replica bias and 2.9 nA the phase logic.
-The supply figure is 0.79 %/V at tt, 1.12 %/V at slow and 0.81 %/V at fast, and at most 1.19 %/V over
+The supply figure is 0.78 %/V at tt, 1.12 %/V at slow and 0.81 %/V at fast, and at most 1.19 %/V over
 the mismatch samples, since the comparator's loop delay now moves only 0.8 to 1.9 ns from 1.62 to
 1.98 V. A half is ready 124 to 130 ns after its crossing at every corner (wake bench), so a shorted
 sensor runs at 3.3 to 5.8 reference cycles a period, and its conversion ends with fault on the phase
@@ -64,10 +64,12 @@ logic's flag. The frequency at slow, 0.875 MHz, lies outside 0.9 to 1.1 MHz, whi
 binds at the typical corner only. The jitter row is an estimate from `.noise`, as ngspice has no
 periodic noise analysis.
 
-The sign-off run took 43.0 minutes on eight cores, against the 30 minutes aimed at, and 278 CPU-minutes,
-so a two-core machine would need at least 139 minutes; no two-core run was made. This and the headroom
-at fast, 0.289 V against 0.3 V, stand in `signoff/pending`. The records on the model in the Ensora
-datasheet (`make records`) come from commit 85ee764, before the repairs, and were not run again.
+The sign-off run took 88.6 minutes on two cores, with 173 CPU-minutes, within the 120 minutes allowed
+there. It was not timed on eight cores; the last eight-core run, on 240abef before the supply, drift and
+model benches were shortened, took 43.0 minutes against the 30 aimed at. That aim, the headroom at fast
+(0.289 V against the 0.3 V row, short of its margin) and the headroom at ff, 1.98 V and -20 C
+(0.304 V, `make crossings`) stand in `signoff/pending`. The records on the model in the Ensora datasheet
+come from `make records` on cd86138, whose circuit and model bench are those of this run.
 
 ## How it works
 

@@ -2,7 +2,7 @@
 
 Ensora converts a 50 to 200 kOhm sensor into a 20-bit code with a swing-boosted RC relaxation
 oscillator and a 32 MHz reference counter. Every figure here is untrimmed, and each one names its source
-and its run. The rows come from the sign-off run of `.ci/run` on a clean clone of commit 240abef, on eight
+and its run. The rows come from the sign-off run of `.ci/run` on a clean clone of commit ce01629, on two
 cores. Its whole-circuit benches simulate the extracted boost network and comparators with the schematics
 of the replica bias, phase logic and enable (xschem netlists with junction areas), which the sign-off tool
 labels "schematic" because not every block is extracted. The drawn blocks' own rows come from the
@@ -30,18 +30,18 @@ The specification's rows, worst value at each corner. Stretch rows gate nothing.
 | function_mismatch | min 0.9 max 1.1 | 0.9733 to 0.9766 | - | - | MHz | schematic |
 | wake | max 1 | 0.005343 | 0.0006236 | 0.01279 | % | schematic |
 | linearity | max 1 | 0.1214 | 0.05392 | 0.06021 | % | schematic |
-| supply | max 2 | 0.7869 | 1.123 | 0.8052 | %/V | schematic |
+| supply | max 2 | 0.782 | 1.12 | 0.809 | %/V | schematic |
 | wake_mismatch | max 1 | 0.004125 to 0.006746 | - | - | % | schematic |
-| supply_mismatch | max 2 | - | 1.061 to 1.188 | 0.7844 to 0.9177 | %/V | schematic |
-| drift_mismatch | max 150 | 20.11 to 23.75 | - | - | ppm/C | schematic |
-| drift | max 150 | 21.66 | 1.647 | 29.69 | ppm/C | schematic |
+| supply_mismatch | max 2 | - | 1.064 to 1.186 | 0.7738 to 0.9166 | %/V | schematic |
+| drift_mismatch | max 150 | 20.56 to 24.11 | - | - | ppm/C | schematic |
+| drift | max 150 | 22.26 | 2.247 | 29.75 | ppm/C | schematic |
 | jitter | max 0.05 | 0.03259 | 0.02106 | 0.03385 | % | schematic |
 | active_current | max 60 | 50.97 | - | - | uA | schematic |
 | powerdown_current | max 500 | - | - | 9.674 | nA | schematic |
 | headroom | max 0.3 | 0.2299 | 0.2431 | 0.2892 | V | schematic |
 | bias_stability | min 45 | 102.1 | 90.79 | 101.7 | deg | schematic |
 | bias_startup | max 1.5 | 0.3972 | 0.8602 | 0.1556 | us | schematic |
-| model_agreement | max 1 | 0.2556 | 0.6685 | 0.1709 | % | model against the core |
+| model_agreement | max 1 | 0.2893 | 0.6686 | 0.2138 | % | model against the core |
 | logic_bench | max 0 | 0 | - | - | count | RTL and model, Icarus |
 | logic_reset | max 0 | 0 | - | - | count | RTL, Icarus |
 | flow_violations | max 0 | 0 | - | - | count | routed controller |
@@ -84,7 +84,7 @@ Further figures, from the benches' printouts in the same run:
 | Comparator loop delay at 1.62 / 1.98 V | 8.45 / 7.65 ns | 9.04 / 7.14 ns | 9.57 / 8.72 ns | comparator bench, extracted comparator |
 | Supply current by block, 100 kOhm, 1.8 V | boost 35.4 uA, phase 5.2 uA, bias 4.8 uA, comparators 2.8 uA each | | | active bench |
 | Power-down current by block, 1.98 V, 85 C | | | bias 6.1 nA, phase 2.9 nA, enable 0.5 nA, boost 0.14 nA, comparators 0.02 nA each | powerdown bench |
-| Model period error at 50 / 100 / 200 kOhm | -0.16 / -0.23 / -0.26 % | -0.67 / -0.60 / -0.57 % | -0.10 / -0.17 / -0.17 % | model bench |
+| Model period error at 50 / 100 / 200 kOhm | -0.17 / -0.25 / -0.29 % | -0.67 / -0.60 / -0.57 % | -0.13 / -0.21 / -0.21 % | model bench |
 | Threshold noise drawn at each crossing, rms | 0.31 mV | 0.18 mV | 0.34 mV | model bench, from `.noise` (estimate) |
 | Controller cell area | 5,066 um2 | | | flow bench, sky130_fd_sc_hd |
 | Controller slack at 32 MHz | setup 20.96 ns, hold 0.16 ns (worst of slow and fast, 5 % derate) | | | flow bench |
@@ -141,9 +141,12 @@ the resolution from `make records`.
 Every row of the specification and every row of the project is met at every corner. The stretch rows
 are missed: the jitter is above 0.02 % at every corner, and the energy per cycle is about 2.3 times the
 40 pJ, most of it the boost network's charge. The headroom row at fast, 0.289 V, stands short of the
-10 % margin aimed at, and the sign-off run took 43.0 minutes on eight cores against the 30 aimed at;
-both stand in `signoff/pending`. The model agrees with the core within 0.67 % at every corner, within the
-1 % limit, but only at tt and fast within the 0.3 % aimed at.
+10 % margin aimed at, and at the crossing of fast transistors with 1.98 V and -20 C it reads 0.304 V,
+past the row (`make crossings`, the Ensora corner crossings). The sign-off run took 88.6 minutes on two
+cores; its time on eight cores was not measured, and the last eight-core run, before the benches were
+shortened, took 43.0 minutes against the 30 aimed at. These stand in `signoff/pending`. The model agrees
+with the core within 0.67 % at every corner, within the 1 % limit, but only at tt and fast within the
+0.3 % aimed at.
 
 Power-down draws 9.7 nA at fast, within the 500 nA limit. The break cells of the phase logic reset their
 slow node through a 0.5 um long PMOS, which holds VDDA off in power-down with little leakage.

@@ -107,23 +107,23 @@ the end of the half, through the two starved stages, the output inverter and the
 last two run from the supply and get faster as it rises. A current in proportion to the supply (the same
 load with vref at VDDA/2) still left the supply figure at 1.34 %/V at slow (the note on the starving
 current and the supply). The table splits the loop delay at each end of the supply range, from the
-comparator bench of `signoff run signoff/ensora_comparator.toml`, which wakes the core at 100 kOhm at each
-supply and corner, with the comparator extracted and the boost network's schematic with its estimated
-loads. Each share ends where the next node passes half supply: the second stage's output, the comparator
+comparator bench in the sign-off run of ce01629 (`signoff run signoff/ensora_comparator.toml`), which
+wakes the core at 100 kOhm at each supply and corner, with the comparator extracted and the boost
+network's schematic with its estimated loads. Each share ends where the next node passes half supply: the second stage's output, the comparator
 output, and con at the end of the half.
 
 | Share of the loop delay | tt, 1.62 V | tt, 1.98 V | slow (-20 C), 1.62 V | slow, 1.98 V | fast (85 C), 1.62 V | fast, 1.98 V |
 |---|---|---|---|---|---|---|
-| starved stages, T past the threshold to the second stage's output | 5.77 ns | 5.83 ns | 5.33 ns | 5.05 ns | 7.37 ns | 7.05 ns |
-| output inverter | 1.29 ns | 0.92 ns | 2.05 ns | 1.10 ns | 0.99 ns | 0.82 ns |
-| phase logic, to the end of the half | 1.28 ns | 0.87 ns | 1.50 ns | 0.96 ns | 1.13 ns | 0.81 ns |
-| loop delay | 8.34 ns | 7.62 ns | 8.88 ns | 7.10 ns | 9.49 ns | 8.68 ns |
+| starved stages, T past the threshold to the second stage's output | 5.79 ns | 5.79 ns | 5.37 ns | 5.00 ns | 7.37 ns | 7.03 ns |
+| output inverter | 1.38 ns | 0.99 ns | 2.16 ns | 1.18 ns | 1.07 ns | 0.87 ns |
+| phase logic, to the end of the half | 1.29 ns | 0.88 ns | 1.51 ns | 0.96 ns | 1.13 ns | 0.81 ns |
+| loop delay | 8.45 ns | 7.65 ns | 9.04 ns | 7.14 ns | 9.57 ns | 8.72 ns |
 
-The starved stages' share moves by about 0.3 ns at most, and the loop delay falls by 0.7 to 1.8 ns, most of
+The starved stages' share moves by about 0.4 ns at most, and the loop delay falls by 0.8 to 1.9 ns, most of
 it in the inverter and the phase logic, where the comparator of the first cut fell by 4.1 ns (the note on
-the comparator delay and the supply). The supply figure is 0.70 %/V at slow and 0.88 %/V at fast, and
-0.47 to 0.81 %/V and 0.83 to 0.95 %/V over five mismatch samples (supply bench, 27 C, extracted boost
-network and comparator).
+the comparator delay and the supply). The supply figure is 1.12 %/V at slow and 0.81 %/V at fast, and
+1.06 to 1.19 %/V and 0.77 to 0.92 %/V over five mismatch samples (supply bench, 27 C, extracted boost
+network and comparator, sign-off run of ce01629).
 
 The zeroing's own hazards are shown by two benches. The hold bench wakes the core at 200 kOhm beside an
 observer of each comparator, a copy fed from the core's T, zero, en, preset and bias nodes through
@@ -187,26 +187,26 @@ it: at fast and 85 C the loop gain is 33 dB, against 50 dB at tt and 44 dB at sl
 margins of 102, 102 and 91 degrees at tt, fast and slow (bias_loop bench, schematic).
 
 The starving current now follows vref over the poly resistor in temperature as well, and the longer loop
-delay moves the period with it: the drift figure is 32.8, 44.5 and 78.9 ppm/C at tt, slow and fast, where
-the sign-off run of 85ee764 gave 12.4, 35.5 and 64.2 ppm/C against the limit of 150 ppm/C.
+delay moves the period with it. The drift figure is 22.3, 2.2 and 29.8 ppm/C at tt, slow and fast in the
+sign-off run of ce01629, with the ready-time repairs as well, where that of 85ee764 gave 12.4, 35.5 and
+64.2 ppm/C, against the limit of 150 ppm/C.
 
-Each figure below comes from `signoff sim signoff/ensora.toml BENCH --corner CORNER --samples 0`, with
-five samples for the mismatch row, or for the comparator bench from `signoff run
-signoff/ensora_comparator.toml`. Each runs at the corner's own temperature, the supply rows at 27 C, on
-the extracted comparator and boost network (the boost network's schematic with its estimated loads in
-the comparator bench) and the schematics of the other blocks.
+Each figure below comes from the sign-off run of ce01629 on two cores, the comparator bench's from its
+configuration `signoff/ensora_comparator.toml`. Each bench runs at the corner's own temperature, the
+supply rows at 27 C, on the extracted comparator and boost network (the boost network's schematic with
+its estimated loads in the comparator bench) and the schematics of the other blocks.
 
 | Figure | Bench | tt | slow | fast |
 |---|---|---|---|---|
-| Loop delay, 1.62 V to 1.98 V | comparator | 8.34 to 7.62 ns | 8.88 to 7.10 ns | 9.49 to 8.68 ns |
-| Excursion beyond the rails, any comparator node | comparator | 0.19 V | 0.21 V | 0.19 V |
-| Supply figure, 27 C | supply | | 0.70 %/V | 0.88 %/V |
-| Supply figure, 27 C, five mismatch samples | supply | | 0.47 to 0.81 %/V | 0.83 to 0.95 %/V |
+| Loop delay, 1.62 V to 1.98 V | comparator | 8.45 to 7.65 ns | 9.04 to 7.14 ns | 9.57 to 8.72 ns |
+| Excursion beyond the rails, any comparator node | comparator | 0.22 V | 0.19 V | 0.25 V |
+| Supply figure, 27 C | supply | 0.78 %/V | 1.12 %/V | 0.81 %/V |
+| Supply figure, 27 C, five mismatch samples | supply | | 1.06 to 1.19 %/V | 0.77 to 0.92 %/V |
 | Replica loop gain and phase margin | bias_loop | 50 dB, 102 deg | 44 dB, 91 deg | 33 dB, 102 deg |
-| Active current, 100 kOhm | active | 49.9 uA | | |
-| Period jitter, 100 kOhm | jitter | 0.032 % | 0.021 % | 0.033 % |
-| Period drift, -20 to 85 C | drift | 32.8 ppm/C | 44.5 ppm/C | 78.9 ppm/C |
-| Nonlinearity, 50 to 200 kOhm | linearity | | 0.37 % | |
+| Active current, 100 kOhm | active | 51.0 uA | | |
+| Period jitter, 100 kOhm | jitter | 0.033 % | 0.021 % | 0.034 % |
+| Period drift, -20 to 85 C | drift | 22.3 ppm/C | 2.2 ppm/C | 29.8 ppm/C |
+| Nonlinearity, 50 to 200 kOhm | linearity | 0.12 % | 0.054 % | 0.060 % |
 | Replica bias settled within 1 % after EN | bias_startup | 0.40 us | 0.86 us | 0.16 us |
 
 ## Phase logic
