@@ -342,14 +342,15 @@ def ended_on_flag(time, flag, fault, valid, released, stopped, end, level, hyste
     after EN's fall to settle before end, fault must be high and valid low. The controller clears fault as EN
     rises again, so end may be that rise."""
     time, flag = _record(time, flag)
-    if not (time[0] <= released < stopped < stopped + settle < end - settle and end <= time[-1]):
-        raise MeasureError(f"release {released:g} s, EN's fall {stopped:g} s and end {end:g} s are out of order or outside the record")
+    faulted = ended_with_fault(time, fault, valid, stopped, end, level, settle)
+    if not time[0] <= released < stopped:
+        raise MeasureError(f"release {released:g} s and EN's fall {stopped:g} s are out of order or outside the record")
     during = (time >= released) & (time <= stopped)
     if during.sum() < 2:
         raise MeasureError("too few samples between the release and EN's fall")
     low_at_release = sample(time, flag, released)[0] < level
     rose = len(edges(time[during], flag[during], level, "rise", hysteresis)) > 0
-    return int(low_at_release and rose and ended_with_fault(time, fault, valid, stopped, end, level, settle) == 1)
+    return int(low_at_release and rose and faulted == 1)
 
 
 def ended_with_fault(time, fault, valid, stopped, end, level, settle=10e-9):
