@@ -68,7 +68,8 @@ The sign-off run took 88.6 minutes on two cores, with 173 CPU-minutes, within th
 there. It was not timed on eight cores; the last eight-core run, on 240abef before the supply, drift and
 model benches were shortened, took 43.0 minutes against the 30 aimed at. That aim, the headroom at fast
 (0.289 V against the 0.3 V row, short of its margin) and the headroom at ff, 1.98 V and -20 C
-(0.304 V, `make crossings`) stand in `signoff/pending`. The records on the model in the Ensora datasheet
+(0.304 V, `make crossings` on 2350af4, transistors with the boost network and comparators extracted)
+stand in `signoff/pending`. The records on the model in the Ensora datasheet
 come from `make records` on cd86138, whose circuit and model bench are those of this run.
 
 ## How it works
