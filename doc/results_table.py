@@ -12,15 +12,15 @@ CORNERS = ("tt", "slow", "fast")
 # does not say it
 PARAMETERS = [
     ("Frequency", "100 kOhm, each corner; tt under mismatch (limit at tt only)", ["function_typical", "function_mismatch"], None),
-    ("Code against the measured period", "100 kOhm, window 2, each corner", ["function"], None),
+    ("Code against the measured period", "100 kOhm, window 2, one phase of the reference clock, each corner", ["function"], None),
     ("Third period after wake against the steady period", "100 kOhm, each corner; tt under mismatch", ["wake", "wake_mismatch"], None),
     ("Nonlinearity", "50, 100 and 200 kOhm, each corner", ["linearity"], None),
     ("Supply sensitivity", "1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch", ["supply", "supply_mismatch"], None),
     ("Temperature drift", "-20 to 85 C, 100 kOhm; tt under mismatch", ["drift", "drift_mismatch"], None),
     ("Period jitter, rms (estimate from .noise)", "100 kOhm, each corner", ["jitter"], None),
-    ("Active current", "1.8 V, 27 C, 100 kOhm, sensor included", ["active_current"], None),
+    ("Active current", "VDDA (analog blocks and sensor), 1.8 V, 27 C, 100 kOhm", ["active_current"], None),
     ("Energy per cycle (stretch row)", "1.8 V, 27 C, 100 kOhm", ["energy_stretch"], None),
-    ("Power-down current", "fast, 1.98 V, 85 C, clock stopped", ["powerdown_current"], None),
+    ("Power-down current", "VDDA (analog blocks and sensor), fast, 1.98 V, 85 C, clock stopped", ["powerdown_current"], None),
     ("Excursion beyond the rails", "100 kOhm, through wake and power-down, each corner", ["headroom"], None),
     ("Replica bias phase margin", "each corner", ["bias_stability"], None),
     ("Replica bias start-up", "to 1 % after EN, each corner", ["bias_startup"], None),

@@ -35,15 +35,15 @@ typical corner.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Frequency | 100 kOhm, each corner; tt under mismatch (limit at tt only) | 0.8747 | 0.9759 | 1.089 | MHz | min 0.9 max 1.1 | transistors, boost and comparators extracted |
-| Code against the measured period | 100 kOhm, window 2, each corner | 0.1643 | 0.1643 | 0.5073 | counts | max 1 | transistors, boost and comparators extracted |
+| Code against the measured period | 100 kOhm, window 2, one phase of the reference clock, each corner | 0.1643 | 0.1643 | 0.5073 | counts | max 1 | transistors, boost and comparators extracted |
 | Third period after wake against the steady period | 100 kOhm, each corner; tt under mismatch | 0.0006236 | 0.005343 | 0.01279 | % | max 1 | transistors, boost and comparators extracted |
 | Nonlinearity | 50, 100 and 200 kOhm, each corner | 0.05392 | 0.1214 | 0.1214 | % | max 1 | transistors, boost and comparators extracted |
 | Supply sensitivity | 1.62 to 1.98 V, 27 C, 100 kOhm; slow and fast under mismatch | 0.7738 | 0.782 | 1.186 | %/V | max 2 | transistors, boost and comparators extracted |
 | Temperature drift | -20 to 85 C, 100 kOhm; tt under mismatch | 2.247 | 22.26 | 29.75 | ppm/C | max 150 | transistors, boost and comparators extracted |
 | Period jitter, rms (estimate from .noise) | 100 kOhm, each corner | 0.02106 | 0.03259 | 0.03385 | % | max 0.05 | transistors, boost and comparators extracted |
-| Active current | 1.8 V, 27 C, 100 kOhm, sensor included | 50.97 | 50.97 | 50.97 | uA | max 60 | transistors, boost and comparators extracted |
+| Active current | VDDA (analog blocks and sensor), 1.8 V, 27 C, 100 kOhm | 50.97 | 50.97 | 50.97 | uA | max 60 | transistors, boost and comparators extracted |
 | Energy per cycle (stretch row) | 1.8 V, 27 C, 100 kOhm | 93.64 | 93.64 | 93.64 | pJ | max 40 | transistors, boost and comparators extracted |
-| Power-down current | fast, 1.98 V, 85 C, clock stopped | 9.674 | - | 9.674 | nA | max 500 | transistors, boost and comparators extracted |
+| Power-down current | VDDA (analog blocks and sensor), fast, 1.98 V, 85 C, clock stopped | 9.674 | - | 9.674 | nA | max 500 | transistors, boost and comparators extracted |
 | Excursion beyond the rails | 100 kOhm, through wake and power-down, each corner | 0.2299 | 0.2299 | 0.2892 | V | max 0.3 | transistors, boost and comparators extracted |
 | Replica bias phase margin | each corner | 90.79 | 102.1 | 102.1 | deg | min 45 | transistors, boost and comparators extracted |
 | Replica bias start-up | to 1 % after EN, each corner | 0.1556 | 0.3972 | 0.8602 | us | max 1.5 | transistors, boost and comparators extracted |
@@ -54,15 +54,18 @@ typical corner.
 | Setup slack | 32 MHz, slow and fast, 5 % derate | 20.96 | 20.96 | 20.96 | ns | min 0 | routed controller |
 | Hold slack | 32 MHz, slow and fast, 5 % derate | 0.1556 | 0.1556 | 0.1556 | ns | min 0 | routed controller |
 
+The active and power-down currents are those of VDDA. The controller runs from the digital supply, and
+its current was not measured.
+
 All three configurations end SIGNOFF PASS, and every row of the specification is met apart from the two
-stretch rows. Power-down at fast is 9.7 nA, 6.1 nA of it the replica bias and 2.9 nA the phase logic.
-The supply figure is 0.78 %/V at tt, 1.12 %/V at slow and 0.81 %/V at fast, and at most 1.19 %/V over
-the mismatch samples, since the comparator's loop delay now moves only 0.8 to 1.9 ns from 1.62 to
-1.98 V. A half is ready 124 to 130 ns after its crossing at every corner (wake bench), so a shorted
-sensor runs at 3.3 to 5.8 reference cycles a period, and its conversion ends with fault on the phase
-logic's flag. The frequency at slow, 0.875 MHz, lies outside 0.9 to 1.1 MHz, which the specification
-binds at the typical corner only. The jitter row is an estimate from `.noise`, as ngspice has no
-periodic noise analysis.
+stretch rows and the headroom row at ff, 1.98 V and -20 C. Power-down at fast is 9.7 nA, 6.1 nA of it the
+replica bias and 2.9 nA the phase logic. The supply figure is 0.78 %/V at tt, 1.12 %/V at slow and
+0.81 %/V at fast, and at most 1.19 %/V over the mismatch samples, since the comparator's loop delay now
+moves only 0.8 to 1.9 ns from 1.62 to 1.98 V. A half is ready 124 to 130 ns after its crossing at every
+corner (wake bench), so a shorted sensor runs at 3.3 to 5.8 reference cycles a period, and its conversion
+ends with fault on the phase logic's flag. The frequency at slow, 0.875 MHz, lies outside 0.9 to 1.1 MHz,
+which the specification binds at the typical corner only. The jitter row is an estimate from `.noise`, as
+ngspice has no periodic noise analysis.
 
 The sign-off run took 88.6 minutes on two cores, with 173 CPU-minutes, within the 120 minutes allowed
 there. It was not timed on eight cores; the last eight-core run, on 240abef before the supply, drift and
@@ -111,12 +114,12 @@ both extractions in every whole-circuit bench. The boost network takes 90,536 um
 | Cell | Port | Direction | Function |
 |---|---|---|---|
 | ensora_core | sns | inout | sensor, the other end at VSSA |
-| | en | in | enable; low is power-down with SNS isolated and every capacitor plate at VSSA |
+| | en | in | enable; low is power-down with SNS isolated and every capacitor plate at VSSA; must be low while VDDA comes up |
 | | osc | out | oscillator output, one period per two halves |
-| | shorted | out | high once a comparator has decided before the other half was ready, as with a shorted sensor; cleared at power-down |
+| | shorted | out | high once a comparator has decided before the other half was ready, as with a shorted sensor; cleared while EN is low; it can come up set if EN is high as VDDA ramps |
 | | vdda, vssa | supply | analog supply |
 | ensora_ctrl | clk | in | 32 MHz reference |
-| | rst_n | in | asynchronous reset, active low |
+| | rst_n | in | asynchronous reset, active low; release once VDDA is up (the controller then holds EN low for 64 cycles) |
 | | start | in | requests a conversion (continuous mode: runs while high) |
 | | continuous | in | 1 gives a new code every window |
 | | window[3:0] | in | N = 2^window periods, clamped to 0..10 |

@@ -21,7 +21,11 @@ and the controller's come from its RTL in Icarus and its routed layout.
 
 ## Figures
 
-The specification's rows, worst value at each corner. Stretch rows gate nothing.
+The specification's rows, worst value at each corner. Stretch rows gate nothing. The active and
+power-down currents are those of VDDA, which feeds the analog blocks and the sensor. The controller runs
+from the digital supply, and its current was not measured. The function row is the code's error against
+the measured period at 100 kOhm and window 2, for one phase of the reference clock against the
+oscillator.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -82,8 +86,8 @@ Further figures, from the benches' printouts in the same run:
 | Frequency at 100 kOhm | 0.976 MHz | 0.875 MHz | 1.089 MHz | wake bench, schematic as above |
 | Ready time after a crossing (settling, zeroing) | 55, 130 ns | 89, 124 ns | 42, 126 ns | wake bench |
 | Comparator loop delay at 1.62 / 1.98 V | 8.45 / 7.65 ns | 9.04 / 7.14 ns | 9.57 / 8.72 ns | comparator bench, extracted comparator |
-| Supply current by block, 100 kOhm, 1.8 V | boost 35.4 uA, phase 5.2 uA, bias 4.8 uA, comparators 2.8 uA each | | | active bench |
-| Power-down current by block, 1.98 V, 85 C | | | bias 6.1 nA, phase 2.9 nA, enable 0.5 nA, boost 0.14 nA, comparators 0.02 nA each | powerdown bench |
+| VDDA current by block, 100 kOhm, 1.8 V | boost 35.4 uA, phase 5.2 uA, bias 4.8 uA, comparators 2.8 uA each | | | active bench |
+| Power-down VDDA current by block, 1.98 V, 85 C | | | bias 6.1 nA, phase 2.9 nA, enable 0.5 nA, boost 0.14 nA, comparators 0.02 nA each | powerdown bench |
 | Model period error at 50 / 100 / 200 kOhm | -0.17 / -0.25 / -0.29 % | -0.67 / -0.60 / -0.57 % | -0.13 / -0.21 / -0.21 % | model bench |
 | Threshold noise drawn at each crossing, rms | 0.31 mV | 0.18 mV | 0.34 mV | model bench, from `.noise` (estimate) |
 | Controller cell area | 5,066 um2 | | | flow bench, sky130_fd_sc_hd |
@@ -138,15 +142,15 @@ the resolution from `make records`.
 
 ## Misses and open items
 
-Every row of the specification and every row of the project is met at every corner. The stretch rows
-are missed: the jitter is above 0.02 % at every corner, and the energy per cycle is about 2.3 times the
-40 pJ, most of it the boost network's charge. The headroom row at fast, 0.289 V, stands short of the
-10 % margin aimed at, and at the crossing of fast transistors with 1.98 V and -20 C it reads 0.304 V,
-past the row (`make crossings`, the Ensora corner crossings). The sign-off run took 88.6 minutes on two
-cores; its time on eight cores was not measured, and the last eight-core run, before the benches were
-shortened, took 43.0 minutes against the 30 aimed at. These stand in `signoff/pending`. The model agrees
-with the core within 0.67 % at every corner, within the 1 % limit, but only at tt and fast within the
-0.3 % aimed at.
+Every row of the specification and every row of the project is met at the three sign-off corners. The
+stretch rows are missed: the jitter is above 0.02 % at every corner, and the energy per cycle is about
+2.3 times the 40 pJ, most of it the boost network's charge. The headroom row at fast, 0.289 V, stands
+short of the 10 % margin aimed at, and at the crossing of fast transistors with 1.98 V and -20 C it reads
+0.304 V, past the row (`make crossings`, the Ensora corner crossings). The sign-off run took 88.6 minutes
+on two cores; its time on eight cores was not measured, and the last eight-core run, before the benches
+were shortened, took 43.0 minutes against the 30 aimed at. These stand in `signoff/pending`. The model
+agrees with the core within 0.67 % at every corner, within the 1 % limit, but only at tt and fast within
+the 0.3 % aimed at.
 
 Power-down draws 9.7 nA at fast, within the 500 nA limit. The break cells of the phase logic reset their
 slow node through a 0.5 um long PMOS, which holds VDDA off in power-down with little leakage.
