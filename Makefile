@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_TARGETS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
 MAIN_CONFIG := signoff/ensora.toml
 
-.PHONY: all netlist layout picture rtl build flow records run test pytest signoff crossings clean
+.PHONY: all netlist layout picture rtl build flow records run test pending pytest signoff crossings clean
 all: build
 
 include rtl/rtl.mk
@@ -82,7 +82,12 @@ signoff-%: build
 	$(PYTHON) -m ensora.bench_times $(BUILD)/signoff/$* || status=1; \
 	exit $$status
 
-test: pytest signoff
+# The open items print first, so that a failing run still shows them.
+test: pending pytest signoff
+
+pending:
+	@echo 'Open items (signoff/pending):'
+	@cat signoff/pending
 
 # Run once before the corners close, outside CI; its table in doc/crossings.md is typed from the printout,
 # and the headroom under mismatch goes into the design review (Z5)

@@ -21,8 +21,8 @@ With the last change, `.ci/run` on a clean clone of ce01629, limited to two core
 88.6 minutes and 173 CPU-minutes (user and system), within the two-core machine's 120 minutes. Each
 bench ran faster on two cores than on eight, for example the wake bench at tt in 137 s against 242 s,
 so the eight cores of this machine share more than their count suggests, and the 278 CPU-minutes of the
-eight-core run overstate what the benches need. The run was not repeated on eight cores, so whether it
-now fits the 30 minutes there is not known.
+eight-core run overstate what the benches need. On eight cores `.ci/run` on a clean clone of 78fa023,
+which changes only documents after ce01629, took 34.4 minutes and 207 CPU-minutes, still over the 30.
 
 One run of the core costs about 10 s of CPU for each microsecond simulated, and a run's steps are set
 by the core's switching rather than by the largest step, so what remains to cut is simulated time. The

@@ -68,12 +68,12 @@ which the specification binds at the typical corner only. The jitter row is an e
 ngspice has no periodic noise analysis.
 
 The sign-off run took 88.6 minutes on two cores, with 173 CPU-minutes, within the 120 minutes allowed
-there. It was not timed on eight cores; the last eight-core run, on 240abef before the supply, drift and
-model benches were shortened, took 43.0 minutes against the 30 aimed at. That aim, the headroom at fast
-(0.289 V against the 0.3 V row, short of its margin) and the headroom at ff, 1.98 V and -20 C
-(0.304 V, `make crossings` on 2350af4, transistors with the boost network and comparators extracted)
-stand in `signoff/pending`. The records on the model in the Ensora datasheet
-come from `make records` on cd86138, whose circuit and model bench are those of this run.
+there. On eight cores `.ci/run` on a clean clone of 78fa023, whose circuit and benches are those of
+ce01629, took 34.4 minutes with 207 CPU-minutes, against the 30 aimed at. That aim, the headroom at fast
+(0.289 V against the 0.3 V row, short of its margin) and the headroom at ff, 1.98 V and -20 C (0.304 V,
+`make crossings` on 2350af4, transistors with the boost network and comparators extracted) stand in
+`signoff/pending`. The records on the model in the Ensora datasheet come from `make records` on cd86138,
+whose circuit and model bench are those of this run.
 
 ## How it works
 
@@ -137,9 +137,10 @@ On a fresh machine, from the project's root:
     bash .ci/run                                                       # installs what it uses, then make test
 
 `make run` builds the netlists, layouts and controller and prints the code and the period of one
-conversion at 100 kOhm. `make test` is the test command: pytest, then `signoff run` on every configuration
-in `signoff/`. `make records` runs the model's records at the three corners, `make flow` the stock flow
-alone, and `make crossings` the corner crossings; none of them is part of CI.
+conversion at 100 kOhm. `make test` is the test command: it prints the open items of `signoff/pending`,
+then runs pytest and `signoff run` on every configuration in `signoff/`. `make records` runs the model's
+records at the three corners, `make flow` the stock flow alone, and `make crossings` the corner
+crossings; none of them is part of CI.
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the
