@@ -143,9 +143,10 @@ the bench or run that covers it. Parts not built yet are listed in ``signoff/pen
        43.0 minutes on 8 cores (240abef). The supply, drift and model benches now run at reltol 3e-4 and
        the model's and shorted-sensor runs are shorter, and `.ci/run` on a clean clone of ce01629,
        limited to two cores, took 88.6 minutes with 173 CPU-minutes, within the 120 minutes allowed
-       there. On 8 cores the same circuit and benches took 34.4 minutes (78fa023), so the 30 minutes
-       aimed at stays open (the note on the sign-off run's time).
-     - bench times printed in CI; the two-core run of ce01629 and the eight-core run of 78fa023.
+       there. On 8 cores the same circuit and benches took 34.4 and 42.2 minutes (78fa023 and
+       1e7bee8), so the 30 minutes aimed at stays open (the note on the sign-off run's time).
+     - bench times printed in CI; the two-core run of ce01629 and the eight-core runs of 78fa023 and
+       1e7bee8.
    * - A4. During zeroing the first stage rests at mid-rail and the next stage draws class-A current.
      - medium
      - The second stage's foot switch and the pull-up on its output follow en, so it draws nothing while

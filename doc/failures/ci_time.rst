@@ -21,8 +21,10 @@ With the last change, `.ci/run` on a clean clone of ce01629, limited to two core
 88.6 minutes and 173 CPU-minutes (user and system), within the two-core machine's 120 minutes. Each
 bench ran faster on two cores than on eight, for example the wake bench at tt in 137 s against 242 s,
 so the eight cores of this machine share more than their count suggests, and the 278 CPU-minutes of the
-eight-core run overstate what the benches need. On eight cores `.ci/run` on a clean clone of 78fa023,
-which changes only documents after ce01629, took 34.4 minutes and 207 CPU-minutes, still over the 30.
+eight-core run overstate what the benches need. On eight cores `.ci/run` on clean clones of 78fa023 and
+1e7bee8, which change only documents and the printing of the open items after ce01629, took 34.4 minutes
+with 207 CPU-minutes and 42.2 minutes with 283 CPU-minutes, both over the 30; the comparator bench alone
+took 408 s against 574 s at tt, so the same benches take up to 40 % longer from one run to the next.
 
 One run of the core costs about 10 s of CPU for each microsecond simulated, and a run's steps are set
 by the core's switching rather than by the largest step, so what remains to cut is simulated time. The

@@ -68,12 +68,12 @@ which the specification binds at the typical corner only. The jitter row is an e
 ngspice has no periodic noise analysis.
 
 The sign-off run took 88.6 minutes on two cores, with 173 CPU-minutes, within the 120 minutes allowed
-there. On eight cores `.ci/run` on a clean clone of 78fa023, whose circuit and benches are those of
-ce01629, took 34.4 minutes with 207 CPU-minutes, against the 30 aimed at. That aim, the headroom at fast
-(0.289 V against the 0.3 V row, short of its margin) and the headroom at ff, 1.98 V and -20 C (0.304 V,
-`make crossings` on 2350af4, transistors with the boost network and comparators extracted) stand in
-`signoff/pending`. The records on the model in the Ensora datasheet come from `make records` on cd86138,
-whose circuit and model bench are those of this run.
+there. On eight cores `.ci/run` on clean clones of 78fa023 and 1e7bee8, whose circuit and benches are
+those of ce01629, took 34.4 and 42.2 minutes with 207 and 283 CPU-minutes, against the 30 aimed at. That
+aim, the headroom at fast (0.289 V against the 0.3 V row, short of its margin) and the headroom at ff,
+1.98 V and -20 C (0.304 V, `make crossings` on 2350af4, transistors with the boost network and
+comparators extracted) stand in `signoff/pending`. The records on the model in the Ensora datasheet come
+from `make records` on cd86138, whose circuit and model bench are those of this run.
 
 ## How it works
 

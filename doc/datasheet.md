@@ -147,9 +147,10 @@ stretch rows are missed: the jitter is above 0.02 % at every corner, and the ene
 2.3 times the 40 pJ, most of it the boost network's charge. The headroom row at fast, 0.289 V, stands
 short of the 10 % margin aimed at, and at the crossing of fast transistors with 1.98 V and -20 C it reads
 0.304 V, past the row (`make crossings`, the Ensora corner crossings). The sign-off run took 88.6 minutes
-on two cores, and the same circuit and benches took 34.4 minutes on eight cores (`.ci/run` on 78fa023),
-against the 30 aimed at. These stand in `signoff/pending`. The model agrees with the core within 0.67 %
-at every corner, within the 1 % limit, but only at tt and fast within the 0.3 % aimed at.
+on two cores, and the same circuit and benches took 34.4 and 42.2 minutes on eight cores (`.ci/run` on
+78fa023 and 1e7bee8), against the 30 aimed at. These stand in `signoff/pending`. The model agrees with
+the core within 0.67 % at every corner, within the 1 % limit, but only at tt and fast within the 0.3 %
+aimed at.
 
 Power-down draws 9.7 nA at fast, within the 500 nA limit. The break cells of the phase logic reset their
 slow node through a 0.5 um long PMOS, which holds VDDA off in power-down with little leakage.
