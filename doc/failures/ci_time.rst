@@ -24,7 +24,8 @@ so the eight cores of this machine share more than their count suggests, and the
 eight-core run overstate what the benches need. On eight cores `.ci/run` on clean clones of 78fa023 and
 1e7bee8, which change only documents and the printing of the open items after ce01629, took 34.4 minutes
 with 207 CPU-minutes and 42.2 minutes with 283 CPU-minutes, both over the 30; the comparator bench alone
-took 408 s against 574 s at tt, so the same benches take up to 40 % longer from one run to the next.
+took 408 s against 574 s at tt, so the same benches took about 40 % longer in the second run than in the
+first.
 
 One run of the core costs about 10 s of CPU for each microsecond simulated, and a run's steps are set
 by the core's switching rather than by the largest step, so what remains to cut is simulated time. The

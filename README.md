@@ -73,7 +73,7 @@ those of ce01629, took 34.4 and 42.2 minutes with 207 and 283 CPU-minutes, again
 aim, the headroom at fast (0.289 V against the 0.3 V row, short of its margin) and the headroom at ff,
 1.98 V and -20 C (0.304 V, `make crossings` on 2350af4, transistors with the boost network and
 comparators extracted) stand in `signoff/pending`. The records on the model in the Ensora datasheet come
-from `make records` on cd86138, whose circuit and model bench are those of this run.
+from `make records` on cd86138, whose circuit and model bench are those of the sign-off run.
 
 ## How it works
 
